@@ -1,0 +1,71 @@
+# =============================================================================
+# Makefile    Layout primitives and band-pass filter flow
+# =============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIGS  := signoff/primitives.toml
+
+LIBRARY  := $(wildcard layout/primitives/*.tcl)
+
+export PDK_ROOT PDK
+
+# -----------------------------------------------------------------------------
+# Build
+# -----------------------------------------------------------------------------
+
+.PHONY: all layout netlist bench config signoff summary unit test clean
+
+all: layout bench signoff summary
+
+layout: build/layout.stamp
+
+netlist: build/layout.stamp
+
+build/layout.stamp: $(LIBRARY) layout/build.tcl layout/sweep.tcl
+	@mkdir -p build
+	$(MAGIC) layout/build.tcl > build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
+	@grep '^build' build/layout.out
+	@touch $@
+
+bench: build/bench/mirror.spice
+
+build/bench/mirror.spice: benches/mirror.tcl layout/sweep.tcl
+	tclsh benches/mirror.tcl $@
+
+config:
+	tclsh layout/config.tcl > signoff/primitives.toml
+
+# -----------------------------------------------------------------------------
+# Sign-off
+# -----------------------------------------------------------------------------
+
+# Every configuration is run whole; the verdict is its last line.
+signoff: layout bench
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/signoff-$$name.txt 2>&1 || status=1; \
+	    cat build/signoff-$$name.txt; \
+	done; exit $$status
+
+summary:
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    tail -n 1 build/signoff-$$name.txt 2>/dev/null || echo "$$name: not run"; \
+	done
+	@echo "Open rows (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
+
+# -----------------------------------------------------------------------------
+# Tests
+# -----------------------------------------------------------------------------
+
+unit:
+	tclsh tests/run.tcl
+
+test: unit all
+
+clean:
+	rm -rf build

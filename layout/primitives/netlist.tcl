@@ -1,0 +1,90 @@
+# =============================================================================
+# netlist.tcl    Schematic netlists written from generator parameters
+# =============================================================================
+
+# Device counts are worked out here from the parameters alone, apart from the
+# placement patterns, so that LVS compares two independent views.
+
+namespace eval prim::netlist {}
+
+proc prim::netlist::line {name d g s b device multiplier} {
+    return [format "X%-6s %s %s %s %s %s w=%s l=%s m=%d" $name $d $g $s $b \
+        [dict get $device model] [dict get $device w] [dict get $device l] $multiplier]
+}
+
+proc prim::netlist::rail {device} {
+    return [expr {[dict get $device kind] eq "n" ? "vss" : "vdd"}]
+}
+
+proc prim::netlist::devices {generator params} {
+    set params [prim::with_defaults $generator $params]
+    switch -- $generator {
+        device {
+            set device [prim::params::device $params]
+            return [list [list d g s b] \
+                [list [line M d g s b $device [dict get $device nf]]]]
+        }
+        mirror_interdigitated - mirror_centroid {
+            set device [prim::params::device $params]
+            set rail [rail $device]
+            lassign [dict get $params ratio] reference output
+            set nf [dict get $device nf]
+            set dummies [dict get $params dummies]
+            if {$generator eq "mirror_interdigitated"} {
+                set unit_nf [expr {$reference % 2 && $output % 2 ? $nf / 2 : $nf}]
+                set dummy_fingers [expr {2 * $dummies * $unit_nf}]
+            } else {
+                set rows [dict get $params rows]
+                set columns [expr {($reference + $output) / $rows}]
+                set ring [expr {($rows + 2 * $dummies) * ($columns + 2 * $dummies) - $rows * $columns}]
+                set dummy_fingers [expr {$ring * $nf}]
+            }
+            return [list [list ref out $rail] [list \
+                [line REF ref ref $rail $rail $device [expr {$reference * $nf}]] \
+                [line OUT out ref $rail $rail $device [expr {$output * $nf}]] \
+                [line DUMMY $rail $rail $rail $rail $device $dummy_fingers]]]
+        }
+        pair {
+            set device [prim::params::device $params]
+            set rail [rail $device]
+            set nf [dict get $device nf]
+            set fingers [expr {[dict get $params units] * $nf}]
+            set lines [list \
+                [line A outa ina tail $rail $device $fingers] \
+                [line B outb inb tail $rail $device $fingers] \
+                [line DUMMY $rail $rail $rail $rail $device [expr {2 * [dict get $params dummies] * $nf}]]]
+            set ports {ina inb outa outb tail}
+            if {[dict get $params tail]} {
+                set tail_device [prim::params::device [dict merge $params [dict create nf [dict get $params tail_nf]]]]
+                lappend lines [line TAIL tail vbias $rail $rail $tail_device \
+                    [expr {[dict get $params tail_units] * [dict get $params tail_nf]}]]
+                lappend ports vbias
+            }
+            lappend ports $rail
+            return [list $ports $lines]
+        }
+        ring_substrate - ring_nwell {
+            prim::ring::check $params
+            set net [dict get $params net]
+            if {![dict exists $params probe]} {
+                return [list [list $net] {}]
+            }
+            set device [prim::params::device [dict get $params probe]]
+            return [list [list d g s $net] [list [line M d g s $net $device [dict get $device nf]]]]
+        }
+        default {
+            prim::params::fail generator "unknown generator '$generator'"
+        }
+    }
+}
+
+proc prim::netlist::spice {generator cell params} {
+    lassign [devices $generator $params] ports lines
+    set text "* $cell    written by layout/primitives/netlist.tcl from its parameters\n"
+    append text ".subckt $cell [join $ports]\n"
+    foreach line $lines {
+        append text "$line\n"
+    }
+    append text ".ends $cell\n"
+    return $text
+}

@@ -1,0 +1,33 @@
+# =============================================================================
+# sweep.tcl    Primitive sweep cells and their parameters
+# =============================================================================
+
+# Each cell is listed here once. The Magic build, the schematic netlists, the
+# sign-off configuration and the mirror bench are all made from this list.
+
+set sweep {
+    dev_nlvt_min      device                {type nlvt    w 0.42 l 0.35 nf 1}
+    dev_plvt_large    device                {type plvt    w 5    l 4    nf 4}
+    dev_nnative_min   device                {type nnative w 0.42 l 0.5  nf 1}
+    dev_nnative_wide  device                {type nnative w 2    l 0.9  nf 2}
+
+    mid_nlvt_2to2     mirror_interdigitated {type nlvt w 1    l 0.5  nf 2 ratio {2 2}}
+    mid_nlvt_1to4     mirror_interdigitated {type nlvt w 2    l 1    nf 2 ratio {1 4}}
+    mid_plvt_2to3     mirror_interdigitated {type plvt w 2    l 4    nf 1 ratio {2 3}}
+    mid_nlvt_1to3     mirror_interdigitated {type nlvt w 0.42 l 0.35 nf 2 ratio {1 3}}
+
+    mcc_nlvt_2x2      mirror_centroid       {type nlvt w 1    l 1    nf 1 ratio {2 2} rows 2}
+    mcc_nlvt_1to3     mirror_centroid       {type nlvt w 2    l 2    nf 2 ratio {2 6} rows 2}
+    mcc_plvt_1to8     mirror_centroid       {type plvt w 1    l 4    nf 1 ratio {1 8} rows 3}
+
+    pair_nlvt_min     pair                  {type nlvt w 0.42 l 0.35 nf 1 tail 0}
+    pair_nlvt_tail    pair                  {type nlvt w 2    l 1    nf 2 tail 1 tail_units 2 tail_nf 4}
+    pair_plvt_large   pair                  {type plvt w 5    l 4    nf 4 units 4 tail 1 tail_units 2 tail_nf 2}
+
+    ring_sub_small    ring_substrate        {inner {1 1}   width 0.41 net vss  probe {type nlvt w 0.42 l 0.35 nf 1}}
+    ring_sub_wide     ring_substrate        {inner {20 8}  width 1    net vss  probe {type nnative w 1 l 0.5 nf 1}}
+    ring_sub_tall     ring_substrate        {inner {3 30}  width 0.5  net gnd  probe {type nlvt w 1 l 1 nf 2}}
+    ring_nw_small     ring_nwell            {inner {1 1}   width 0.41 net vdd  probe {type plvt w 0.42 l 0.35 nf 1}}
+    ring_nw_wide      ring_nwell            {inner {20 8}  width 1    net vdd  probe {type plvt w 1 l 1 nf 1}}
+    ring_nw_tall      ring_nwell            {inner {3 30}  width 0.5  net vpwr probe {type plvt w 2 l 0.5 nf 2}}
+}

@@ -1,0 +1,66 @@
+# Band-pass filter and layout primitives on SKY130
+
+This project designs a tunable second-order gyrator-C band-pass filter for
+battery-powered vibration tags. It runs from a 1.0 V rail in weak inversion
+and feeds a single-slope ADC of the same project. Everything is drawn on the
+open sky130A process kit from a Magic Tcl library of parameterised layout
+primitives: devices, interdigitated and common-centroid current mirrors,
+differential pairs with dummies, and substrate and n-well tap rings.
+
+## 1. Commands
+
+Both commands start from a fresh clone and do all set-up and work.
+
+| Command     | What it does                                                                 |
+|-------------|-------------------------------------------------------------------------------|
+| `make`      | builds every layout and netlist, runs `signoff run` on every configuration and prints the sign-off summary with the open rows |
+| `make test` | runs every unit test (`tests/run.tcl`), then everything `make` does          |
+
+`bash .ci/run` is what CI runs: it installs the system packages, checks the
+tools, creates `~/.xschem` and calls `make test`.
+
+## 2. Sign-off
+
+The project is signed off by the `signoff` command, which is required and is
+not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS
+(Magic and netgen), parasitic extraction and the benches on the extracted
+netlists at every corner. The last line of `signoff run` is the verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the list of open rows in `signoff/pending`, which CI prints.
+
+| Configuration            | Contents                                    |
+|--------------------------|---------------------------------------------|
+| `signoff/primitives.toml`| the primitive sweep cells and the mirror bench |
+
+`signoff/*.limits.toml` are locked copies of the specification and never
+change here. `signoff/primitives.toml` is written by `make config` from the
+sweep in `layout/sweep.tcl`.
+
+## 3. Tools
+
+The flow needs these tools on the PATH and the sky130A kit under `PDK_ROOT`
+(default `/opt/pdk`).
+
+| Tool      | Use                                          |
+|-----------|----------------------------------------------|
+| signoff   | sign-off (required)                          |
+| magic     | layout generators, DRC and extraction        |
+| netgen    | LVS                                          |
+| ngspice   | benches                                      |
+| klayout   | DRC deck                                     |
+| xschem    | schematics and testbenches                   |
+| tclsh     | generators, tests (with tcllib)              |
+
+## 4. Folders
+
+The folders are listed below.
+
+| Folder              | Contents                                                |
+|---------------------|---------------------------------------------------------|
+| layout/primitives/  | the Magic Tcl primitive library                         |
+| layout/             | the sweep list, its Magic build and the configuration writer |
+| benches/            | testbench writers                                       |
+| signoff/            | configurations, locked limits and the open rows         |
+| tests/              | unit tests; tests/cases/ for own inputs                 |
+| doc/                | datasheets and the design review table                  |
+| build/              | everything generated (ignored)                          |
