@@ -26,7 +26,7 @@ netlist: build/layout.stamp
 
 build/layout.stamp: $(LIBRARY) layout/build.tcl layout/sweep.tcl
 	@mkdir -p build
-	$(MAGIC) layout/build.tcl > build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
+	$(MAGIC) layout/build.tcl < /dev/null > build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
 	@grep '^build' build/layout.out
 	@touch $@
 

@@ -10,7 +10,9 @@
 # one ngspice session.
 
 set root [pwd]
+source [file join [file dirname [info script]] .. layout sweep_check.tcl]
 source [file join $root layout sweep.tcl]
+sweep_check $sweep
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh benches/mirror.tcl OUTPUT"

@@ -5,7 +5,9 @@
 # Run from the project root: tclsh layout/config.tcl > signoff/primitives.toml
 
 set root [pwd]
+source [file join [file dirname [info script]] sweep_check.tcl]
 source [file join $root layout sweep.tcl]
+sweep_check $sweep
 
 proc toml_list {items} {
     set quoted [lmap item $items {format {"%s"} $item}]
@@ -49,3 +51,13 @@ puts ""
 puts {[[bench]]}
 puts {name = "mirror"}
 puts {deck = "build/bench/mirror.spice"}
+puts ""
+puts "# -----------------------------------------------------------------------------"
+puts "# Planted faults"
+puts "# -----------------------------------------------------------------------------"
+puts ""
+puts {[[fault]]}
+puts {name  = "mirror_output_longer"}
+puts {patch = "tests/faults/mirror_output_longer.patch"}
+puts {build = "make -B layout bench"}
+puts {fails = "spec:mirror_ratio"}

@@ -36,7 +36,7 @@ proc prim::check_ring_width {params} {
 
 proc prim::check_ratio {params} {
     set ratio [dict get $params ratio]
-    if {[llength $ratio] != 2} {
+    if {[catch {llength $ratio} length] || $length != 2} {
         prim::params::fail ratio "expected {reference output} unit counts, got '$ratio'"
     }
     foreach count $ratio {

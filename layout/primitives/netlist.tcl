@@ -16,7 +16,12 @@ proc prim::netlist::rail {device} {
     return [expr {[dict get $device kind] eq "n" ? "vss" : "vdd"}]
 }
 
+# The generator's own checks run first, so that no deck is written for a
+# request the generator refuses; only the counts below are worked out here.
 proc prim::netlist::devices {generator params} {
+    if {$generator in {device mirror_interdigitated mirror_centroid pair}} {
+        prim::${generator}::plan $params
+    }
     set params [prim::with_defaults $generator $params]
     switch -- $generator {
         device {
@@ -65,6 +70,7 @@ proc prim::netlist::devices {generator params} {
         }
         ring_substrate - ring_nwell {
             prim::ring::check $params
+            prim::ring::probe [expr {$generator eq "ring_substrate" ? "p" : "n"}] $params
             set net [dict get $params net]
             if {![dict exists $params probe]} {
                 return [list [list $net] {}]

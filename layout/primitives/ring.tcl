@@ -66,7 +66,7 @@ proc prim::ring::check {params} {
     variable width_max
     prim::params::require $params {inner width net}
     set inner [dict get $params inner]
-    if {[llength $inner] != 2} {
+    if {[catch {llength $inner} length] || $length != 2} {
         prim::params::fail inner "expected {width height} in um, got '$inner'"
     }
     foreach value $inner {

@@ -1,0 +1,173 @@
+# =============================================================================
+# params.magic.test    Generator parameter checks in Magic
+# =============================================================================
+
+# Magic reads a command-line file without the .tcl suffix as a layout, so
+# tests/run.tcl sources this file from a small .tcl script. It runs in an
+# empty folder because the generators save unit cells into the current one.
+
+# Magic leaves its own options in argv, which tcltest would take for its own.
+set argv {}
+set argc 0
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set library [file join [file dirname [file dirname [file normalize [info script]]]] \
+    layout primitives]
+
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
+
+# Calls a generator and records what it left behind in Magic
+proc attempt {generator cell params} {
+    set before [cellname list allcells]
+    set code [catch {prim::$generator $cell $params} message options]
+    set after [cellname list allcells]
+    set created [lsort [lmap name $after {
+        if {$name in $before} continue
+        set name
+    }]]
+    set errorcode [expr {$code == 1 ? [dict get $options -errorcode] : ""}]
+    return [dict create code $code message $message errorcode $errorcode \
+        created $created drawn [list [expr {$cell in $after}] $created]]
+}
+
+# Port names of a drawn cell in index order
+proc magic_ports {cell} {
+    load $cell -silent
+    select top cell
+    set names {}
+    set last [port last]
+    for {set index [port first]} {$index >= 1 && $index <= $last} {incr index} {
+        lappend names [port $index name]
+    }
+    return $names
+}
+
+# Created cells other than the cell itself and unit cells
+proc strays {cell created} {
+    lmap name $created {
+        if {$name eq $cell || [string match prim_* $name]} continue
+        set name
+    }
+}
+
+# Magic stays at its prompt after a script error, so every step runs under
+# one catch that ends Magic with a failure status.
+set status [catch {
+    source [file join $library primitives.tcl]
+
+    # -------------------------------------------------------------------------
+    # Valid cells
+    # -------------------------------------------------------------------------
+
+    set valid {
+        mirror_interdigitated  ok_mid       {type nlvt w 0.5  l 0.35 nf 2 ratio {1 3}}            {ref out vss}
+        device                 ok_device    {type nlvt w 0.42 l 0.35 nf 1}                        {d g s b}
+        mirror_centroid        ok_mcc       {type nlvt w 0.42 l 0.35 nf 1 ratio {2 2} rows 2}     {ref out vss}
+        pair                   ok_pair      {type nlvt w 0.42 l 0.35 nf 1 tail 0}                 {ina inb outa outb tail vss}
+        ring_substrate         ok_ring_sub  {inner {1 1} width 0.41 net vss}                      {vss}
+        ring_nwell             ok_ring_nw   {inner {1 1} width 0.41 net vdd probe {type plvt w 0.42 l 0.35 nf 1}}  {d g s vdd}
+    }
+
+    foreach {generator cell params ports} $valid {
+        set result [attempt $generator $cell $params]
+
+        test draw-$generator.1 "$generator draws $cell without an error" \
+            -body [list dict get $result code] -result 0
+        test draw-$generator.2 "$generator leaves $cell and unit cells only" \
+            -body [list strays $cell [dict get $result created]] -result {}
+        test draw-$generator.3 "$cell carries its ports in Magic" \
+            -body [list magic_ports $cell] -result $ports
+        test draw-$generator.4 "$cell ports follow the netlist's port order" \
+            -body [list lindex [prim::netlist::devices $generator $params] 0] -result $ports
+    }
+
+    test draw-split.1 {ratio 1:3 with nf 2 draws units of one finger} -body {
+        dict get [attempt mirror_interdigitated ok_split {type nlvt w 0.55 l 0.35 nf 2 ratio {1 3}}] created
+    } -result {ok_split prim_nlvt_w0p55_l0p35_nf1}
+
+    # -------------------------------------------------------------------------
+    # Rejected requests
+    # -------------------------------------------------------------------------
+
+    # Failing requests use w 1.5 um wherever w is not at fault. No valid cell
+    # above uses it, so a unit cell drawn by mistake shows up as a new cell.
+    set cases {
+        device-plvt-short       device                 {type plvt w 1.5 l 0.3 nf 2}                                l           "*out of range*"
+        mid-plvt-short          mirror_interdigitated  {type plvt w 1.5 l 0.3 nf 2 ratio {1 4}}                    l           "*out of range*"
+        pair-plvt-short         pair                   {type plvt w 1.5 l 0.3 nf 2 tail 0}                         l           "*out of range*"
+        device-nlvt-short       device                 {type nlvt w 1.5 l 0.3 nf 2}                                l           "*out of range*"
+        mcc-nlvt-short          mirror_centroid        {type nlvt w 1.5 l 0.34 nf 2 ratio {2 2} rows 2}            l           "*out of range*"
+        device-native-short     device                 {type nnative w 1.5 l 0.45 nf 2}                            l           "*out of range*"
+        device-native-long      device                 {type nnative w 1.5 l 1.0 nf 2}                             l           "*out of range*"
+        device-narrow           device                 {type nlvt w 0.3 l 1 nf 2}                                  w           "*out of range*"
+        pair-narrow             pair                   {type nlvt w 0.3 l 1 nf 2 tail 0}                           w           "*out of range*"
+        device-native-wide      device                 {type nnative w 200 l 0.5 nf 2}                             w           "*no bin of sky130_fd_pr__nfet_03v3_nvt"
+        device-nlvt-long        device                 {type nlvt w 1.5 l 25 nf 2}                                 l           "*no bin of sky130_fd_pr__nfet_01v8_lvt"
+        device-unknown-type     device                 {type nokit_nfet w 1.5 l 1 nf 2}                            type        "*unknown device type*"
+        mcc-unknown-type        mirror_centroid        {type nokit_nfet w 1.5 l 1 nf 2 ratio {2 2} rows 2}         type        "*unknown device type*"
+        device-no-type          device                 {w 1.5 l 1 nf 2}                                            type        missing
+        device-no-w             device                 {type nlvt l 1 nf 2}                                        w           missing
+        device-no-l             device                 {type nlvt w 1.5 nf 2}                                      l           missing
+        device-no-nf            device                 {type nlvt w 1.5 l 1}                                       nf          missing
+        mid-no-ratio            mirror_interdigitated  {type nlvt w 1.5 l 1 nf 2}                                  ratio       missing
+        mcc-no-ratio            mirror_centroid        {type nlvt w 1.5 l 1 nf 2 rows 2}                           ratio       missing
+        mcc-no-rows             mirror_centroid        {type nlvt w 1.5 l 1 nf 2 ratio {2 2}}                      rows        missing
+        pair-no-tail            pair                   {type nlvt w 1.5 l 1 nf 2}                                  tail        missing
+        pair-no-tail-units      pair                   {type nlvt w 1.5 l 1 nf 2 tail 1 tail_nf 2}                 tail_units  missing
+        pair-no-tail-nf         pair                   {type nlvt w 1.5 l 1 nf 2 tail 1 tail_units 2}              tail_nf     missing
+        sub-no-inner            ring_substrate         {width 0.5 net vss}                                         inner       missing
+        sub-no-width            ring_substrate         {inner {2 2} net vss}                                       width       missing
+        sub-no-net              ring_substrate         {inner {2 2} width 0.5}                                     net         missing
+        nw-no-net               ring_nwell             {inner {2 2} width 0.5}                                     net         missing
+        mcc-odd-two-rows        mirror_centroid        {type nlvt w 1.5 l 1 nf 2 ratio {1 3} rows 2}               ratio       "*odd*"
+        mcc-ratio-zero          mirror_centroid        {type nlvt w 1.5 l 1 nf 2 ratio 0 rows 1}                   ratio       "*unit counts*"
+        mid-ratio-zero          mirror_interdigitated  {type nlvt w 1.5 l 1 nf 2 ratio 0}                          ratio       "*unit counts*"
+        mid-ratio-zero-count    mirror_interdigitated  {type nlvt w 1.5 l 1 nf 2 ratio {0 4}}                      ratio       "*unit count*"
+        mcc-rows-no-divide      mirror_centroid        {type nlvt w 1.5 l 1 nf 2 ratio {2 6} rows 3}               rows        "*does not divide*"
+        pair-odd-units          pair                   {type nlvt w 1.5 l 1 nf 2 units 3 tail 0}                   units       "*even*"
+        pair-odd-tail-units     pair                   {type nlvt w 1.5 l 1 nf 2 tail 1 tail_units 3 tail_nf 2}    tail_units  "*even*"
+        mid-odd-split           mirror_interdigitated  {type nlvt w 1.5 l 1 nf 1 ratio {1 3}}                      nf          "*even nf*"
+        mid-native              mirror_interdigitated  {type nnative w 1.5 l 0.5 nf 2 ratio {1 4}}                 type        "*nnative*"
+        mcc-native              mirror_centroid        {type nnative w 1.5 l 0.5 nf 2 ratio {2 2} rows 2}          type        "*nnative*"
+        pair-native             pair                   {type nnative w 1.5 l 0.5 nf 2 tail 0}                      type        "*nnative*"
+        sub-plvt-probe          ring_substrate         {inner {2 2} width 0.5 net vss probe {type plvt w 1.5 l 1 nf 2}}  probe  "*does not belong*"
+        nw-nlvt-probe           ring_nwell             {inner {2 2} width 0.5 net vdd probe {type nlvt w 1.5 l 1 nf 2}}  probe  "*does not belong*"
+        sub-garbled-probe       ring_substrate         {inner {2 2} width 0.5 net vss probe "\{type nlvt"}         probe       "*not a dictionary*"
+        sub-thin                ring_substrate         {inner {2 2} width 0.4 net vss}                             width       "*out of range*"
+        nw-thin                 ring_nwell             {inner {2 2} width 0.4 net vdd}                             width       "*out of range*"
+        device-thin-ring        device                 {type nlvt w 1.5 l 1 nf 2 ring_width 0.4}                   ring_width  "*out of range*"
+        sub-small               ring_substrate         {inner {0.4 2} width 0.5 net vss}                           inner       "*0.5 to 500*"
+        nw-small                ring_nwell             {inner {2 0.45} width 0.5 net vdd}                          inner       "*0.5 to 500*"
+        device-garbled          device                 "\{type nlvt w 1.5"                                         params      "not a dictionary"
+        mid-garbled             mirror_interdigitated  {type nlvt w}                                               params      "not a dictionary"
+        mcc-garbled             mirror_centroid        "\{type nlvt w 1.5"                                         params      "not a dictionary"
+        pair-garbled            pair                   {type nlvt w}                                               params      "not a dictionary"
+        sub-garbled             ring_substrate         "\{inner"                                                   params      "not a dictionary"
+        nw-garbled              ring_nwell             {inner {2 2} width}                                         params      "not a dictionary"
+        mid-garbled-ratio       mirror_interdigitated  {type nlvt w 1.5 l 1 nf 2 ratio "\{1 4"}                    ratio       "*"
+        sub-garbled-inner       ring_substrate         {inner "\{2 2" width 0.5 net vss}                           inner       "*"
+    }
+
+    foreach {id generator params key detail} $cases {
+        set result [attempt $generator bad_[string map {- _} $id] $params]
+
+        test params-$id.message "$generator names $key first in the message" \
+            -body [list dict get $result message] -match glob -result "$key: $detail"
+        test params-$id.code "$generator sets errorCode for $key" \
+            -body [list dict get $result errorcode] -result [list PRIM PARAM $key]
+        test params-$id.drawn "$generator draws nothing when $key is bad" \
+            -body [list dict get $result drawn] -result {0 {}}
+    }
+
+    cleanupTests
+} message]
+
+if {$status} {
+    puts "params.magic.test: $::errorInfo"
+    exit 1
+}
+quit -noprompt
