@@ -16,7 +16,7 @@ export PDK_ROOT PDK
 # Build
 # -----------------------------------------------------------------------------
 
-.PHONY: all layout netlist bench config signoff summary unit test clean
+.PHONY: all layout netlist bench config drc lvs signoff summary unit test clean
 
 all: layout bench signoff summary
 
@@ -50,6 +50,9 @@ signoff: layout bench
 	    cat build/signoff-$$name.txt; \
 	done; exit $$status
 
+drc lvs: layout bench
+	@for config in $(CONFIGS); do signoff run $$config --only $@ || exit 1; done
+
 summary:
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -63,7 +66,8 @@ summary:
 # -----------------------------------------------------------------------------
 
 unit:
-	tclsh tests/run.tcl
+	@mkdir -p build
+	@tclsh tests/run.tcl > build/unit.txt 2>&1; status=$$?; cat build/unit.txt; exit $$status
 
 test: unit all
 

@@ -24,6 +24,11 @@ proc toml_list {items} {
     return "\[\n[join $lines \n]\n\]"
 }
 
+proc section {title} {
+    set rule "# [string repeat - 77]"
+    puts "$rule\n# $title\n$rule\n"
+}
+
 set cells [lmap {cell generator params} $sweep {set cell}]
 
 puts "# ============================================================================="
@@ -35,27 +40,18 @@ puts "# Edit the sweep and run 'make config'; a unit test holds this file to it.
 puts ""
 puts {include = "signoff/primitives.limits.toml"}
 puts ""
-puts "# -----------------------------------------------------------------------------"
-puts "# Sweep cells"
-puts "# -----------------------------------------------------------------------------"
-puts ""
+section "Sweep cells"
 puts {[library]}
 puts "cells     = [toml_list $cells]"
 puts {layout    = "build/gds/{cell}.gds"}
 puts {schematic = "build/netlist/{cell}.spice"}
 puts ""
-puts "# -----------------------------------------------------------------------------"
-puts "# Benches"
-puts "# -----------------------------------------------------------------------------"
-puts ""
+section "Benches"
 puts {[[bench]]}
 puts {name = "mirror"}
 puts {deck = "build/bench/mirror.spice"}
 puts ""
-puts "# -----------------------------------------------------------------------------"
-puts "# Planted faults"
-puts "# -----------------------------------------------------------------------------"
-puts ""
+section "Planted faults"
 puts {[[fault]]}
 puts {name  = "mirror_output_longer"}
 puts {patch = "tests/faults/mirror_output_longer.patch"}

@@ -198,7 +198,7 @@ proc runner::main {} {
     variable root
 
     if {![info exists env(PDK_ROOT)]} {
-        set env(PDK_ROOT) /opt/pdk
+        error "PDK_ROOT is not set, so Magic cannot be started"
     }
     set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
