@@ -125,7 +125,7 @@ same code.
 The sweep cells are listed once, in ``layout/sweep.tcl``. ``make`` draws them
 with ``layout/build.tcl``, and ``layout/config.tcl`` writes the cell list of
 ``signoff/primitives.toml`` from the same list. The table gives each cell's
-area as reported by ``signoff run signoff/primitives.toml`` on commit 5073513.
+area as reported by ``signoff run signoff/primitives.toml`` on commit 6f0f831.
 
 ================= ===================== ================================================ ===========
 Cell              Generator             Parameters                                       Area (um2)
@@ -156,7 +156,7 @@ ring_nw_tall      ring_nwell            3 x 30, width 0.5, vpwr, plvt probe     
 ===================
 
 The results below are from ``signoff run signoff/primitives.toml`` on commit
-5073513, whose verdict was ``SIGNOFF OPEN``. The open items are the pair and
+6f0f831, whose verdict was ``SIGNOFF OPEN``. The open items are the pair and
 capacitor rows of the specification, whose benches are not written yet.
 
 ============= =============================================================
@@ -168,6 +168,7 @@ pex           20 of 20 cells extracted
 mirror_ratio  met at tt, ss and ff, worst 1.2e-10 against at most 0.01
 pair_balance  open, no pair bench yet
 capacitor     open, no capacitor array yet
+faults        1 of 1 caught (mirror_output_longer, by mirror_ratio)
 ============= =============================================================
 
 The mirror bench (``benches/mirror.tcl``) drives each mirror's reference with
@@ -176,3 +177,8 @@ a unity VCVS. It prints ``ratio_error`` once per cell and current. On the
 extracted netlists without mismatch every unit is identical and sees the same
 voltages, so the error is at the level of the solver's tolerance. The stretch
 rows mirror_sigma and pair_offset are not measured yet.
+
+The planted fault ``tests/faults/mirror_output_longer.patch`` draws and
+netlists every mirror's output units 0.05 um longer than its reference
+units. LVS still matches, and the mirror bench must see the error. In the
+same run it was caught with a worst ratio error of 0.17 at ss.
