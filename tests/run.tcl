@@ -101,6 +101,10 @@ proc runner::tally {results misses} {
     set missed 0
     set passes {}
     set failures {}
+    if {[llength $results] == 0} {
+        lappend lines "no test file was found"
+        incr failed
+    }
     foreach result $results {
         set file [dict get $result file]
         set summary [dict get $result summary]
@@ -200,7 +204,8 @@ proc runner::main {} {
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set, so Magic cannot be started"
     }
-    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+    set rcfile [file join $env(PDK_ROOT) $pdk libs.tech magic $pdk.magicrc]
 
     # Passing tests are named in the output, so that a listed miss which
     # passes can be told from one that did not run.

@@ -121,6 +121,10 @@ test tally-1.3 {a timed-out file without a summary gives both reasons} -body {
     fields [runner::tally $results {}] {passed failed lines}
 } -result {0 1 {{file failed: tests/a.test (timed out after 600 s, no summary line)}}}
 
+test tally-1.4 {no test file at all is a failure} -body {
+    fields [runner::tally {} {}] {passed failed lines}
+} -result {0 1 {{no test file was found}}}
+
 test tally-2.1 {two failures in either order count twice} -body {
     set first  "[failed_block a-1][failed_block b-2][summary a.test 3 1 0 2]"
     set second "[failed_block b-2][failed_block a-1][summary a.test 3 1 0 2]"
