@@ -16,9 +16,9 @@ export PDK_ROOT PDK
 # Build
 # -----------------------------------------------------------------------------
 
-.PHONY: all layout netlist bench config drc lvs signoff summary unit test clean
+.PHONY: all layout netlist bench sizing config drc lvs signoff summary unit test clean
 
-all: layout bench signoff summary
+all: layout bench sizing signoff summary
 
 layout: build/layout.stamp
 
@@ -30,10 +30,20 @@ build/layout.stamp: $(LIBRARY) layout/build.tcl layout/sweep.tcl
 	@grep '^build' build/layout.out
 	@touch $@
 
-bench: build/bench/mirror.spice
+BENCHES  := mirror pair capacitor
 
-build/bench/mirror.spice: benches/mirror.tcl layout/sweep.tcl
-	tclsh benches/mirror.tcl $@
+bench: $(BENCHES:%=build/bench/%.spice)
+
+build/bench/%.spice: benches/%.tcl layout/sweep.tcl
+	tclsh $< $@
+
+# gm/ID tables of every device type at every corner of the band-pass table
+sizing: build/gmid/tables.stamp
+
+build/gmid/tables.stamp: sizing/gmid.tcl
+	@mkdir -p build/gmid
+	tclsh sizing/gmid.tcl build/gmid > build/gmid/run.out 2>&1 || { cat build/gmid/run.out; exit 1; }
+	@touch $@
 
 config:
 	tclsh layout/config.tcl > signoff/primitives.toml
@@ -69,7 +79,10 @@ unit:
 	@mkdir -p build
 	@tclsh tests/run.tcl > build/unit.txt 2>&1; status=$$?; cat build/unit.txt; exit $$status
 
-test: unit all
+# The unit tests run after the flow, because some of them read what it built.
+# Both halves always run, and either one failing fails the target.
+test:
+	@status=0; $(MAKE) all || status=1; $(MAKE) unit || status=1; exit $$status
 
 clean:
 	rm -rf build

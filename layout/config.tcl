@@ -31,6 +31,24 @@ proc section {title} {
 
 set cells [lmap {cell generator params} $sweep {set cell}]
 
+# Bench index of every mirror and pair cell, as the bench writers number them
+proc indices {sweep generators} {
+    set found {}
+    set index 0
+    foreach {cell generator params} $sweep {
+        if {$generator in $generators} {
+            lappend found [incr index]
+        }
+    }
+    return $found
+}
+set mirror_cells [indices $sweep {mirror_interdigitated mirror_centroid}]
+set pair_cells   [indices $sweep pair]
+
+proc toml_numbers {numbers} {
+    return "\[[join $numbers {, }]\]"
+}
+
 puts "# ============================================================================="
 puts "# primitives.toml    Sign-off of the layout primitive sweep"
 puts "# ============================================================================="
@@ -47,9 +65,41 @@ puts {layout    = "build/gds/{cell}.gds"}
 puts {schematic = "build/netlist/{cell}.spice"}
 puts ""
 section "Benches"
-puts {[[bench]]}
-puts {name = "mirror"}
-puts {deck = "build/bench/mirror.spice"}
+foreach bench {mirror pair capacitor} {
+    puts {[[bench]]}
+    puts "name = \"$bench\""
+    puts "deck = \"build/bench/$bench.spice\""
+    puts ""
+}
+section "Mismatch of every mirror and pair cell"
+puts "# The locked stretch rows take one value a sample, which the benches give for"
+puts "# their first cell. These rows repeat them for the other cells, chosen by the"
+puts "# bench parameters mirror_cell and pair_cell."
+puts ""
+puts {[[spec]]}
+puts {name      = "mirror_sigma_cells"}
+puts {figure    = "mirror.ratio"}
+puts {max       = 0.02}
+puts {samples   = 30}
+puts {statistic = "sigma/mean"}
+puts {corners   = ["tt"]}
+puts {reason    = "mismatch is characterised at the typical corner"}
+puts {stretch   = true}
+puts "at        = {mirror_cell = [toml_numbers [lrange $mirror_cells 1 end]]}"
+puts {about     = "sigma over mean of the ratio of each mirror cell after the first"}
+puts ""
+puts {[[spec]]}
+puts {name      = "pair_offset_cells"}
+puts {figure    = "pair.offset"}
+puts {max       = 0.003}
+puts {unit      = "V"}
+puts {samples   = 30}
+puts {statistic = "sigma"}
+puts {corners   = ["tt"]}
+puts {reason    = "mismatch is characterised at the typical corner"}
+puts {stretch   = true}
+puts "at        = {pair_cell = [toml_numbers [lrange $pair_cells 1 end]]}"
+puts {about     = "sigma of the input offset of each pair cell after the first"}
 puts ""
 section "Planted faults"
 puts {[[fault]]}
