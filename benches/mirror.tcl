@@ -7,7 +7,9 @@
 # Every mirror cell of the sweep gets its reference current from an ideal
 # source and its output held at the reference voltage by a unity VCVS, so the
 # ratio is measured at equal drain voltages. Both currents per unit are run in
-# one ngspice session.
+# one ngspice session. The mirror chosen by mirror_cell also prints its plain
+# ratio at the lower current, once, because a mismatch row takes one value a
+# sample.
 
 set root [pwd]
 source [file join [file dirname [info script]] .. layout sweep_check.tcl]
@@ -24,6 +26,7 @@ set currents {100n 1u}
 
 set instances {}
 set measures {}
+set ratios {}
 set index 0
 foreach {cell generator params} $sweep {
     if {$generator ni {mirror_interdigitated mirror_centroid}} {
@@ -47,6 +50,11 @@ foreach {cell generator params} $sweep {
     lappend measures \
         "  let ratio_error = abs(abs(i(Vout$index)) / ($reference * \$iu) / $nominal - 1)" \
         "  print ratio_error"
+    lappend ratios \
+        "    if \$cell = $index" \
+        "      let ratio = abs(i(Vout$index)) / ($reference * \$iu)" \
+        "      print ratio" \
+        "    end"
 }
 if {$index == 0} {
     puts stderr "mirror.tcl: the sweep holds no mirror cell"
@@ -58,7 +66,9 @@ set channel [open $output w]
 puts $channel "* mirror ratio testbench, written by benches/mirror.tcl from layout/sweep.tcl"
 puts $channel ""
 puts $channel ".param iunit = 100n"
+puts $channel ".param mirror_cell = 1"
 puts $channel "Vdd vdd 0 {vdd}"
+puts $channel "Vselect select 0 {mirror_cell}"
 puts $channel ""
 puts $channel [join $instances \n]
 puts $channel ""
@@ -68,6 +78,14 @@ puts $channel "  alterparam iunit = \$iu"
 puts $channel "  reset"
 puts $channel "  op"
 puts $channel [join $measures \n]
+puts $channel "  if \$iu = [lindex $currents 0]"
+puts $channel "    let selected = v(select)"
+puts $channel "    set cell = \"\$&selected\""
+puts $channel "    if \$cell < 1 | \$cell > $index"
+puts $channel "      echo error: mirror_cell \$cell is out of range"
+puts $channel "    end"
+puts $channel [join $ratios \n]
+puts $channel "  end"
 puts $channel "end"
 puts $channel ".endc"
 puts $channel ""

@@ -50,6 +50,22 @@ set mirrors [lmap {cell generator params} $sweep {
     if {$generator ni {mirror_interdigitated mirror_centroid}} continue
     set cell
 }]
+set pairs [lmap {cell generator params} $sweep {
+    if {$generator ne "pair"} continue
+    set cell
+}]
+set tailed [lmap {cell generator params} $sweep {
+    if {$generator ne "pair" || ![dict get $params tail]} continue
+    set cell
+}]
+
+proc numbers {first last} {
+    set result {}
+    for {set number $first} {$number <= $last} {incr number} {
+        lappend result $number
+    }
+    return $result
+}
 
 # -----------------------------------------------------------------------------
 # Configuration
@@ -75,6 +91,22 @@ test config-1.3 {a garbled sweep stops the writer} -body {
     lassign [writer [file join $cases sweep_garbled] {layout config.tcl}] status text
     list [expr {$status != 0}] [string match "*sweep:*" $text]
 } -result {1 1}
+
+test config-1.4 {the per-cell mismatch rows name every mirror and pair after the first} -body {
+    set text [read_text [file join $root signoff primitives.toml]]
+    list [regexp -line {^at\s+= \{mirror_cell = \[([0-9, ]*)\]\}$} $text -> mirror_list] \
+         [string map {, {}} $mirror_list] \
+         [regexp -line {^at\s+= \{pair_cell = \[([0-9, ]*)\]\}$} $text -> pair_list] \
+         [string map {, {}} $pair_list]
+} -result [list 1 [numbers 2 [llength $mirrors]] 1 [numbers 2 [llength $pairs]]]
+
+test config-1.5 {every bench writer has its bench entry} -body {
+    set text [read_text [file join $root signoff primitives.toml]]
+    lmap path [lsort [glob -directory [file join $root benches] *.tcl]] {
+        set bench [file rootname [file tail $path]]
+        regexp "name = \"$bench\"\ndeck = \"build/bench/$bench.spice\"" $text
+    }
+} -result [lrepeat [llength [glob -directory [file join $root benches] *.tcl]] 1]
 
 # -----------------------------------------------------------------------------
 # Mirror bench
@@ -106,6 +138,19 @@ test bench-1.2 {PMOS mirrors sink their reference to ground, NMOS take it from v
     removeDirectory bench
 } -result {1 1 1}
 
+test bench-1.6 {one plain ratio a mirror, printed at the lower current only} -setup {
+    set deck [file join [makeDirectory bench] mirror.spice]
+} -body {
+    writer $root {benches mirror.tcl} $deck
+    set text [read_text $deck]
+    list [count_lines $text {^\s+print ratio$}] \
+         [regexp {\n  if \$iu = 100n\n} $text] \
+         [regexp {\.param mirror_cell = 1\n} $text] \
+         [regexp "if \\\$cell < 1 \\| \\\$cell > [llength $mirrors]\n" $text]
+} -cleanup {
+    removeDirectory bench
+} -result [list [llength $mirrors] 1 1 1]
+
 test bench-1.3 {a sweep with no mirror writes no deck} -setup {
     set deck [file join [makeDirectory bench] mirror.spice]
 } -body {
@@ -123,6 +168,72 @@ test bench-1.5 {a garbled sweep stops the bench writer} -setup {
     set deck [file join [makeDirectory bench] mirror.spice]
 } -body {
     lassign [writer [file join $cases sweep_garbled] {benches mirror.tcl} $deck] status output
+    list [expr {$status != 0}] [file exists $deck]
+} -cleanup {
+    removeDirectory bench
+} -result {1 0}
+
+# -----------------------------------------------------------------------------
+# Pair bench
+# -----------------------------------------------------------------------------
+
+test pair-bench-1.1 {one instance, two drain senses and one balance per pair cell} -setup {
+    set deck [file join [makeDirectory bench] pair.spice]
+} -body {
+    lassign [writer $root {benches pair.tcl} $deck] status output
+    set text [read_text $deck]
+    list $status \
+        [count_lines $text {^X\d+ ina\d+ inb\d+ outa\d+ outb\d+ tail\d+ }] \
+        [count_lines $text {^Vs[ab]\d+ d[ab]\d+ out[ab]\d+ 0$}] \
+        [count_lines $text {^\s+print balance$}] \
+        [count_lines $text {^\s+print offset$}] \
+        [string match "\\**" [string index $text 0]]
+} -cleanup {
+    removeDirectory bench
+} -result [list 0 [llength $pairs] [expr {2 * [llength $pairs]}] [llength $pairs] [llength $pairs] 1]
+
+test pair-bench-1.2 {the input halves carry the differential source with opposite signs} -setup {
+    set deck [file join [makeDirectory bench] pair.spice]
+} -body {
+    writer $root {benches pair.tcl} $deck
+    set text [read_text $deck]
+    list [count_lines $text {^Ea\d+ ina\d+ cm\d+ vid 0 0\.5$}] \
+         [count_lines $text {^Eb\d+ inb\d+ cm\d+ vid 0 -0\.5$}] \
+         [regexp {\ndc Vid -0\.1 0\.1 0\.0005\n} $text]
+} -cleanup {
+    removeDirectory bench
+} -result [list [llength $pairs] [llength $pairs] 1]
+
+test pair-bench-1.3 {a tail device gets a bench diode, a tail-less pair an ideal tail} -setup {
+    set deck [file join [makeDirectory bench] pair.spice]
+} -body {
+    writer $root {benches pair.tcl} $deck
+    set text [read_text $deck]
+    list [count_lines $text {^XD\d+ bias\d+ bias\d+ }] \
+         [count_lines $text {^Itail\d+ }] \
+         [regexp {\nX1 ina1 inb1 outa1 outb1 tail1 0 pair_nlvt_min\nItail1 tail1 0 \{2\*2\*iunit\}\n} $text] \
+         [regexp {\nX3 ina3 inb3 outa3 outb3 tail3 bias3 vdd pair_plvt_large\nXD3 bias3 bias3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=1\nIbias3 bias3 0 \{2\*16\*iunit/4\}\n} $text]
+} -cleanup {
+    removeDirectory bench
+} -result [list [llength $tailed] [expr {[llength $pairs] - [llength $tailed]}] 1 1]
+
+test pair-bench-1.4 {a sweep with no pair writes no deck} -setup {
+    set deck [file join [makeDirectory bench] pair.spice]
+} -body {
+    lassign [writer [file join $cases sweep_no_mirror] {benches pair.tcl} $deck] status output
+    list [expr {$status != 0}] [file exists $deck]
+} -cleanup {
+    removeDirectory bench
+} -result {1 0}
+
+test pair-bench-1.5 {a missing output argument is refused} -body {
+    lindex [writer $root {benches pair.tcl}] 0
+} -result 2
+
+test pair-bench-1.6 {a garbled sweep stops the pair bench writer} -setup {
+    set deck [file join [makeDirectory bench] pair.spice]
+} -body {
+    lassign [writer [file join $cases sweep_garbled] {benches pair.tcl} $deck] status output
     list [expr {$status != 0}] [file exists $deck]
 } -cleanup {
     removeDirectory bench
