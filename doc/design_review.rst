@@ -5,24 +5,240 @@ Design Review Table
 1. Scope
 ========
 
-This table follows every finding against the plan to its fix and to the test
-or run that covers it. The findings R1 to R12 of the plan's own review are
-not entered yet; they come with the capacitor array and sizing work. The
-cases of the second review of the plan are entered as they are taken up.
+This table follows every finding against the band-pass plan to its fix and to
+the test or run that covers it. A finding whose test does not exist yet names
+the step of the plan's delivery order that adds it. The steps are numbered as
+in the plan.
 
-2. Second Review of the Plan
+====== ==========================================================================
+Step   Contents
+====== ==========================================================================
+1      library core, CI and sign-off of the primitive sweep
+2      capacitor arrays, the primitives' benches and the gm/ID sizing script
+3      band-pass schematic and benches, signed off on the schematic
+4      band-pass layout, the ring check and the three planted faults
+5      crossing study and datasheet
+6      single-slope ADC, after its own review
+====== ==========================================================================
+
+2. Findings Before Design
+=========================
+
+The twelve findings below were raised against the plan before design work
+started. Step 2 covers the Early voltages of R3, the bottom-plate orientation
+of R4, the capacitor array of R9 and the run time of R11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With every nfet body on vss the K device's source step is UT ln(K), not
+       n UT ln(K), the tails sit at a lower VDS than the gate-line diode, and
+       f0 at code 31 falls to 7.0 to 8.0 kHz at ss.
+     - breaks f0_high
+     - R and the unit ratio are taken from a simulated reference, the diode is
+       held at the tails' VDS, and code 31 is placed at 12.8 to 14.0 kHz at tt.
+     - Not built yet. The tune bench at ss and cold and the comparison of Iref
+       with UT ln(K)/R come with step 3, the loop_mirror_halved fault with
+       step 4 and the crossing run with step 5. The gm/ID tables of step 2
+       give the pairs' gm/ID (doc/sizing.rst).
+   * - R2
+     - The negative pair's tail followed the Q code alone, so Q changed tenfold
+       between the 1 kHz and 8 kHz settings.
+     - breaks q_high, stable
+     - The negative pair's tail is the product of both codes, with two series
+       switches per fraction, and is off at f0 code 0.
+     - Not built yet. The tune bench's spread of Q over the f0 codes and the
+       ringdown at f0 code 1 come with step 3.
+   * - R3
+     - The Q law left out drain conductance. At L = 1 um the Early voltages of
+       2.2 to 2.7 V hold Q at code 15 near 5.
+     - breaks q_high at short L
+     - Q = sqrt(Gm1 Gm2)/(Gl - Gx + Go), loop, loss and negative pairs and the
+       loads at L of at least 4 um, and the top r placed from simulated Q.
+     - Early voltages of all three device types at L from the smallest to 4 um
+       and at all five corners, from the gm/ID tables of ``sizing/gmid.tcl``
+       (doc/sizing.rst, section 3). Q at the five corners comes with the tune
+       bench of step 3.
+   * - R4
+     - The common-mode loops had no compensation, and bottom plates on one line
+       convert common mode into a differential signal.
+     - risks cm_quiet, stable
+     - Grounded MIM of 0.5 to 1 pF per line, the amplifier's tail switched with
+       the f0 code, and half of each node's MIM units turned each way.
+     - The ``both`` option of ``capacitor_array`` draws half of each
+       capacitor's units turned the other way, with centroid tests in
+       tests/capacitor.test. The capacitor bench prints each such array's
+       ``plate_imbalance`` after extraction (doc/primitives.rst). The loop-gain
+       run and cm_quiet come with step 3.
+   * - R5
+     - The reference's mismatch is common to every tail and was left out of
+       sigma of f0, which reached 5.8% at code 2 with 18 um2 devices.
+     - breaks f0_sigma_1k
+     - The gate-line diode is drawn at about 75 um2, the K device at about
+       600 um2, and the reference's PMOS mirror alike.
+     - Not built yet. The match bench at tt over 30 samples and the bias-only
+       deck come with step 3. The mirror cells' sigma of step 2
+       (doc/primitives.rst) shows the area law these sizes rest on.
+   * - R6
+     - The lowest f0 code pointed at code 0, the off state.
+     - breaks f0_low, stable
+     - Code 0 is off and the lowest f0 code is 1. Benches print the codes they
+       used.
+     - Not built yet. The unit test of every bench's code range and the
+       planted case with three times the unit current come with step 3.
+   * - R7
+     - An off pfet_01v8_lvt passes 1.2 nA per square at ff and 85 C, so a wide
+       load lifts a line to vdd at f0 code 1.
+     - breaks rows at ff and 85 C
+     - Loads of W/L at most 1.
+     - Not built yet. Tune and ringdown at code 1 at hot come with step 3, the
+       ff, 85 C, 0.95 V crossing with step 5.
+   * - R8
+     - A THD grid ending at 80 mV does not bracket 1%.
+     - breaks thd_1k, thd_8k
+     - At most four amplitudes from 10 to 320 mV, interpolation in log
+       amplitude and log THD, and 320 mV printed as a lower bound.
+     - Not built yet. The thd bench comes with step 3.
+   * - R9
+     - The area budget counted MIM plate area only, so full dummy units and
+       wide units push the block toward the area limit.
+     - risks area
+     - Units of 7 to 10 um with narrow dummy strips, the negative pair's tail as
+       weighted devices, and at least 15% margin.
+     - The ``strip`` dummies of ``capacitor_array`` and the sweep's arrays with
+       both dummy kinds, whose areas signoff reports (doc/primitives.rst). The
+       block's area comes with step 4.
+   * - R10
+     - At 85 C, 4 UT is 123 mV against a tail VDS of 150 mV.
+     - minor
+     - Vcm = VGS + 0.2 V.
+     - Not built yet. The tail headroom figure comes with step 3, the crossing
+       runs with step 5.
+   * - R11
+     - One ngspice start takes 9 to 12 s, and the whole CI run was estimated at
+       45 to 55 minutes on 2 cores.
+     - risks the CI limit
+     - One ngspice session a bench, loops bounded by count, and the run time
+       under two cores measured whenever benches are added.
+     - The time printed at the end of every CI log. The run under two cores
+       with the benches of step 2 is given in doc/primitives.rst.
+   * - R12
+     - The supply table understated the loss and negative pairs at 62 nA.
+     - minor
+     - The table was corrected.
+     - Not built yet. The supply bench comes with step 3.
+
+3. Feasibility Run
+==================
+
+The three findings below came from the transistor-level run of the signal
+core after the first landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Drain conductance came to 0.023 Gm, so r = 0.88 gave Q of 11.4.
+     - shifts the Q code
+     - The top r is placed near 0.86 from simulated Q.
+     - Not built yet. Tune at the five corners and ringdown's q_ring come with
+       step 3.
+   * - F2
+     - With a real common-mode loop the tails keep about 95 mV at -40 C
+       against 4 UT of 80 mV.
+     - risks every row at cold
+     - Amplifier offset below 10 mV, Vcm from the replica, and the own row
+       tail_headroom of at least 4 UT.
+     - Not built yet. The supply bench's tail headroom comes with step 3, the
+       ss, -40 C, 0.95 V crossing with step 5.
+   * - F3
+     - The input pair compresses by 1 dB near 30 mV, long before 1% THD.
+     - none for the rows
+     - The datasheet gives the 1 dB point beside the THD level.
+     - Not built yet. The thd bench's gain at each amplitude comes with step 3.
+
+4. Review of the Schematic Steps
+================================
+
+The five findings below were raised against the work items of steps 3 and 4
+and the sign-off command's manual.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Narrowing the stable row's pending key would leave stable_mc uncovered.
+     - sign-off fails
+     - The key is split into stable and stable_mc.
+     - Not built yet. The schematic step's verdict, step 3.
+   * - N2
+     - The locked pending list admits no new row for the missing layout or a
+       crossing miss.
+     - lock fails
+     - The bandpass drc, lvs and pex rows are dropped while there is no
+       layout, and crossing misses go into the study's row.
+     - The lock check of every configuration, run in CI from step 1 on.
+   * - N3
+     - An own common-mode margin row could be neither pending nor measured.
+     - sign-off fails
+     - ``bandpass:spec:cm_margin*`` is in the locked pending list, and the loop
+       gain is measured by a command bench on a copy of the netlist.
+     - Not built yet. The row cm_margin comes with step 3.
+   * - N4
+     - q_step cannot be measured from three Q codes.
+     - breaks q_step
+     - The tune bench runs all 16 Q codes at the 1 kHz and 8 kHz settings.
+     - Not built yet. The tune bench's own tests, step 3.
+   * - N5
+     - At the top of the old code-31 window the loop_mirror_halved fault left
+       f0 at 8.1 kHz at ss, so it passed.
+     - fault not caught
+     - The window is 12.8 to 14.0 kHz at tt.
+     - Not built yet. The loop_mirror_halved fault entry, step 4, and the
+       crossing run, step 5.
+
+5. Second Review of the Plan
 ============================
 
-The cases below were raised by reading the plan, and each is answered by the
-shortest simulation that would show it once the block it concerns exists.
+The case below was raised by reading the plan, and it is answered by the
+shortest simulation that would show it once the block exists.
 
-===== ============================================ ======== ================================================ ==========================================
-Case  Failing case                                 Severity Fix                                              Covered by
-===== ============================================ ======== ================================================ ==========================================
-S1    One f0 bit's share of the negative pair's    breaks   At the highest Q code the ringdown and match     Not built yet. The rows stable and
-      tail 25% strong (7.5 mV of VT between its    stable   benches also run f0 codes 2, 4, 8 and 16 and     stable_mc stay in signoff/pending with this
-      unlike device sizes) sets r = 1.10 at f0     rows     report the worst, and the phase is required to   rule in their reason. The benches come with
-      code 4, past 1 + Go/Gl = 1.07. The benches            fall through f0 at every f0 code and corner.     the band-pass schematic step of the plan.
-      as planned run only codes 1, 2, 19 and 31,
-      so the oscillation goes unseen.
-===== ============================================ ======== ================================================ ==========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - One f0 bit's share of the negative pair's tail 25% strong (7.5 mV of VT
+       between its unlike device sizes) sets r = 1.10 at f0 code 4, past
+       1 + Go/Gl = 1.07. The benches as planned run only codes 1, 2, 19 and
+       31, so the oscillation goes unseen.
+     - breaks stable, stable_mc
+     - At the highest Q code the ringdown and match benches also run f0 codes
+       2, 4, 8 and 16 and report the worst, and the phase is required to fall
+       through f0 at every f0 code and corner.
+     - Not built yet. The rows stable and stable_mc stay in signoff/pending
+       with this rule in their reason. The benches come with step 3.

@@ -1,0 +1,267 @@
+==========================
+gm/ID Tables, sky130A
+==========================
+
+1. Design
+=========
+
+The band-pass devices are sized from gm/ID tables of the three kit devices
+that the library draws. ``sizing/gmid.tcl`` runs ngspice DC sweeps of each
+device at several lengths and at every corner of the specification, reads the
+operating point that ngspice reports for every device (id, gm, gds, vth and
+cgg), and writes one table per device, length and corner. The same file holds
+the queries that turn a current and a gm/ID target into a width.
+
+Each corner is one ngspice session. Its deck loads the kit from
+``libs.tech/combined/sky130.lib.spice`` under ``PDK_ROOT`` and holds every
+device and length on one gate source, which is swept from -0.6 V to 1.0 V in
+5 mV steps. The body is on the source, and the drain is held at a fixed VDS
+of 0.3 V. For the PMOS the gate and drain are mirrored about vdd, so the sweep
+voltage is VSG. At most two sessions run at a time. ``make sizing`` writes the
+full set under ``build/gmid``, and options restrict the run for tests.
+
+======================================= ===========================================
+Command                                 Result
+======================================= ===========================================
+``tclsh sizing/gmid.tcl OUTDIR``        every device, length and corner
+``-devices "nlvt plvt"``                only these device types
+``-lengths "1 4"``                      only these lengths, for every selected type
+``-corners "tt cold"``                  only these corners
+``-vds 0.5``                            another drain voltage (V)
+======================================= ===========================================
+
+VDS of 0.3 V lies in the middle of the 0.15 to 0.5 V at which the pairs and
+tails of the band-pass sit. It is above 4 UT at every corner (123 mV at
+85 C), so gds is set by channel-length modulation and DIBL and not by the
+exp(-VDS/UT) term of a device near the linear region. Near the top of the rail
+the devices leave saturation at this VDS, so gds/ID in the last rows describes
+the linear region. No band-pass device is biased there.
+
+2. Devices and Corners
+======================
+
+The devices are swept at one width each, inside one bin of the kit's model.
+The native device's model bins end at about 0.9 um and the project allows it
+from 0.5 to 0.9 um, so it is swept at those two lengths only. Its threshold is
+near -0.19 V at L = 0.5 um, so its table starts at VGS = -0.6 V, where it is
+in weak inversion. The lvt tables cover the rail, VGS (VSG) from 0 to 1.0 V.
+
+======== ============================= ======= =================== ================ ======
+Type     Kit device                    W (um)  L (um)              Gate (V)         Rows
+======== ============================= ======= =================== ================ ======
+nlvt     sky130_fd_pr__nfet_01v8_lvt   4       0.35, 1, 2, 4, 8    VGS 0 to 1.0     201
+plvt     sky130_fd_pr__pfet_01v8_lvt   4       0.35, 1, 2, 4, 8    VSG 0 to 1.0     201
+nnative  sky130_fd_pr__nfet_03v3_nvt   5       0.5, 0.9            VGS -0.6 to 1.0  321
+======== ============================= ======= =================== ================ ======
+
+The corners are those of the band-pass specification, all at VDD = 1.0 V.
+
+====== ======= ============
+Corner Process Temperature
+====== ======= ============
+tt     tt      27 C
+ss     ss      27 C
+ff     ff      27 C
+cold   tt      -40 C
+hot    tt      85 C
+====== ======= ============
+
+3. Table Format
+===============
+
+A table is a text file ``OUTDIR/CORNER/TYPE_lL.tab``, with the point of L
+written as ``p`` (``build/gmid/tt/nlvt_l0p35.tab``). Its first line is
+``# gm/ID table written by sizing/gmid.tcl``. Header lines of the form
+``# key value`` follow, then one row per gate voltage, and the file ends with
+the line ``# end``. The header keys are listed below.
+
+======== =========================================================
+Key      Value
+======== =========================================================
+device   type (nlvt, plvt, nnative)
+model    kit device
+l        length (um)
+w        width of the swept device (um)
+vds      drain voltage, VSD for the PMOS (V)
+corner   corner name
+process  model corner loaded from the kit
+temp     temperature (C)
+vdd      rail (V)
+rows     number of rows
+columns  column names
+units    column units
+======== =========================================================
+
+The columns of a row are given per unit width where that applies.
+
+======== ======= ===========================================================
+Column   Unit    Quantity
+======== ======= ===========================================================
+vgs      V       gate voltage, named vsg in a PMOS table
+id_w     A/um    drain current over W
+gm_id    1/V     gm over ID
+gds_id   1/V     gds over ID, the inverse of the Early voltage
+vth      V       threshold that ngspice reports, positive for the PMOS
+cgg_w    F/um    total gate capacitance over W
+======== ======= ===========================================================
+
+The script stops with a non-zero exit on an ngspice error, a missing vector,
+a non-finite value or a non-positive current, gm, gds or cgg. Every table is
+read back with the loader before the script ends.
+
+4. Queries
+==========
+
+The procedures below are sourced from ``sizing/gmid.tcl`` without running
+the sweep. A library is every table of one corner in one folder.
+
+===================================================== ==========================================================
+Procedure                                             Result
+===================================================== ==========================================================
+``gmid::load PATH``                                   one table, checked
+``gmid::library FOLDER``                              every table of the folder, by type and L
+``gmid::width LIBRARY TYPE L ID GMID``                W (um), gate voltage, gm, gds, Early voltage, vth and cgg
+``gmid::density LIBRARY TYPE L ID_W``                 a row interpolated at a current density
+``gmid::smallest LIBRARY TYPE L ID GMID WIDTHS``      the smallest of the candidate widths that meets the gm/ID target
+===================================================== ==========================================================
+
+``gmid::width`` searches from the row of largest gm/ID, the weak-inversion
+plateau, to the last row, where gm/ID falls monotonically. It interpolates
+linearly in gm/ID and in the logarithm of ID/W, and W is ID over the
+interpolated ID/W. Every failure carries the error code ``GMID`` and a kind.
+
+=========== ==================================================================
+Kind        Cause
+=========== ==================================================================
+MISSING     no table file, or no table in the folder
+HEADER      a first line from another writer, a missing, unknown or repeated key, or a bad value
+GARBLED     a row that does not hold six numbers, or a header line among the rows
+TRUNCATED   no ``# end`` line, or fewer rows than the header gives
+FINITE      a value that is not finite
+MONOTONIC   gate voltage or ID/W not rising, or gm/ID rising above its peak
+VALUE       a non-positive ID/W, gm/ID, gds/ID or cgg/W
+DEVICE      an unknown device, or one without a table in the library
+LENGTH      no table at that L
+RANGE       gm/ID above the plateau or below the strong-inversion end, or ID/W outside the table
+CANDIDATE   no candidate width, or none that meets the target
+ARGUMENT    a current, width or target that is not a positive number
+=========== ==================================================================
+
+5. Key Figures at tt
+====================
+
+The figures in this section and the next were read from the tables that
+``make sizing`` wrote (``tclsh sizing/gmid.tcl build/gmid``) on the work tree
+on top of commit 9db295d. The Early voltage is read at 2 nA/um, the density
+of a loop pair device at the 8 kHz setting (32.5 nA in the 16 um of a
+16/4 um pair). The plateau is the largest gm/ID of the table, which lies in
+its first row for every device.
+
+======== ======== ============ ============== ============== ============
+Type     L (um)   Plateau      gm/ID at       Gate voltage   Early
+                  gm/ID (1/V)  1 nA/um (1/V)  at 1 nA/um (V) voltage (V)
+======== ======== ============ ============== ============== ============
+nlvt     0.35     28.0         27.5           0.269          1.71
+nlvt     1        30.2         29.0           0.265          2.15
+nlvt     2        31.4         29.5           0.271          3.17
+nlvt     4        32.7         29.7           0.280          4.04
+nlvt     8        32.7         28.8           0.299          4.17
+plvt     0.35     24.7         24.2           0.027          0.47
+plvt     1        25.6         22.8           0.217          1.55
+plvt     2        27.1         22.0           0.254          3.25
+plvt     4        27.2         20.9           0.293          6.67
+plvt     8        27.2         19.9           0.339          11.55
+nnative  0.5      25.3         25.1           -0.452         0.31
+nnative  0.9      34.1         32.6           -0.209         0.59
+======== ======== ============ ============== ============== ============
+
+The nlvt figures agree with the plan's gm/ID of about 28 /V at the pairs'
+bias. The plvt leaves its plateau at much lower densities than the nlvt. At
+1 nA/um and L of 1 um or more, a plvt runs at 73 to 89% of its plateau
+gm/ID, against 88 to 96% for the nlvt. At L = 0.35 um
+the plvt already carries 0.5 nA/um at VSG = 0. The native device at
+L = 0.5 um has an Early voltage of only 0.31 V at this VDS, and 0.59 V at
+0.9 um, so the follower's output conductance is far from negligible.
+
+The corner spread at L = 4 um and 2 nA/um is given below. ss and ff move the
+gate voltage but barely change gm/ID or the Early voltage, and temperature
+moves both.
+
+======== ====== ============= ============
+Type     Corner gm/ID (1/V)   Early (V)
+======== ====== ============= ============
+nlvt     tt     28.8          4.04
+nlvt     ss     28.8          4.04
+nlvt     ff     28.8          4.04
+nlvt     cold   34.4          3.25
+nlvt     hot    24.8          4.69
+plvt     tt     19.9          6.67
+plvt     ss     20.0          6.61
+plvt     ff     19.7          6.74
+plvt     cold   21.8          5.85
+plvt     hot    18.3          7.20
+======== ====== ============= ============
+
+6. Early Voltage Against the Plan
+=================================
+
+The plan gives Early voltages at nanoampere bias for the Q law. The table
+below compares them with the tables at 2 nA/um and with a second run at
+VDS = 0.5 V, made on the same work tree by
+``tclsh sizing/gmid.tcl build/gmid_vds0p5 -corners tt -devices "nlvt plvt" -lengths "1 4" -vds 0.5``.
+
+======== ======== ========== ================ ================
+Type     L (um)   Plan (V)   VDS 0.3 V (V)    VDS 0.5 V (V)
+======== ======== ========== ================ ================
+nlvt     1        2.7        2.15             2.44
+nlvt     4        5.5        4.04             4.38
+plvt     1        2.2        1.55             2.02
+plvt     4        8.0        6.67             9.18
+======== ======== ========== ================ ================
+
+At the tables' VDS every Early voltage is 17 to 30% below the plan's, so the
+drain conductance on the band-pass nodes is 1.2 to 1.4 times what the plan's
+figures give. The Early voltage rises with VDS. At 0.5 V the plvt at 4 um
+exceeds the plan's figure, while the nlvt at 4 um stays 20% below it, so the
+nlvt at L = 4 um is the real difference and not only a matter of bias. The
+figures change little between 1 and 2 nA/um. The top Q code is placed from
+simulated Q, which holds the real drain conductance.
+
+7. Checks
+=========
+
+The tables are checked by two test files that ``tclsh tests/run.tcl`` runs.
+``tests/gmid.test`` needs no ngspice. It reads the fixture
+``tests/cases/gmid/nlvt_l1.tab``, which the script itself wrote, and covers
+every error kind, a case just past each limit of the width query and the
+smallest-width query with its candidates in both orders.
+``tests/gmid_sim.test`` runs the script for nlvt at L = 1 um and tt, then a
+second ngspice session on the same device at W = 4 um. It sweeps VGS by 1 mV
+each way at 2.5, 10 and 40 nA, and VDS by 5 mV each way at 10 nA. The hand
+calculation takes n from the slope of ln ID over VGS in the fixture (n of
+1.332 at VGS = 0.265 V). Both files print the figures listed below.
+
+=================================================== ========== ===========================
+Check                                               Tolerance  Result
+=================================================== ========== ===========================
+gm/ID against 1/(n UT) at 1 nA/um                   5%         29.020 against 29.019 /V
+gm against a difference of ID at 2.5, 10 and 40 nA  2%         within 0.02%
+Early voltage against the slope of ID at 10 nA      10%        2.149 against 2.149 V
+=================================================== ========== ===========================
+
+8. Limits
+=========
+
+The tables hold one width per device, and a query scales them to other
+widths. The threshold moves with W across the model bins, so the gate voltage
+and vth that a query returns hold for the table's W only. A sized device far
+from that width, above all in another bin, must be confirmed by simulation.
+
+The body is on the source in every table. The band-pass ties every NMOS body
+to vss, so the pairs, whose sources sit on the tail node, and the native
+follower see a source-body voltage that the tables leave out. Their threshold
+is higher than the tables' and their n slightly lower.
+
+The default ngspice reltol leaves errors of a few 1e-4 in ID along a sweep,
+which a difference over a few millivolts turns into percent, so the decks
+tighten it to 1e-6.

@@ -60,6 +60,7 @@ The folders are listed below.
 | layout/primitives/  | the Magic Tcl primitive library                         |
 | layout/             | the sweep list, its Magic build and the configuration writer |
 | benches/            | testbench writers                                       |
+| sizing/             | the gm/ID tables and width queries (doc/sizing.rst)     |
 | signoff/            | configurations, locked limits and the open rows         |
 | tests/              | unit tests; tests/cases/ for own inputs                 |
 | doc/                | datasheets and the design review table                  |
