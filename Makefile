@@ -16,7 +16,7 @@ export PDK_ROOT PDK
 # Build
 # -----------------------------------------------------------------------------
 
-.PHONY: all layout netlist bench sizing config drc lvs signoff summary unit test clean
+.PHONY: all layout netlist bench sizing config datasheet drc lvs signoff summary unit test clean
 
 all: layout bench sizing signoff summary
 
@@ -34,7 +34,7 @@ BENCHES  := mirror pair capacitor
 
 bench: $(BENCHES:%=build/bench/%.spice)
 
-build/bench/%.spice: benches/%.tcl layout/sweep.tcl
+build/bench/%.spice: benches/%.tcl layout/sweep.tcl $(LIBRARY)
 	tclsh $< $@
 
 # gm/ID tables of every device type at every corner of the band-pass table
@@ -59,6 +59,13 @@ signoff: layout bench
 	    signoff run $$config > build/signoff-$$name.txt 2>&1 || status=1; \
 	    cat build/signoff-$$name.txt; \
 	done; exit $$status
+
+# Tables of doc/primitives_results.rst from the last whole sign-off run
+datasheet:
+	@run="signoff run signoff/primitives.toml on commit $$(git rev-parse --short HEAD)"; \
+	test -z "$$(git status --porcelain)" || run="$$run with uncommitted changes"; \
+	tclsh doc/datasheet.tcl "$$run" > build/primitives_results.rst && \
+	mv build/primitives_results.rst doc/primitives_results.rst
 
 drc lvs: layout bench
 	@for config in $(CONFIGS); do signoff run $$config --only $@ || exit 1; done

@@ -30,4 +30,16 @@ set sweep {
     ring_nw_small     ring_nwell            {inner {1 1}   width 0.41 net vdd  probe {type plvt w 0.42 l 0.35 nf 1}}
     ring_nw_wide      ring_nwell            {inner {20 8}  width 1    net vdd  probe {type plvt w 1 l 1 nf 1}}
     ring_nw_tall      ring_nwell            {inner {3 30}  width 0.5  net vpwr probe {type plvt w 2 l 0.5 nf 2}}
+
+    cap_ab_8u         capacitor_array       {unit {8 8}   rows 4 dummy strip caps {
+                                                 {top ap bottom an units 8 both 1} {top bp bottom bn units 8 both 1}}}
+    cap_124_10u       capacitor_array       {unit {10 10} rows 3 dummy unit caps {
+                                                 {top t1 bottom com units 1} {top t2 bottom com units 2}
+                                                 {top t4 bottom com units 4}}}
+    cap_min_2u        capacitor_array       {unit {2 2}   rows 4 dummy unit caps {
+                                                 {top ap bottom an units 8 both 1} {top bp bottom bn units 8 both 1}}}
+    cap_max_30u       capacitor_array       {unit {30 30} rows 1 dummy strip caps {
+                                                 {top t1 bottom com units 1} {top t2 bottom com units 2}}}
+    cap_rect_7x9      capacitor_array       {unit {7 9}   rows 2 dummy strip caps {
+                                                 {top x1 bottom com units 2} {top x3 bottom com units 6}}}
 }

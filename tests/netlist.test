@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set library [file join $root layout primitives]
-set parts   {params pattern generators ring netlist}
+set parts   {params pattern generators ring capacitor netlist}
 
 foreach part $parts {
     source [file join $library $part.tcl]
@@ -42,21 +42,51 @@ proc sorted {fingers} {
     lsort -stride 2 -index 0 $fingers
 }
 
-# Fingers per device in the netlist, keyed by {d g s b model w l}
+# Fingers per device in the netlist, keyed by {d g s b model w l}, or units
+# per capacitor keyed by {top bottom model w l}
 proc netlist_fingers {generator params} {
     set fingers [dict create]
     foreach line [lindex [prim::netlist::devices $generator $params] 1] {
-        if {![regexp {^X\S+\s+(\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+) m=(\d+)$} \
+        if {[regexp {^X\S+\s+(\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+) m=(\d+)$} \
                 $line -> d g s b model w l multiplier]} {
+            dict incr fingers [list $d $g $s $b $model $w $l] $multiplier
+        } elseif {[regexp {^X\S+\s+(\S+) (\S+) (\S+) w=(\S+) l=(\S+) m=(\d+)$} \
+                $line -> top bottom model w l multiplier]} {
+            dict incr fingers [list $top $bottom $model [expr {double($w)}] [expr {double($l)}]] $multiplier
+        } else {
             error "unreadable device line '$line'"
         }
-        dict incr fingers [list $d $g $s $b $model $w $l] $multiplier
     }
     return [sorted $fingers]
 }
 
+# Units per capacitor in the placement, strips counted from the grid's sides
+proc placed_units {params} {
+    set plan [prim::capacitor_array::plan $params]
+    set params [dict get $plan params]
+    set grid [dict get $plan grid]
+    set model [dict get $params device]
+    lassign [lmap value [dict get $plan unit] {expr {double($value)}}] w l
+    set units [dict create]
+    dict for {name nets} [dict get $plan names] {
+        set count [prim::pattern::count $grid $name]
+        if {$count} {
+            dict incr units [list {*}$nets $model $w $l] $count
+        }
+    }
+    if {[dict get $plan dummy] eq "strip"} {
+        set rail [dict get $plan rail]
+        dict incr units [list $rail $rail $model $w 1.0] [expr {2 * [llength [lindex $grid 0]]}]
+        dict incr units [list $rail $rail $model 1.0 $l] [expr {2 * [llength $grid]}]
+    }
+    return [sorted $units]
+}
+
 # Fingers per device in the placement, from the generator's own plan
 proc placed_fingers {generator params} {
+    if {$generator eq "capacitor_array"} {
+        return [placed_units $params]
+    }
     if {$generator in {ring_substrate ring_nwell}} {
         set kind [expr {$generator eq "ring_substrate" ? "p" : "n"}]
         set device [prim::ring::probe $kind $params]
@@ -103,14 +133,14 @@ test load-1.1 {the netlist parts load in an interpreter without Magic} -body {
             $child eval [list source [file join $library $part.tcl]]
         }
         list [$child eval {info commands ::box}] [lmap name {
-            device mirror_interdigitated mirror_centroid pair ring_substrate ring_nwell
+            device mirror_interdigitated mirror_centroid pair ring_substrate ring_nwell capacitor_array
         } {
             llength [$child eval [list info procs ::prim::$name]]
         }]
     } finally {
         interp delete $child
     }
-} -result {{} {1 1 1 1 1 1}}
+} -result {{} {1 1 1 1 1 1 1}}
 
 # -----------------------------------------------------------------------------
 # Multipliers
@@ -250,11 +280,66 @@ test sweep-1.1 {every sweep cell has as many fingers per device as its placement
     list $checked $faults
 } -result [list [expr {[llength $sweep] / 3}] {}]
 
+test sweep-1.3 {the comparison sees a capacitor's unit count} -body {
+    set params {unit {8 8} rows 2 caps {{top a bottom b units 4} {top c bottom b units 4}}}
+    set placed [placed_fingers capacitor_array $params]
+    set caps {{top a bottom b units 4} {top c bottom b units 6}}
+    expr {[netlist_fingers capacitor_array [dict replace $params caps $caps]] eq $placed}
+} -result 0
+
 test sweep-1.2 {the comparison sees a wrong dummy count} -body {
     set params {type nlvt w 1 l 1 nf 2 ratio {2 2} dummies 2}
     set placed [placed_fingers mirror_interdigitated [dict replace $params dummies 1]]
     expr {[netlist_fingers mirror_interdigitated $params] eq $placed}
 } -result 0
+
+# -----------------------------------------------------------------------------
+# Capacitor arrays
+# -----------------------------------------------------------------------------
+
+set floating {unit {8 8} rows 4 dummy strip caps {
+    {top ap bottom an units 8 both 1} {top bp bottom bn units 8 both 1}}}
+set ratioed {unit {10 10} rows 3 caps {
+    {top t1 bottom com units 1} {top t2 bottom com units 2} {top t4 bottom com units 4}}}
+
+test capnet-1.1 {both orientations give one line each, top plate first, with half the units} -body {
+    lrange [split [prim::netlist::spice capacitor_array cap $floating] \n] 2 5
+} -result {{XA      ap an sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=4} {XA_T    an ap sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=4} {XB      bp bn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=4} {XB_T    bn bp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=4}}
+
+test capnet-1.2 {strips line the four sides of a four by four array} -body {
+    multipliers [prim::netlist::spice capacitor_array cap $floating]
+} -result {A 4 A_T 4 B 4 B_T 4 STRIPX 8 STRIPY 8}
+
+test capnet-1.3 {1:2:4 in three rows has two spare units and a ring of sixteen} -body {
+    multipliers [prim::netlist::spice capacitor_array cap $ratioed]
+} -result {A 1 B 2 C 4 DUMMY 18}
+
+test capnet-1.4 {an odd count widens four columns to five, and strips follow} -body {
+    multipliers [prim::netlist::spice capacitor_array cap {unit {2 2} rows 3 dummy strip caps {
+        {top t1 bottom com units 1} {top t2 bottom com units 2} {top t4 bottom com units 4}
+        {top t8 bottom com units 8}}}]
+} -result {A 1 B 2 C 4 E 8 STRIPX 10 STRIPY 6}
+
+test capnet-1.5 {ports follow the first appearance of each net, then the dummy net} -body {
+    subckt [prim::netlist::spice capacitor_array cap_124 $ratioed]
+} -result {.subckt cap_124 t1 com t2 t4 vss}
+
+test capnet-1.6 {the dummy net can be renamed} -body {
+    set text [prim::netlist::spice capacitor_array cap [dict replace $ratioed dummy_net gnd]]
+    list [subckt $text] [lindex [split $text \n] end-2]
+} -result {{.subckt cap t1 com t2 t4 gnd} {XDUMMY  gnd gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=18}}
+
+test capnet-1.7 {whole deck of a rectangular unit with strips} -body {
+    prim::netlist::spice capacitor_array cap_rect {unit {7 9} rows 2 dummy strip caps {
+        {top x1 bottom com units 2} {top x3 bottom com units 6}}}
+} -result {* cap_rect    written by layout/primitives/netlist.tcl from its parameters
+.subckt cap_rect x1 com x3 vss
+XA      x1 com sky130_fd_pr__cap_mim_m3_1 w=7 l=9 m=2
+XB      x3 com sky130_fd_pr__cap_mim_m3_1 w=7 l=9 m=6
+XSTRIPX vss vss sky130_fd_pr__cap_mim_m3_1 w=7 l=1 m=8
+XSTRIPY vss vss sky130_fd_pr__cap_mim_m3_1 w=1 l=9 m=4
+.ends cap_rect
+}
 
 # -----------------------------------------------------------------------------
 # Bad inputs
@@ -277,6 +362,14 @@ set cases {
     native-pair         pair                   {type nnative w 1 l 0.5 nf 1 tail 0}          type
     rows-not-dividing   mirror_centroid        {type nlvt w 1 l 1 nf 1 ratio {2 6} rows 3}   rows
     wrong-probe         ring_substrate         {inner {1 1} width 0.5 net vss probe {type plvt w 1 l 1 nf 1}} probe
+    cap-small-unit      capacitor_array        {unit {1.99 8} rows 1 caps {{top a bottom b units 2}}}  unit
+    cap-large-unit      capacitor_array        {unit {8 30.01} rows 1 caps {{top a bottom b units 2}}} unit
+    cap-nokit           capacitor_array        {unit {8 8} rows 1 caps {{top a bottom b units 2}} device nokit_cap} device
+    cap-no-caps         capacitor_array        {unit {8 8} rows 1}                                     caps
+    cap-no-unit         capacitor_array        {rows 1 caps {{top a bottom b units 2}}}                unit
+    cap-two-odd         capacitor_array        {unit {8 8} rows 1 caps {{top a bottom b units 1} {top c bottom d units 3}}} caps
+    cap-garbled         capacitor_array        {unit {8 8} rows}                                       params
+    cap-rail-net        capacitor_array        {unit {8 8} rows 1 caps {{top a bottom vss units 2}}}   dummy_net
 }
 
 foreach {id generator params key} $cases {

@@ -70,6 +70,7 @@ set status [catch {
         pair                   ok_pair      {type nlvt w 0.42 l 0.35 nf 1 tail 0}                 {ina inb outa outb tail vss}
         ring_substrate         ok_ring_sub  {inner {1 1} width 0.41 net vss}                      {vss}
         ring_nwell             ok_ring_nw   {inner {1 1} width 0.41 net vdd probe {type plvt w 0.42 l 0.35 nf 1}}  {d g s vdd}
+        capacitor_array        ok_cap       {unit {2 2} rows 2 caps {{top a bottom b units 2} {top c bottom b units 2}}}  {a b c vss}
     }
 
     foreach {generator cell params ports} $valid {
@@ -84,6 +85,12 @@ set status [catch {
         test draw-$generator.4 "$cell ports follow the netlist's port order" \
             -body [list lindex [prim::netlist::devices $generator $params] 0] -result $ports
     }
+
+    test draw-capacitor.1 {a capacitor array turned both ways with strips and its own dummy net} -body {
+        set result [attempt capacitor_array ok_cap_strip {unit {2.5 3} rows 2 dummy strip dummy_net gnd
+            caps {{top p bottom n units 4 both 1}}}]
+        list [dict get $result code] [dict get $result created] [magic_ports ok_cap_strip]
+    } -result {0 {ok_cap_strip prim_capm_w2p5_l3} {p n gnd}}
 
     test draw-split.1 {ratio 1:3 with nf 2 draws units of one finger} -body {
         dict get [attempt mirror_interdigitated ok_split {type nlvt w 0.55 l 0.35 nf 2 ratio {1 3}}] created
@@ -150,6 +157,26 @@ set status [catch {
         nw-garbled              ring_nwell             {inner {2 2} width}                                         params      "not a dictionary"
         mid-garbled-ratio       mirror_interdigitated  {type nlvt w 1.5 l 1 nf 2 ratio "\{1 4"}                    ratio       "*"
         sub-garbled-inner       ring_substrate         {inner "\{2 2" width 0.5 net vss}                           inner       "*"
+        cap-unit-small          capacitor_array        {unit {1.99 7} rows 1 caps {{top a bottom b units 2}}}      unit        "*out of range (2 to 30 um)"
+        cap-unit-large          capacitor_array        {unit {7 30.01} rows 1 caps {{top a bottom b units 2}}}     unit        "*out of range (2 to 30 um)"
+        cap-unit-grid           capacitor_array        {unit {7.005 7} rows 1 caps {{top a bottom b units 2}}}     unit        "*off the 0.01 um grid"
+        cap-unit-one            capacitor_array        {unit 7 rows 1 caps {{top a bottom b units 2}}}             unit        "expected {w l}*"
+        cap-unit-garbled        capacitor_array        {unit {7 x} rows 1 caps {{top a bottom b units 2}}}         unit        "*not a number"
+        cap-nokit               capacitor_array        {unit {7 7} rows 1 caps {{top a bottom b units 2}} device nokit_cap} device "unknown device 'nokit_cap'*"
+        cap-no-unit             capacitor_array        {rows 1 caps {{top a bottom b units 2}}}                    unit        missing
+        cap-no-caps             capacitor_array        {unit {7 7} rows 1}                                         caps        missing
+        cap-no-rows             capacitor_array        {unit {7 7} caps {{top a bottom b units 2}}}                rows        missing
+        cap-no-units            capacitor_array        {unit {7 7} rows 1 caps {{top a bottom b}}}                 caps        "*has no units"
+        cap-two-odd             capacitor_array        {unit {7 7} rows 1 caps {{top a bottom b units 1} {top c bottom d units 3}}} caps "*odd counts*"
+        cap-both-odd            capacitor_array        {unit {7 7} rows 1 caps {{top a bottom b units 3 both 1}}}  caps        "*even unit count*"
+        cap-rows-centre         capacitor_array        {unit {7 7} rows 2 caps {{top a bottom b units 1} {top c bottom b units 2}}} rows "*centre cell*"
+        cap-rows-many           capacitor_array        {unit {7 7} rows 3 caps {{top a bottom b units 2}}}         rows        "*from 1 to 2"
+        cap-dummy               capacitor_array        {unit {7 7} rows 1 dummy ring caps {{top a bottom b units 2}}} dummy    "*not unit or strip"
+        cap-dummy-net           capacitor_array        {unit {7 7} rows 1 caps {{top a bottom vss units 2}}}       dummy_net   "*also a capacitor net"
+        cap-odd-loop            capacitor_array        {unit {7 7} rows 2 caps {{top a bottom b units 2} {top b bottom c units 2} {top c bottom a units 2}}} caps "*odd number of nets*"
+        cap-thin-ring           capacitor_array        {unit {7 7} rows 1 ring_width 0.4 caps {{top a bottom b units 2}}} ring_width "*out of range*"
+        cap-garbled             capacitor_array        {unit {7 7} rows}                                           params      "not a dictionary"
+        cap-garbled-caps        capacitor_array        {unit {7 7} rows 1 caps {top "a}}                           caps        "*not a list of capacitors"
     }
 
     foreach {id generator params key detail} $cases {

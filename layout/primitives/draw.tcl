@@ -96,7 +96,8 @@ proc prim::draw::unit {device} {
     return $geometry
 }
 
-proc prim::draw::read_unit {path} {
+# Rectangles of a saved cell in um, keyed by layer
+proc prim::draw::read_shapes {path} {
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
@@ -113,6 +114,11 @@ proc prim::draw::read_unit {path} {
                 [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
         }
     }
+    return $shapes
+}
+
+proc prim::draw::read_unit {path} {
+    set shapes [read_shapes $path]
 
     # outline and diffusion extent
     set box {1e9 1e9 -1e9 -1e9}

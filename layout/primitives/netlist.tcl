@@ -12,6 +12,11 @@ proc prim::netlist::line {name d g s b device multiplier} {
         [dict get $device model] [dict get $device w] [dict get $device l] $multiplier]
 }
 
+proc prim::netlist::capacitor {name top bottom model w l multiplier} {
+    return [format "X%-6s %s %s %s w=%s l=%s m=%d" $name $top $bottom $model \
+        [format %g $w] [format %g $l] $multiplier]
+}
+
 proc prim::netlist::rail {device} {
     return [expr {[dict get $device kind] eq "n" ? "vss" : "vdd"}]
 }
@@ -19,7 +24,7 @@ proc prim::netlist::rail {device} {
 # The generator's own checks run first, so that no deck is written for a
 # request the generator refuses; only the counts below are worked out here.
 proc prim::netlist::devices {generator params} {
-    if {$generator in {device mirror_interdigitated mirror_centroid pair}} {
+    if {$generator in {device mirror_interdigitated mirror_centroid pair capacitor_array}} {
         prim::${generator}::plan $params
     }
     set params [prim::with_defaults $generator $params]
@@ -64,6 +69,56 @@ proc prim::netlist::devices {generator params} {
                 lappend lines [line TAIL tail vbias $rail $rail $tail_device \
                     [expr {[dict get $params tail_units] * [dict get $params tail_nf]}]]
                 lappend ports vbias
+            }
+            lappend ports $rail
+            return [list $ports $lines]
+        }
+        capacitor_array {
+            set model [dict get $params device]
+            lassign [lmap value [dict get $params unit] {expr {double($value)}}] w l
+            set rail [dict get $params dummy_net]
+            set ports {}
+            set lines {}
+            set total 0
+            set odd 0
+            set letters {A B C E F G H J}
+            foreach cap [dict get $params caps] letter [lrange $letters 0 [llength [dict get $params caps]]-1] {
+                set top [dict get $cap top]
+                set bottom [dict get $cap bottom]
+                set units [dict get $cap units]
+                foreach net [list $top $bottom] {
+                    if {$net ni $ports} {
+                        lappend ports $net
+                    }
+                }
+                if {[dict exists $cap both] && [dict get $cap both]} {
+                    set half [expr {$units / 2}]
+                    lappend lines [capacitor $letter $top $bottom $model $w $l $half] \
+                        [capacitor ${letter}_T $bottom $top $model $w $l $half]
+                    incr odd [expr {$half % 2}]
+                } else {
+                    lappend lines [capacitor $letter $top $bottom $model $w $l $units]
+                    incr odd [expr {$units % 2}]
+                }
+                incr total $units
+            }
+
+            # Dummy units fill the last row and, as a ring, the edge; strips
+            # of 1 um line the edge instead of the ring.
+            set rows [dict get $params rows]
+            set columns [expr {($total + $rows - 1) / $rows}]
+            if {$odd && $columns % 2 == 0} {
+                incr columns
+            }
+            set spare [expr {$rows * $columns - $total}]
+            if {[dict get $params dummy] eq "unit"} {
+                incr spare [expr {2 * ($rows + $columns) + 4}]
+            } else {
+                lappend lines [capacitor STRIPX $rail $rail $model $w 1 [expr {2 * $columns}]] \
+                    [capacitor STRIPY $rail $rail $model 1 $l [expr {2 * $rows}]]
+            }
+            if {$spare} {
+                lappend lines [capacitor DUMMY $rail $rail $model $w $l $spare]
             }
             lappend ports $rail
             return [list $ports $lines]

@@ -1,9 +1,18 @@
 # =============================================================================
-# pattern.tcl    Unit placement patterns for mirrors and pairs
+# pattern.tcl    Unit placement patterns for mirrors, pairs and capacitors
 # =============================================================================
 
 namespace eval prim::pattern {
-    namespace export mirror_row mirror_grid pair_row centroid count
+    namespace export mirror_row mirror_grid pair_row capacitor_map capacitor_names \
+        centroid count
+
+    # Capacitor letters; D is left out because it names the dummies.
+    variable letters {A B C E F G H J}
+    variable unit_limit 128
+    variable cell_limit 256
+    variable row_limit  16
+    variable passes     12
+    variable balance    2
 }
 
 # -----------------------------------------------------------------------------
@@ -295,6 +304,355 @@ proc prim::pattern::pair_row {params} {
         lappend pair A B B A
     }
     return [list [concat $ends $tails $pair $tails $ends]]
+}
+
+# -----------------------------------------------------------------------------
+# Capacitor maps
+# -----------------------------------------------------------------------------
+
+# One record {name count top bottom capacitor} a unit name. With both = 1 the
+# upper-case half has its top plate on top and the lower-case half on bottom.
+proc prim::pattern::capacitor_names {params} {
+    variable letters
+    variable unit_limit
+    require $params caps
+    set caps [dict get $params caps]
+    if {[catch {llength $caps} length]} {
+        fail caps "'$caps' is not a list of capacitors"
+    }
+    if {$length < 1 || $length > [llength $letters]} {
+        fail caps "$length capacitors, expected 1 to [llength $letters]"
+    }
+
+    set records {}
+    set joined  {}
+    set index   0
+    foreach cap $caps {
+        incr index
+        if {[catch {dict size $cap}]} {
+            fail caps "capacitor $index is not a dictionary"
+        }
+        foreach key [dict keys $cap] {
+            if {$key ni {top bottom units both}} {
+                fail caps "capacitor $index has an unknown key '$key'"
+            }
+        }
+        foreach key {top bottom units} {
+            if {![dict exists $cap $key]} {
+                fail caps "capacitor $index has no $key"
+            }
+        }
+        set top    [dict get $cap top]
+        set bottom [dict get $cap bottom]
+        foreach net [list $top $bottom] {
+            if {![regexp {^[a-z][a-z0-9_]*$} $net]} {
+                fail caps "capacitor $index: '$net' is not a net name"
+            }
+        }
+        if {$top eq $bottom} {
+            fail caps "capacitor $index has both plates on $top"
+        }
+        set pair [lsort [list $top $bottom]]
+        set other [lsearch -exact $joined $pair]
+        if {$other >= 0} {
+            fail caps "capacitors [expr {$other + 1}] and $index join the same two nets"
+        }
+        lappend joined $pair
+
+        set units [dict get $cap units]
+        if {![is_decimal $units] || $units < 1 || $units > $unit_limit} {
+            fail caps "capacitor $index: units '$units' is not an integer from 1 to $unit_limit"
+        }
+        set both 0
+        if {[dict exists $cap both]} {
+            set both [dict get $cap both]
+            if {$both ni {0 1}} {
+                fail caps "capacitor $index: both '$both' is not 0 or 1"
+            }
+        }
+
+        set letter [lindex $letters [expr {$index - 1}]]
+        if {$both} {
+            if {$units % 2} {
+                fail caps "capacitor $index is turned both ways, which needs an even unit count, not $units"
+            }
+            set half [expr {$units / 2}]
+            lappend records [list $letter $half $top $bottom $index] \
+                [list [string tolower $letter] $half $bottom $top $index]
+        } else {
+            lappend records [list $letter $units $top $bottom $index]
+        }
+    }
+    return $records
+}
+
+# Weight of two neighbouring unit names: the same name, then two names whose
+# plates share a net, which couple through the gap between them.
+proc prim::pattern::affinity {records} {
+    set weights [dict create]
+    foreach a $records {
+        lassign $a name_a - top_a bottom_a
+        foreach b $records {
+            lassign $b name_b - top_b bottom_b
+            if {$name_a eq $name_b} {
+                dict set weights $name_a,$name_b {4 1}
+            } elseif {$top_a in [list $top_b $bottom_b] || $bottom_a in [list $top_b $bottom_b]} {
+                dict set weights $name_a,$name_b {2 0}
+            }
+        }
+    }
+    dict set weights D,D {4 1}
+    return $weights
+}
+
+# Side and corner neighbours of every cell of a rows x cols grid
+proc prim::pattern::neighbours {rows cols} {
+    set result {}
+    for {set k 0} {$k < $rows * $cols} {incr k} {
+        set r [expr {$k / $cols}]
+        set c [expr {$k % $cols}]
+        set sides {}
+        set corners {}
+        foreach {dr dc} {-1 0 1 0 0 -1 0 1} {
+            set rr [expr {$r + $dr}]
+            set cc [expr {$c + $dc}]
+            if {$rr >= 0 && $rr < $rows && $cc >= 0 && $cc < $cols} {
+                lappend sides [expr {$rr * $cols + $cc}]
+            }
+        }
+        foreach {dr dc} {-1 -1 -1 1 1 -1 1 1} {
+            set rr [expr {$r + $dr}]
+            set cc [expr {$c + $dc}]
+            if {$rr >= 0 && $rr < $rows && $cc >= 0 && $cc < $cols} {
+                lappend corners [expr {$rr * $cols + $cc}]
+            }
+        }
+        lappend result [list $sides $corners]
+    }
+    return $result
+}
+
+# Weighted count of like neighbours around the given cells, each pair once.
+# Corner neighbours count only when corners is 1.
+proc prim::pattern::local_cost {cells flat around weights {corners 1}} {
+    set seen [dict create]
+    set cost 0
+    foreach k $cells {
+        set name [lindex $flat $k]
+        if {$name eq ""} {
+            continue
+        }
+        lassign [lindex $around $k] side_cells corner_cells
+        if {!$corners} {
+            set corner_cells {}
+        }
+        foreach kind {0 1} list [list $side_cells $corner_cells] {
+            foreach j $list {
+                set other [lindex $flat $j]
+                if {$other eq "" || [dict exists $seen $k,$j] || [dict exists $seen $j,$k]} {
+                    continue
+                }
+                dict set seen $k,$j 1
+                if {[dict exists $weights $name,$other]} {
+                    incr cost [lindex [dict get $weights $name,$other] $kind]
+                }
+            }
+        }
+    }
+    return $cost
+}
+
+# Orientation imbalance along the edges: for every capacitor turned both
+# ways, the difference between its two halves' counts in the first column
+# and in the last row. Those units show one side to the dummies, and the
+# last column and first row repeat them in mirror image.
+proc prim::pattern::edge_imbalance {flat rows cols turned} {
+    set counts [dict create]
+    for {set r 0} {$r < $rows} {incr r} {
+        dict incr counts column,[lindex $flat [expr {$r * $cols}]]
+    }
+    for {set c 0} {$c < $cols} {incr c} {
+        dict incr counts row,[lindex $flat [expr {($rows - 1) * $cols + $c}]]
+    }
+    set total 0
+    foreach line {column row} {
+        foreach name $turned {
+            set upper [expr {[dict exists $counts $line,$name] ? [dict get $counts $line,$name] : 0}]
+            set lower $line,[string tolower $name]
+            set lower [expr {[dict exists $counts $lower] ? [dict get $counts $lower] : 0}]
+            incr total [expr {abs($upper - $lower)}]
+        }
+    }
+    return $total
+}
+
+# Point-symmetric placement of capacitor units
+# Each cell of the first half and its mirror image take one name, so every
+# centroid lies at the centre. Names are dealt out in proportion along the
+# first half, each pick avoiding like side neighbours, and then swapped
+# pairwise while that lowers the weighted count of like side and corner
+# neighbours plus the edge imbalance. The deal ignores corners, because a
+# corner next to an odd centre would otherwise push the other names into
+# the corners.
+proc prim::pattern::capacitor_map {params} {
+    variable cell_limit
+    variable row_limit
+    variable passes
+    variable balance
+    require $params {caps rows dummy}
+    set records [capacitor_names $params]
+    set dummy [dict get $params dummy]
+    if {$dummy ni {unit strip}} {
+        fail dummy "'$dummy' is not unit or strip"
+    }
+
+    # Counts and the centre cell
+    set total 0
+    set odd {}
+    foreach record $records {
+        lassign $record name count
+        incr total $count
+        if {$count % 2} {
+            lappend odd $name
+        }
+    }
+    if {[llength $odd] > 1} {
+        fail caps "unit names [join $odd {, }] have odd counts, and only one can take the centre"
+    }
+    if {$total > $cell_limit} {
+        fail caps "$total units, more than $cell_limit"
+    }
+    set high [expr {min($row_limit, $total)}]
+    set rows [integer $params rows "an integer from 1 to $high" "\$value >= 1 && \$value <= $high"]
+    set cols [expr {($total + $rows - 1) / $rows}]
+    if {[llength $odd]} {
+        if {$rows % 2 == 0} {
+            fail rows "the odd count of [lindex $odd 0] needs a centre cell, which $rows rows do not have"
+        }
+        if {$cols % 2 == 0} {
+            incr cols
+        }
+    }
+    set cells [expr {$rows * $cols}]
+    set spare [expr {$cells - $total}]
+    set half  [expr {$cells / 2}]
+
+    # Names with their counts in the first half
+    set pool {}
+    foreach record $records {
+        lassign $record name count
+        if {$count >= 2} {
+            lappend pool $name [expr {$count / 2}]
+        }
+    }
+    if {$spare >= 2} {
+        lappend pool D [expr {$spare / 2}]
+    }
+    set flat [lrepeat $cells ""]
+    if {$cells % 2} {
+        lset flat $half [expr {[llength $odd] ? [lindex $odd 0] : "D"}]
+    }
+
+    set weights [affinity $records]
+    set around  [neighbours $rows $cols]
+
+    # Proportional deal
+    set placed [dict create]
+    foreach {name count} $pool {
+        dict set placed $name 0
+    }
+    for {set k 0} {$k < $half} {incr k} {
+        set mirror [expr {$cells - 1 - $k}]
+        set best {}
+        foreach {name count} $pool {
+            set done [dict get $placed $name]
+            if {$done >= $count} {
+                continue
+            }
+            lset flat $k $name
+            lset flat $mirror $name
+            set cost [local_cost [list $k $mirror] $flat $around $weights 0]
+            lset flat $k ""
+            lset flat $mirror ""
+            set lag [expr {double($k + 1) * $count / $half - $done}]
+            if {$best eq {} || $cost < [lindex $best 1]
+                    || ($cost == [lindex $best 1] && $lag > [lindex $best 2] + 1e-9)} {
+                set best [list $name $cost $lag]
+            }
+        }
+        set name [lindex $best 0]
+        lset flat $k $name
+        lset flat $mirror $name
+        dict incr placed $name
+    }
+
+    # Pairwise swaps
+    set turned {}
+    foreach record $records {
+        set name [lindex $record 0]
+        if {[string is lower $name]} {
+            lappend turned [string toupper $name]
+        }
+    }
+    set edge [dict create]
+    for {set k 0} {$k < $cells} {incr k} {
+        if {$k % $cols == 0 || $k / $cols == $rows - 1 || $k % $cols == $cols - 1 || $k / $cols == 0} {
+            dict set edge $k 1
+        }
+    }
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        set improved 0
+        for {set i 0} {$i < $half} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $half} {incr j} {
+                set a [lindex $flat $i]
+                set b [lindex $flat $j]
+                if {$a eq $b} {
+                    continue
+                }
+                set touched [list $i $j [expr {$cells - 1 - $i}] [expr {$cells - 1 - $j}]]
+                set border [expr {[dict exists $edge $i] || [dict exists $edge $j]}]
+                set before [local_cost $touched $flat $around $weights]
+                if {$border} {
+                    incr before [expr {$balance * [edge_imbalance $flat $rows $cols $turned]}]
+                }
+                foreach {k name} [list $i $b $j $a] {
+                    lset flat $k $name
+                    lset flat [expr {$cells - 1 - $k}] $name
+                }
+                set after [local_cost $touched $flat $around $weights]
+                if {$border} {
+                    incr after [expr {$balance * [edge_imbalance $flat $rows $cols $turned]}]
+                }
+                if {$after < $before} {
+                    set improved 1
+                } else {
+                    foreach {k name} [list $i $a $j $b] {
+                        lset flat $k $name
+                        lset flat [expr {$cells - 1 - $k}] $name
+                    }
+                }
+            }
+        }
+        if {!$improved} {
+            break
+        }
+    }
+
+    # Rows and the dummy ring
+    set grid {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend grid [lrange $flat [expr {$r * $cols}] [expr {($r + 1) * $cols - 1}]]
+    }
+    if {$dummy eq "strip"} {
+        return $grid
+    }
+    set border [lrepeat [expr {$cols + 2}] D]
+    set result [list $border]
+    foreach row $grid {
+        lappend result [concat D $row D]
+    }
+    lappend result $border
+    return $result
 }
 
 # -----------------------------------------------------------------------------

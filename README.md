@@ -5,7 +5,8 @@ battery-powered vibration tags. It runs from a 1.0 V rail in weak inversion
 and feeds a single-slope ADC of the same project. Everything is drawn on the
 open sky130A process kit from a Magic Tcl library of parameterised layout
 primitives: devices, interdigitated and common-centroid current mirrors,
-differential pairs with dummies, and substrate and n-well tap rings.
+differential pairs with dummies, common-centroid arrays of cap_mim_m3_1
+capacitors, and substrate and n-well tap rings.
 
 ## 1. Commands
 
@@ -30,7 +31,7 @@ failed is on the list of open rows in `signoff/pending`, which CI prints.
 
 | Configuration            | Contents                                    |
 |--------------------------|---------------------------------------------|
-| `signoff/primitives.toml`| the primitive sweep cells and the mirror bench |
+| `signoff/primitives.toml`| the primitive sweep cells and their benches |
 
 `signoff/*.limits.toml` are locked copies of the specification and never
 change here. `signoff/primitives.toml` is written by `make config` from the
