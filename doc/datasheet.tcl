@@ -264,7 +264,7 @@ proc datasheet::main {root run folder} {
     set area [area_rows $sweep $report]
 
     set text {}
-    lappend text ".. Written by doc/datasheet.tcl from the sign-off run $run." \
+    lappend text ".. Written by doc/datasheet.tcl from the run: $run." \
         ".. Run 'make datasheet' after 'make' to write it again." "" \
         "The verdict of the run was ``SIGNOFF [dict get $report verdict]``." ""
     lappend text "The mirror table gives each cell's worst ratio error of the two" \

@@ -62,9 +62,12 @@ of R4, the capacitor array of R9 and the run time of R11.
      - breaks q_high at short L
      - Q = sqrt(Gm1 Gm2)/(Gl - Gx + Go), loop, loss and negative pairs and the
        loads at L of at least 4 um, and the top r placed from simulated Q.
-     - Early voltages of all three device types at L from the smallest to 4 um
-       and at all five corners, from the gm/ID tables of ``sizing/gmid.tcl``
-       (doc/sizing.rst, section 3). Q at the five corners comes with the tune
+     - Early voltages of all three device types at L from the smallest to 8 um
+       and at all five corners, from the gm/ID tables of ``sizing/gmid.tcl``,
+       with one point held to a separate VDS sweep by tests/gmid_sim.test.
+       At VDS = 0.3 V they read 17 to 30% below the plan's figures
+       (doc/sizing.rst, section 6), so Go is 1.2 to 1.4 times the plan's.
+       Q at the five corners, which holds the real Go, comes with the tune
        bench of step 3.
    * - R4
      - The common-mode loops had no compensation, and bottom plates on one line
@@ -113,8 +116,10 @@ of R4, the capacitor array of R9 and the run time of R11.
      - Units of 7 to 10 um with narrow dummy strips, the negative pair's tail as
        weighted devices, and at least 15% margin.
      - The ``strip`` dummies of ``capacitor_array`` and the sweep's arrays with
-       both dummy kinds, whose areas signoff reports (doc/primitives.rst). The
-       block's area comes with step 4.
+       both dummy kinds, whose areas signoff reports (doc/primitives.rst).
+       The arrays spend about 260 um2 per 8 um unit, so two 9 pF nodes would
+       take 24000 to 26000 um2 against the budget's 15000 um2, and the budget
+       is still at risk. The block's area comes with step 4.
    * - R10
      - At 85 C, 4 UT is 123 mV against a tail VDS of 150 mV.
      - minor

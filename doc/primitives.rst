@@ -27,7 +27,8 @@ The SPICE netlist of each cell is written by ``prim::netlist::spice`` from the
 same parameters. It counts the fingers of each net from the parameters alone,
 not from the pattern or the drawn geometry, so LVS compares two independent
 views. Each finger is one device of width ``w``, and a net's fingers are one
-instance line with ``m`` equal to their count.
+instance line with ``m`` equal to their count. The units of one capacitor
+that face one way are likewise one line, with the top plate first.
 
 2. Devices and Common Parameters
 ================================
@@ -119,66 +120,167 @@ The sweep's ring cells carry a probe because a cell with no device has
 nothing for LVS to compare. Every other generator draws its ring with the
 same code.
 
+3.6 capacitor_array
+-------------------
+
+An array of cap_mim_m3_1 units of one size, ``unit`` ``{w l}`` from 2 to
+30 um per side (7 to 10 um for matching), drawn by the kit's generator. The
+array holds the capacitors listed in ``caps``, each a dictionary of ``top``
+and ``bottom`` nets and ``units``. With ``both`` 1 half of a capacitor's units
+are turned the other way, with the top plate on its ``bottom`` net, so that
+both plates of a floating capacitor see the same bottom-plate parasitic. The
+map is point-symmetric about the centre of its ``rows`` rows, so every
+capacitor's centroid lies at the centre, and units of one capacitor are kept
+from touching where the counts allow. At most one unit name may have an odd
+count, and it takes the centre cell. Inner cells left over are dummies. For
+the floating pair of 8 units a side and for 1:2:4 in three rows the maps
+are::
+
+    A B a b          D D D D D
+    B A b a          D C D C D
+    a b A B          D B A B D
+    b a B A          D C D C D
+                     D D D D D
+
+Upper-case letters have their top plate on ``top``, lower-case letters are
+turned, and ``D`` is a dummy. ``dummy`` selects a ring of full dummy units
+(``unit``, the default) or narrow MIM strips of the 1 um minimum width along
+the edges (``strip``), which save area. Dummy plates sit on ``dummy_net``
+(default ``vss``), which also carries the substrate tap ring around the
+array.
+
+Every unit has the same two metal4 stubs, one from its top plate and one
+from its bottom-plate contact, which run up across a channel of metal3 tracks
+and drop onto their own net's track. Wiring capacitance therefore scales with
+the unit count. Odd columns are mirrored, so a top plate never faces a
+neighbour's bottom contact. The two nets of one capacitor have their buses on
+opposite sides, and dummy-net tracks shield the groups of tracks. The ports
+are the capacitor nets in order of first appearance, then the dummy net.
+
 4. Sweep
 ========
 
 The sweep cells are listed once, in ``layout/sweep.tcl``. ``make`` draws them
 with ``layout/build.tcl``, and ``layout/config.tcl`` writes the cell list of
-``signoff/primitives.toml`` from the same list. The table gives each cell's
-area as reported by ``signoff run signoff/primitives.toml`` on commit 6f0f831.
+``signoff/primitives.toml`` from the same list. The areas of every cell are
+given in section 6.
 
-================= ===================== ================================================ ===========
-Cell              Generator             Parameters                                       Area (um2)
-================= ===================== ================================================ ===========
-dev_nlvt_min      device                nlvt, w 0.42, l 0.35, nf 1                         32.8
-dev_plvt_large    device                plvt, w 5, l 4, nf 4                              232.2
-dev_nnative_min   device                nnative, w 0.42, l 0.5, nf 1                       33.6
-dev_nnative_wide  device                nnative, w 2, l 0.9, nf 2                          54.6
-mid_nlvt_2to2     mirror_interdigitated nlvt, w 1, l 0.5, nf 2, 2:2                       135.1
-mid_nlvt_1to4     mirror_interdigitated nlvt, w 2, l 1, nf 2, 1:4                         233.2
-mid_plvt_2to3     mirror_interdigitated plvt, w 2, l 4, nf 1, 2:3                         342.7
-mid_nlvt_1to3     mirror_interdigitated nlvt, w 0.42, l 0.35, nf 2, 1:3 (split)           125.3
-mcc_nlvt_2x2      mirror_centroid       nlvt, w 1, l 1, nf 1, 2:2, 2 rows                 241.7
-mcc_nlvt_1to3     mirror_centroid       nlvt, w 2, l 2, nf 2, 2:6, 2 rows                 867.7
-mcc_plvt_1to8     mirror_centroid       plvt, w 1, l 4, nf 1, 1:8, 3 rows                 721.3
-pair_nlvt_min     pair                  nlvt, w 0.42, l 0.35, nf 1, no tail               122.6
-pair_nlvt_tail    pair                  nlvt, w 2, l 1, nf 2, tail 2 units of nf 4        415.4
-pair_plvt_large   pair                  plvt, w 5, l 4, nf 4, 4 units, tail 2 of nf 2    2834.8
-ring_sub_small    ring_substrate        1 x 1, width 0.41, vss, nlvt probe                 30.8
-ring_sub_wide     ring_substrate        20 x 8, width 1, vss, nnative probe               228.1
-ring_sub_tall     ring_substrate        3 x 30, width 0.5, gnd, nlvt probe                244.4
-ring_nw_small     ring_nwell            1 x 1, width 0.41, vdd, plvt probe                 32.3
-ring_nw_wide      ring_nwell            20 x 8, width 1, vdd, plvt probe                  231.7
-ring_nw_tall      ring_nwell            3 x 30, width 0.5, vpwr, plvt probe               217.3
-================= ===================== ================================================ ===========
+================= ===================== ================================================
+Cell              Generator             Parameters
+================= ===================== ================================================
+dev_nlvt_min      device                nlvt, w 0.42, l 0.35, nf 1
+dev_plvt_large    device                plvt, w 5, l 4, nf 4
+dev_nnative_min   device                nnative, w 0.42, l 0.5, nf 1
+dev_nnative_wide  device                nnative, w 2, l 0.9, nf 2
+mid_nlvt_2to2     mirror_interdigitated nlvt, w 1, l 0.5, nf 2, 2:2
+mid_nlvt_1to4     mirror_interdigitated nlvt, w 2, l 1, nf 2, 1:4
+mid_plvt_2to3     mirror_interdigitated plvt, w 2, l 4, nf 1, 2:3
+mid_nlvt_1to3     mirror_interdigitated nlvt, w 0.42, l 0.35, nf 2, 1:3 (split)
+mcc_nlvt_2x2      mirror_centroid       nlvt, w 1, l 1, nf 1, 2:2, 2 rows
+mcc_nlvt_1to3     mirror_centroid       nlvt, w 2, l 2, nf 2, 2:6, 2 rows
+mcc_plvt_1to8     mirror_centroid       plvt, w 1, l 4, nf 1, 1:8, 3 rows
+pair_nlvt_min     pair                  nlvt, w 0.42, l 0.35, nf 1, no tail
+pair_nlvt_tail    pair                  nlvt, w 2, l 1, nf 2, tail 2 units of nf 4
+pair_plvt_large   pair                  plvt, w 5, l 4, nf 4, 4 units, tail 2 of nf 2
+ring_sub_small    ring_substrate        1 x 1, width 0.41, vss, nlvt probe
+ring_sub_wide     ring_substrate        20 x 8, width 1, vss, nnative probe
+ring_sub_tall     ring_substrate        3 x 30, width 0.5, gnd, nlvt probe
+ring_nw_small     ring_nwell            1 x 1, width 0.41, vdd, plvt probe
+ring_nw_wide      ring_nwell            20 x 8, width 1, vdd, plvt probe
+ring_nw_tall      ring_nwell            3 x 30, width 0.5, vpwr, plvt probe
+cap_ab_8u         capacitor_array       8 x 8, 4 rows, strips, ap/an 8 and bp/bn 8 both ways
+cap_124_10u       capacitor_array       10 x 10, 3 rows, dummy units, 1:2:4 on com
+cap_min_2u        capacitor_array       2 x 2, 4 rows, dummy units, 8 and 8 both ways
+cap_max_30u       capacitor_array       30 x 30, 1 row, strips, 1:2 on com
+cap_rect_7x9      capacitor_array       7 x 9, 2 rows, strips, 2:6 on com
+================= ===================== ================================================
 
-5. Sign-off Results
+5. Benches
+==========
+
+Each bench writer in ``benches/`` makes one ngspice deck from the sweep, and
+signoff runs it on the extracted netlists at tt, ss and ff and over 30
+mismatch samples at tt. Bench sources are ideal, the cells are not. The
+benches and their figures are listed below.
+
+=========== ============================================================ ==================================
+Bench       Setup                                                        Figures
+=========== ============================================================ ==================================
+mirror      reference from a current source, 100 nA and 1 uA per unit,   ``ratio_error`` per cell and
+            output held at the reference voltage by a unity VCVS         current, ``ratio`` of one cell
+pair        50 nA per finger and side, gates at 0.6 vdd (NMOS) or        ``balance`` per cell, ``offset``
+            0.3 vdd (PMOS), drains held at 0.9 or 0.1 vdd, a cell's      of one cell
+            own tail biased by a one-finger diode in the bench
+capacitor   AC at 1 MHz, one net driven and every other net held at      ``capacitance`` and ``ratio_error``
+            AC ground, the current into the other plate's net sensed     per capacitor, ``plate_imbalance``
+=========== ============================================================ ==================================
+
+The offset is the differential input at which both drain currents are equal,
+found by a DC sweep of the input from -100 to 100 mV in 0.5 mV steps. The
+plate imbalance of a capacitor drawn both ways is the difference of its two
+nets' capacitances to the dummy net over its floating capacitance. A
+mismatch row takes one value a sample, so the mirror and pair benches print
+``ratio`` and ``offset`` for the one cell that the parameter ``mirror_cell``
+or ``pair_cell`` chooses. The locked rows mirror_sigma and pair_offset take
+the first cell, and the project's rows mirror_sigma_cells and
+pair_offset_cells of ``signoff/primitives.toml`` take the others.
+
+Each figure that the benches print was checked against a known result.
+``tests/bench_sim.test`` plants 1 mV in series with one gate of a pair and
+reads an offset of -1 mV and a balance of half gm/ID times 1 mV, and plants a
+fifth output unit in a 1:4 mirror and reads a ratio error of 0.25.
+``tests/capacitor_bench.test`` plants a fifth unit in the four-unit capacitor
+of the 1:2:4 array and reads a ratio error of 0.25, and plants 10 fF from one
+plate to the dummy net and reads it as its share of the capacitor. Both run
+on the schematic netlists. ``tests/capacitance.test`` holds the extracted capacitance of ``cap_ab_8u``
+within 8% of 8 units of 2 fF/um2 and 0.19 fF/um.
+
+6. Sign-off Results
 ===================
 
-The results below are from ``signoff run signoff/primitives.toml`` on commit
-6f0f831, whose verdict was ``SIGNOFF OPEN``. The open items are the pair and
-capacitor rows of the specification, whose benches are not written yet.
+The tables below are written by ``doc/datasheet.tcl`` (``make datasheet``)
+from the bench logs, ``values.csv`` and ``report.json`` of a whole
+``signoff run signoff/primitives.toml``, which also checks DRC, LVS and
+extraction of every cell and the planted fault ``mirror_output_longer``.
 
-============= =============================================================
-Check         Result
-============= =============================================================
-drc           20 of 20 cells clean in the KLayout deck and Magic's full rules
-lvs           20 of 20 cells match
-pex           20 of 20 cells extracted
-mirror_ratio  met at tt, ss and ff, worst 1.2e-10 against at most 0.01
-pair_balance  open, no pair bench yet
-capacitor     open, no capacitor array yet
-faults        1 of 1 caught (mirror_output_longer, by mirror_ratio)
-============= =============================================================
+.. include:: primitives_results.rst
 
-The mirror bench (``benches/mirror.tcl``) drives each mirror's reference with
-100 nA and 1 uA per unit and holds the output at the reference voltage with
-a unity VCVS. It prints ``ratio_error`` once per cell and current. On the
-extracted netlists without mismatch every unit is identical and sees the same
-voltages, so the error is at the level of the solver's tolerance. The stretch
-rows mirror_sigma and pair_offset are not measured yet.
+The sigma over mean of each mirror's ratio times the square root of its
+reference's gate area lies between 0.13 and 0.21 um for every mirror cell in
+this run, from 0.29 um2 (mid_nlvt_1to3) to 16 um2 (mid_plvt_2to3 and
+mcc_nlvt_1to3), so mismatch follows the area law.
 
-The planted fault ``tests/faults/mirror_output_longer.patch`` draws and
-netlists every mirror's output units 0.05 um longer than its reference
-units. LVS still matches, and the mirror bench must see the error. In the
-same run it was caught with a worst ratio error of 0.17 at ss.
+The whole CI run (``bash .ci/run`` on a clean clone with an empty HOME,
+under ``taskset -c 0,1``) took 6 min 52 s on commit d3b22b5. The spec group,
+with 30 mismatch samples for each of the seven mirror and three pair cells,
+took 259 s of it.
+
+7. Limits
+=========
+
+Without mismatch every unit of a mirror or pair is identical and sees the
+same voltages, so mirror_ratio and pair_balance show only systematic errors,
+such as the planted fault, and read near the solver's tolerance otherwise.
+The mismatch figures of the smallest cells miss the stretch goals, as their
+area predicts.
+
+The routing of a centroid mirror gives every row its own tracks with the
+buses on the left, so ref and out are not wired alike. This has no effect at
+DC and has not been characterised in AC.
+
+Magic counts the metal4 over metal3 overlap inside each MIM unit as wiring
+capacitance, about 6 fF beside the 133 fF of an 8 um unit, so extracted
+arrays read about 4% above the kit model. Ratios are not affected. The
+band-pass loses the same share of f0 after extraction.
+
+An array spends about 260 um2 per 8 um unit with its channels, stubs and
+buses, against about 100 um2 in the plan's area budget. Two 9 pF nodes would
+take 24000 to 26000 um2 instead of 15000 um2. Sharing one channel between
+two rows would bring this to about 19000 um2 and has not been done.
+
+The dummy strips are drawn by the library at the 1 um minimum width, because
+the kit's generator stops at 2 um. A two-row array with both orientations
+cannot balance its edge, so its plate imbalance is large (2.7% at 2 um
+units), and the sweep draws such arrays in four rows. Capacitors that share
+nets in a chain (a-b, b-c, c-d) get wiring coupling that does not scale with
+the unit count, and no sweep cell covers that case.

@@ -102,8 +102,17 @@ puts "at        = {pair_cell = [toml_numbers [lrange $pair_cells 1 end]]}"
 puts {about     = "sigma of the input offset of each pair cell after the first"}
 puts ""
 section "Planted faults"
-puts {[[fault]]}
-puts {name  = "mirror_output_longer"}
-puts {patch = "tests/faults/mirror_output_longer.patch"}
-puts {build = "make -B layout bench"}
-puts {fails = "spec:mirror_ratio"}
+set faults {
+    mirror_output_longer mirror_ratio
+    pair_side_longer     pair_balance
+}
+foreach {fault row} $faults {
+    if {$fault ne [lindex $faults 0]} {
+        puts ""
+    }
+    puts {[[fault]]}
+    puts "name  = \"$fault\""
+    puts "patch = \"tests/faults/$fault.patch\""
+    puts {build = "make -B layout bench"}
+    puts "fails = \"spec:$row\""
+}

@@ -74,7 +74,7 @@ proc once {key script} {
 
 test datasheet-1.1 {the fixture writes every table and names its run} -body {
     lassign [tables] status text
-    list $status [string match "*from the sign-off run fixture run.*" $text] \
+    list $status [string match "*from the run: fixture run.*" $text] \
         [string match "*``SIGNOFF OPEN``*" $text]
 } -result {0 1 1}
 

@@ -10,12 +10,14 @@ capacitors, and substrate and n-well tap rings.
 
 ## 1. Commands
 
-Both commands start from a fresh clone and do all set-up and work.
+The first two commands start from a fresh clone and do all set-up and work.
 
-| Command     | What it does                                                                 |
-|-------------|-------------------------------------------------------------------------------|
-| `make`      | builds every layout and netlist, runs `signoff run` on every configuration and prints the sign-off summary with the open rows |
-| `make test` | runs every unit test (`tests/run.tcl`), then everything `make` does          |
+| Command          | What it does                                                                 |
+|------------------|-------------------------------------------------------------------------------|
+| `make`           | builds every layout, netlist, bench and gm/ID table, runs `signoff run` on every configuration and prints the sign-off summary with the open rows |
+| `make test`      | everything `make` does, then every unit test (`tests/run.tcl`), some of which read what `make` built |
+| `make sizing`    | the gm/ID tables under `build/gmid` (doc/sizing.rst)                         |
+| `make datasheet` | rewrites doc/primitives_results.rst from the last whole sign-off run         |
 
 `bash .ci/run` is what CI runs: it installs the system packages, checks the
 tools, creates `~/.xschem` and calls `make test`.
