@@ -238,10 +238,22 @@ within 8% of 8 units of 2 fF/um2 and 0.19 fF/um.
 6. Sign-off Results
 ===================
 
+A whole ``signoff run signoff/primitives.toml`` checks DRC, LVS and
+extraction of every cell, runs the three benches, and plants each fault of
+the table below in a copy of the project, where it must fail its row. Each
+fault is a patch in ``tests/faults/`` that changes the drawing and the
+netlist alike, so LVS still matches and only the bench can see it.
+
+===================== ================================================ ===============
+Fault                 Patch                                            Must fail
+===================== ================================================ ===============
+mirror_output_longer  mirror output units 0.05 um longer               mirror_ratio
+pair_side_longer      B side of every pair 0.05 um longer              pair_balance
+capacitor_unit_wider  second capacitor's units 0.2 um wider            capacitor_ratio
+===================== ================================================ ===============
+
 The tables below are written by ``doc/datasheet.tcl`` (``make datasheet``)
-from the bench logs, ``values.csv`` and ``report.json`` of a whole
-``signoff run signoff/primitives.toml``, which also checks DRC, LVS and
-extraction of every cell and the planted fault ``mirror_output_longer``.
+from the bench logs, ``values.csv`` and ``report.json`` of such a run.
 
 .. include:: primitives_results.rst
 

@@ -105,6 +105,7 @@ section "Planted faults"
 set faults {
     mirror_output_longer mirror_ratio
     pair_side_longer     pair_balance
+    capacitor_unit_wider capacitor_ratio
 }
 foreach {fault row} $faults {
     if {$fault ne [lindex $faults 0]} {
