@@ -14,12 +14,17 @@ set writer  [file join $root doc datasheet.tcl]
 # -----------------------------------------------------------------------------
 
 # Runs the writer in a copy of the fixture after the edits, a list of
-# {relative-path script} pairs run on the copy; returns {status output}.
+# {relative-path script} pairs run on the copy; returns {status output}. The
+# fixture's bench logs are kept as run.txt and named run.log in the copy, as
+# signoff names them.
 proc write_tables {{edits {}}} {
     global fixture writer
     set folder [exec mktemp -d]
     try {
         file copy [file join $fixture layout] [file join $fixture run] $folder
+        foreach text [glob [file join $folder run spec * * run.txt]] {
+            file rename $text [file join [file dirname $text] run.log]
+        }
         foreach {path script} $edits {
             apply [list {path} $script] [file join $folder $path]
         }
