@@ -263,9 +263,9 @@ this run, from 0.29 um2 (mid_nlvt_1to3) to 16 um2 (mid_plvt_2to3 and
 mcc_nlvt_1to3), so mismatch follows the area law.
 
 The whole CI run (``bash .ci/run`` on a clean clone with an empty HOME,
-under ``taskset -c 0,1``) took 6 min 52 s on commit d3b22b5. The spec group,
+under ``taskset -c 0,1``) took 6 min 27 s on commit a23b25f. The spec group,
 with 30 mismatch samples for each of the seven mirror and three pair cells,
-took 259 s of it.
+took 234 s of it, and the three planted faults 26 s.
 
 7. Limits
 =========
@@ -296,3 +296,7 @@ cannot balance its edge, so its plate imbalance is large (2.7% at 2 um
 units), and the sweep draws such arrays in four rows. Capacitors that share
 nets in a chain (a-b, b-c, c-d) get wiring coupling that does not scale with
 the unit count, and no sweep cell covers that case.
+
+A capacitor may not have a plate on the dummy net, so a grounded capacitor
+and dummies on ``vss`` cannot share one array. The band-pass's grounded line
+capacitors need either that case or an array of their own.
