@@ -15,20 +15,9 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout sweep.tcl]
 
-set log [file join $root build signoff primitives spec capacitor tt run.log]
+source [file join $root doc datasheet.tcl]
 
-proc printed {path name} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
-            lappend values $value
-        }
-    }
-    return $values
-}
+set log [file join $root build signoff primitives spec capacitor tt run.log]
 
 # The bench prints the arrays in sweep order, each capacitor's capacitance
 # first, so the first value is the first capacitor of the first array.
@@ -57,7 +46,7 @@ test capacitance-1.2 {the hand result of 8 units of 8 um is 1.0726 pF} -body {
 } -result 1.0726e-12
 
 test capacitance-1.3 {the extracted capacitance at tt lies within 8% of the hand result} -body {
-    set values [printed $log capacitance]
+    set values [datasheet::printed $log capacitance]
     set ratio [expr {[lindex $values 0] / [hand_capacitance [lindex [first_array] 1]]}]
     list [expr {[llength $values] > 0}] [expr {$ratio > 0.92 && $ratio < 1.08}] [format %.3f $ratio]
 } -match glob -result {1 1 *}
