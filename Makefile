@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-CONFIGS  := signoff/primitives.toml
+CONFIGS  := signoff/primitives.toml signoff/bandpass.toml
 
 LIBRARY  := $(wildcard layout/primitives/*.tcl)
 
@@ -16,13 +16,13 @@ export PDK_ROOT PDK
 # Build
 # -----------------------------------------------------------------------------
 
-.PHONY: all layout netlist bench sizing config datasheet drc lvs signoff summary unit test clean
+.PHONY: all layout netlist bench sizing sizes schematic check-sizes config datasheet drc lvs signoff summary unit test clean
 
-all: layout bench sizing signoff summary
+all: layout bench sizing check-sizes signoff summary
 
 layout: build/layout.stamp
 
-netlist: build/layout.stamp
+netlist: build/layout.stamp build/netlist/bandpass.spice
 
 build/layout.stamp: $(LIBRARY) layout/build.tcl layout/sweep.tcl
 	@mkdir -p build
@@ -31,8 +31,9 @@ build/layout.stamp: $(LIBRARY) layout/build.tcl layout/sweep.tcl
 	@touch $@
 
 BENCHES  := mirror pair capacitor
+TESTBENCHES := tune supply ringdown
 
-bench: $(BENCHES:%=build/bench/%.spice)
+bench: $(BENCHES:%=build/bench/%.spice) $(TESTBENCHES:%=build/bench/%.spice)
 
 build/bench/%.spice: benches/%.tcl layout/sweep.tcl $(LIBRARY)
 	tclsh $< $@
@@ -49,11 +50,51 @@ config:
 	tclsh layout/config.tcl > signoff/primitives.toml
 
 # -----------------------------------------------------------------------------
+# Band-pass schematic
+# -----------------------------------------------------------------------------
+
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
+XSCHEM     := xschem -n -s -q -x --rcfile xschem/xschemrc
+
+# Block sizes from the gm/ID tables, and the schematics from the sizes
+sizes: build/gmid/tables.stamp
+	tclsh sizing/bandpass.tcl build/gmid > build/bandpass.sizes
+	mv build/bandpass.sizes sizing/bandpass.sizes
+
+schematic:
+	tclsh xschem/draw.tcl
+
+# xschem 3.4.7 exits with status 10 in batch mode even after a complete
+# netlist of a schematic with kit devices, so that status is let through
+# and the netlist itself is checked.
+build/netlist/bandpass.spice: $(SCHEMATICS) xschem/xschemrc
+	@mkdir -p build/netlist
+	@rm -f $@
+	@$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N bandpass.spice \
+	    xschem/bandpass.sch > build/netlist/bandpass.out 2>&1 || test $$? -eq 10
+	@grep -q '^\.subckt bandpass ' $@ && test "$$(grep -v '^ *$$' $@ | tail -n 1)" = ".ends" \
+	    || { cat build/netlist/bandpass.out; echo "xschem wrote no complete netlist of bandpass"; exit 1; }
+	@echo "build/netlist/bandpass.spice"
+
+build/bench/%.spice: xschem/%_tb.sch benches/%.ctl $(SCHEMATICS) xschem/xschemrc
+	@mkdir -p build/bench
+	@rm -f $@
+	@$(XSCHEM) --tcl 'set undo_type memory' -o build/bench -N $*.spice $< > build/bench/$*.out 2>&1 || test $$? -eq 10
+	@grep -q '^x1 .* bandpass$$' $@ && grep -q '^\.end$$' $@ \
+	    || { cat build/bench/$*.out; echo "xschem wrote no complete testbench $*"; exit 1; }
+	@echo "$@"
+
+build/bench/supply.spice: benches/tune.ctl
+
+check-sizes: build/netlist/bandpass.spice
+	tclsh sizing/sizes.tcl sizing/bandpass.sizes build/netlist/bandpass.spice
+
+# -----------------------------------------------------------------------------
 # Sign-off
 # -----------------------------------------------------------------------------
 
 # Every configuration is run whole; the verdict is its last line.
-signoff: layout bench
+signoff: layout netlist bench
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config > build/signoff-$$name.txt 2>&1 || status=1; \
