@@ -101,12 +101,15 @@ signoff: layout netlist bench
 	    cat build/signoff-$$name.txt; \
 	done; exit $$status
 
-# Tables of doc/primitives_results.rst from the last whole sign-off run
+# Tables of doc/primitives_results.rst and doc/bandpass_results.rst from
+# the last whole sign-off runs
 datasheet:
-	@run="signoff run signoff/primitives.toml on commit $$(git rev-parse --short HEAD)"; \
-	test -z "$$(git status --porcelain)" || run="$$run with uncommitted changes"; \
-	tclsh doc/datasheet.tcl "$$run" > build/primitives_results.rst && \
-	mv build/primitives_results.rst doc/primitives_results.rst
+	@commit="on commit $$(git rev-parse --short HEAD)"; \
+	test -z "$$(git status --porcelain)" || commit="$$commit with uncommitted changes"; \
+	tclsh doc/datasheet.tcl "signoff run signoff/primitives.toml $$commit" > build/primitives_results.rst && \
+	tclsh doc/bandpass_datasheet.tcl "signoff run signoff/bandpass.toml $$commit" > build/bandpass_results.rst && \
+	mv build/primitives_results.rst doc/primitives_results.rst && \
+	mv build/bandpass_results.rst doc/bandpass_results.rst
 
 drc lvs: layout bench
 	@for config in $(CONFIGS); do signoff run $$config --only $@ || exit 1; done

@@ -13,6 +13,15 @@ op
 let supply = v(vdd)
 set rail = "$&supply"
 
+* A line that no device drives settles at 0 V in the operating point
+let out_low = v(outp)
+if v(outn) < out_low
+  let out_low = v(outn)
+end
+if out_low < 0.1 | abs(v(outp) - v(outn)) > 0.05
+  echo "error: the outputs outp and outn are not both biased near the common mode"
+end
+
 setplot new
 set store = $curplot
 let rail = $rail
@@ -52,7 +61,7 @@ repeat 6
   alter @vdd[pwl] = [ 0 0 1 0 ]
 
 * f0 from the -3 dB points
-  ac dec 100 100 40k
+  ac dec 100 50 100k
   set sweep = $curplot
   let gain = mag(v(outp) - v(outn))
   meas ac gain_peak max gain

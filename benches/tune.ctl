@@ -12,6 +12,15 @@ op
 let supply = v(vdd)
 set rail = "$&supply"
 
+* A line that no device drives settles at 0 V in the operating point
+let out_low = v(outp)
+if v(outn) < out_low
+  let out_low = v(outn)
+end
+if out_low < 0.1 | abs(v(outp) - v(outn)) > 0.05
+  echo "error: the outputs outp and outn are not both biased near the common mode"
+end
+
 setplot new
 set store = $curplot
 let rail = $rail
@@ -94,7 +103,23 @@ repeat 5
     alter vq1 dc = bit1
     alter vq0 dc = bit0
 
-    ac dec 100 100 40k
+* A coarse sweep finds the band, and a fine one over a factor of 2 each
+* side of its centre reads the peak and the -3 dB points.
+    ac dec 20 50 100k
+    set sweep = $curplot
+    let gain = mag(v(outp) - v(outn))
+    meas ac coarse_peak max gain
+    let coarse_edge = coarse_peak / sqrt(2)
+    meas ac coarse_lower when gain = coarse_edge cross = 1
+    meas ac coarse_upper when gain = coarse_edge cross = 2
+    let low = sqrt(coarse_lower * coarse_upper) / 2
+    let high = 4 * low
+    set band_low = "$&low"
+    set band_high = "$&high"
+    setplot $store
+    destroy $sweep
+
+    ac dec 500 $band_low $band_high
     set sweep = $curplot
     let gain = mag(v(outp) - v(outn))
     meas ac gain_peak max gain
@@ -119,7 +144,14 @@ repeat 5
 * The 1 kHz setting is the highest f0 code at most 1 kHz and the 8 kHz
 * setting the lowest at least 8 kHz, at Q code 15 first, then at the Q of 5
 * code once it is known.
-  if stage = 1 | stage = 3 | stage = 5
+  let settle = 0
+  if stage = 1
+    let settle = 1
+  end
+  if (stage = 3 | stage = 5) & code_q5 >= 0
+    let settle = 1
+  end
+  if settle = 1
     let column = 15
     if stage > 1
       let column = code_q5

@@ -282,15 +282,22 @@ proc datasheet::main {root run folder} {
     return [join $text \n]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 1 || [llength $argv] > 2} {
-        puts stderr "usage: tclsh doc/datasheet.tcl RUN ?FOLDER?"
+# Command-line entry of a table writer: RUN ?FOLDER?, the tables on stdout
+proc datasheet::command {script writer folder arguments} {
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        puts stderr "usage: tclsh $script RUN ?FOLDER?"
         exit 2
     }
-    set folder [expr {[llength $argv] == 2 ? [lindex $argv 1] : "build/signoff/primitives"}]
-    if {[catch {datasheet::main $root [lindex $argv 0] $folder} text]} {
+    if {[llength $arguments] == 2} {
+        set folder [lindex $arguments 1]
+    }
+    if {[catch {$writer $::root [lindex $arguments 0] $folder} text]} {
         puts stderr $text
         exit 1
     }
     puts $text
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    datasheet::command doc/datasheet.tcl datasheet::main build/signoff/primitives $argv
 }

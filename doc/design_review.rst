@@ -26,7 +26,9 @@ Step   Contents
 
 The twelve findings below were raised against the plan before design work
 started. Step 2 covers the Early voltages of R3, the bottom-plate orientation
-of R4, the capacitor array of R9 and the run time of R11.
+of R4, the capacitor array of R9 and the run time of R11. Step 3 has so far
+covered the tuning and supply rows on the schematic (doc/bandpass.rst), and
+its linearity, matching and noise benches are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -44,18 +46,23 @@ of R4, the capacitor array of R9 and the run time of R11.
      - breaks f0_high
      - R and the unit ratio are taken from a simulated reference, the diode is
        held at the tails' VDS, and code 31 is placed at 12.8 to 14.0 kHz at tt.
-     - Not built yet. The tune bench at ss and cold and the comparison of Iref
-       with UT ln(K)/R come with step 3, the loop_mirror_halved fault with
-       step 4 and the crossing run with step 5. The gm/ID tables of step 2
-       give the pairs' gm/ID (doc/sizing.rst).
+     - The tune bench at all five corners on the schematic (doc/bandpass.rst,
+       section 5): f0 at code 31 is 13.55 kHz at tt and 10.13 kHz at ss.
+       tests/bandpass_sim.test holds Iref within 0 to 25% above UT ln(K)/R at
+       tt, ss and cold (1.145, 1.111 and 1.137) and at tt within 3% of the
+       factor that sizing/bandpass.tcl uses. The gate-line diode sits in a
+       stack that holds its VDS at the tails' drain voltage. The
+       loop_mirror_halved fault and one run at ss, -40 C and 0.95 V are in
+       doc/bandpass.rst, section 6.
    * - R2
      - The negative pair's tail followed the Q code alone, so Q changed tenfold
        between the 1 kHz and 8 kHz settings.
      - breaks q_high, stable
      - The negative pair's tail is the product of both codes, with two series
        switches per fraction, and is off at f0 code 0.
-     - Not built yet. The tune bench's spread of Q over the f0 codes and the
-       ringdown at f0 code 1 come with step 3.
+     - The tune bench prints q_spread, the largest over the smallest Q at Q
+       code 15 over f0 codes 1 to 31 (1.09 at tt). The ringdown bench runs
+       f0 codes 1, 2, 4, 8, 16 and 31 at Q code 15 at every corner.
    * - R3
      - The Q law left out drain conductance. At L = 1 um the Early voltages of
        2.2 to 2.7 V hold Q at code 15 near 5.
@@ -65,10 +72,11 @@ of R4, the capacitor array of R9 and the run time of R11.
      - Early voltages of all three device types at L from the smallest to 8 um
        and at all five corners, from the gm/ID tables of ``sizing/gmid.tcl``,
        with one point held to a separate VDS sweep by tests/gmid_sim.test.
-       At VDS = 0.3 V they read 17 to 30% below the plan's figures
-       (doc/sizing.rst, section 6), so Go is 1.2 to 1.4 times the plan's.
-       Q at the five corners, which holds the real Go, comes with the tune
-       bench of step 3.
+       Q on the schematic at the five corners with the tune bench.
+       tests/bandpass_sim.test holds the tune Q at tt to Gm/(Gl - Gx + Go)
+       from operating-point gm and gds (1.041 at the 8 kHz setting and Q of
+       5 code, 1.089 at codes 31 and 15) and to the ringdown's q_ring
+       (1.001).
    * - R4
      - The common-mode loops had no compensation, and bottom plates on one line
        convert common mode into a differential signal.
@@ -78,8 +86,9 @@ of R4, the capacitor array of R9 and the run time of R11.
      - The ``both`` option of ``capacitor_array`` draws half of each
        capacitor's units turned the other way, with centroid tests in
        tests/capacitor.test. The capacitor bench prints each such array's
-       ``plate_imbalance`` after extraction (doc/primitives.rst). The loop-gain
-       run and cm_quiet come with step 3.
+       ``plate_imbalance`` after extraction (doc/primitives.rst). cm_quiet
+       is met on the schematic at the five corners. The loop-gain run of row
+       cm_margin is not written yet and stays pending.
    * - R5
      - The reference's mismatch is common to every tail and was left out of
        sigma of f0, which reached 5.8% at code 2 with 18 um2 devices.
@@ -94,15 +103,18 @@ of R4, the capacitor array of R9 and the run time of R11.
      - breaks f0_low, stable
      - Code 0 is off and the lowest f0 code is 1. Benches print the codes they
        used.
-     - Not built yet. The unit test of every bench's code range and the
-       planted case with three times the unit current come with step 3.
+     - tests/bandpass_views.test reads the codes that the tune, ringdown and
+       supply benches printed in the last sign-off run. The planted fault
+       unit_current_tripled (a third of both gate-line diodes) must fail
+       f0_low.
    * - R7
      - An off pfet_01v8_lvt passes 1.2 nA per square at ff and 85 C, so a wide
        load lifts a line to vdd at f0 code 1.
      - breaks rows at ff and 85 C
      - Loads of W/L at most 1.
-     - Not built yet. Tune and ringdown at code 1 at hot come with step 3, the
-       ff, 85 C, 0.95 V crossing with step 5.
+     - Loads of W/L 0.79 (node A) and 0.26 (node B). Tune and ringdown at
+       code 1 at hot and ff are met on the schematic. The ff, 85 C, 0.95 V
+       crossing comes with step 5.
    * - R8
      - A THD grid ending at 80 mV does not bracket 1%.
      - breaks thd_1k, thd_8k
@@ -124,8 +136,10 @@ of R4, the capacitor array of R9 and the run time of R11.
      - At 85 C, 4 UT is 123 mV against a tail VDS of 150 mV.
      - minor
      - Vcm = VGS + 0.2 V.
-     - Not built yet. The tail headroom figure comes with step 3, the crossing
-       runs with step 5.
+     - The supply bench's tail_headroom is 7.19 to 8.49 UT on the schematic
+       at the five corners. Vcm is the replica's VGS plus a PTAT drop of
+       about 0.2 V on a res_xhigh_po_0p35 resistor. The crossing runs come
+       with step 5.
    * - R11
      - One ngspice start takes 9 to 12 s, and the whole CI run was estimated at
        45 to 55 minutes on 2 cores.
@@ -133,12 +147,14 @@ of R4, the capacitor array of R9 and the run time of R11.
      - One ngspice session a bench, loops bounded by count, and the run time
        under two cores measured whenever benches are added.
      - The time printed at the end of every CI log. The run under two cores
-       with the benches of step 2 is given in doc/primitives.rst.
+       with the benches of step 2 is given in doc/primitives.rst, and with
+       the band-pass benches in doc/bandpass.rst, section 7.
    * - R12
      - The supply table understated the loss and negative pairs at 62 nA.
      - minor
      - The table was corrected.
-     - Not built yet. The supply bench comes with step 3.
+     - The supply bench gives idd_8k of 0.34 to 0.51 uA on the schematic at
+       the five corners.
 
 3. Feasibility Run
 ==================
@@ -159,16 +175,19 @@ core after the first landing.
      - Drain conductance came to 0.023 Gm, so r = 0.88 gave Q of 11.4.
      - shifts the Q code
      - The top r is placed near 0.86 from simulated Q.
-     - Not built yet. Tune at the five corners and ringdown's q_ring come with
-       step 3.
+     - The top r is 0.88 from simulated Q. Tune at the five corners gives Q
+       at code 15 of 7.6 (cold) to 12.6 (hot), so q_top is missed at cold
+       and ss, and ringdown's q_ring agrees with the tune Q at tt.
    * - F2
      - With a real common-mode loop the tails keep about 95 mV at -40 C
        against 4 UT of 80 mV.
      - risks every row at cold
      - Amplifier offset below 10 mV, Vcm from the replica, and the own row
        tail_headroom of at least 4 UT.
-     - Not built yet. The supply bench's tail headroom comes with step 3, the
-       ss, -40 C, 0.95 V crossing with step 5.
+     - The project row tail_headroom, met on the schematic at the five
+       corners (7.19 UT at ss is the least). The supply bench prints both
+       common-mode amplifiers' offsets, -2.5 and -3.8 mV at tt. The ss,
+       -40 C, 0.95 V crossing comes with step 5.
    * - F3
      - The input pair compresses by 1 dB near 30 mV, long before 1% THD.
      - none for the rows
@@ -194,7 +213,9 @@ and the sign-off command's manual.
      - Narrowing the stable row's pending key would leave stable_mc uncovered.
      - sign-off fails
      - The key is split into stable and stable_mc.
-     - Not built yet. The schematic step's verdict, step 3.
+     - signoff/pending holds ``bandpass:spec:stable`` and
+       ``bandpass:spec:stable_mc*``, and the schematic step ends in SIGNOFF
+       OPEN.
    * - N2
      - The locked pending list admits no new row for the missing layout or a
        crossing miss.
@@ -207,19 +228,23 @@ and the sign-off command's manual.
      - sign-off fails
      - ``bandpass:spec:cm_margin*`` is in the locked pending list, and the loop
        gain is measured by a command bench on a copy of the netlist.
-     - Not built yet. The row cm_margin comes with step 3.
+     - Not built yet. The row cm_margin stays pending.
    * - N4
      - q_step cannot be measured from three Q codes.
      - breaks q_step
      - The tune bench runs all 16 Q codes at the 1 kHz and 8 kHz settings.
-     - Not built yet. The tune bench's own tests, step 3.
+     - The tune bench runs all 16 Q codes at both settings.
+       tests/bench_measure.test holds its settings and Q figures on a
+       synthetic resonator.
    * - N5
      - At the top of the old code-31 window the loop_mirror_halved fault left
        f0 at 8.1 kHz at ss, so it passed.
      - fault not caught
      - The window is 12.8 to 14.0 kHz at tt.
-     - Not built yet. The loop_mirror_halved fault entry, step 4, and the
-       crossing run, step 5.
+     - f0 at code 31 is 13.55 kHz at tt and 10.13 kHz at ss on the
+       schematic. The loop_mirror_halved fault gives 7.40 kHz at ss, and one
+       run at ss, -40 C and 0.95 V gives 9.15 kHz (doc/bandpass.rst,
+       section 6). The crossing study itself comes with step 5.
 
 5. Second Review of the Plan
 ============================
@@ -245,5 +270,7 @@ shortest simulation that would show it once the block exists.
      - At the highest Q code the ringdown and match benches also run f0 codes
        2, 4, 8 and 16 and report the worst, and the phase is required to fall
        through f0 at every f0 code and corner.
-     - Not built yet. The rows stable and stable_mc stay in signoff/pending
-       with this rule in their reason. The benches come with step 3.
+     - The ringdown bench runs f0 codes 1, 2, 4, 8, 16 and 31 at Q code 15
+       and prints the worst growth (0.21 at hot on the schematic). The match
+       bench and stable_mc are not written yet and stay pending with this
+       rule in their reason.

@@ -178,5 +178,43 @@ test bandpass_sim-2.4 {Iref at tt agrees with the factor that the sizing script 
     list [expr {abs($ratio / 1.147 - 1) < 0.03}] [format %.3f $ratio]
 } -match glob -result {1 *}
 
+# -----------------------------------------------------------------------------
+# Supply current and tail headroom
+# -----------------------------------------------------------------------------
+
+# Every tail is a count of units of the gate line's diode current, Iref/57
+# (Iref/163 on the negative pair's line). At f0 code c and Q code q the
+# tails hold 20c (loop), 6c (loss), 2c (input), 12c (common mode), 60
+# (followers) and c q negative units. The reference, the gate-line stacks
+# and the Vcm replica draw 6 Iref.
+proc hand_supply {iref c q} {
+    expr {$iref / 57.0 * (40 * $c + 60) + $iref / 163.0 * $c * $q + 6 * $iref}
+}
+
+test bandpass_sim-3.1 {idd_8k at tt lies within 10% of the count of units times Iref} -body {
+    set code [expr {int([figure supply tt code_f])}]
+    set q5 [expr {int([figure supply tt code_q])}]
+    set point [operating_point tt $code $q5 [list iref [device xreference mn1 id]]]
+    set ratio [expr {[figure supply tt idd_8k] / [hand_supply [dict get $point iref] $code $q5]}]
+    list [expr {abs($ratio - 1) < 0.10}] [format %.3f $ratio]
+} -match glob -result {1 *}
+
+test bandpass_sim-3.2 {tail_vds at tt is the least VDS of the loop tails that are on} -body {
+    set code [expr {int([figure supply tt code_f])}]
+    set q5 [expr {int([figure supply tt code_q])}]
+    set quantities {}
+    foreach cell {xtail1 xtail2} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            if {($code >> $bit) & 1} {
+                lappend quantities vds_${cell}_$bit [device $cell mt$bit vds]
+            }
+        }
+    }
+    set point [operating_point tt $code $q5 $quantities]
+    set least [tcl::mathfunc::min {*}[dict values $point]]
+    set difference [expr {abs([figure supply tt tail_vds] - $least)}]
+    list [expr {$difference < 1e-3}] [format %.4f $least]
+} -match glob -result {1 *}
+
 file delete -force $scratch
 cleanupTests

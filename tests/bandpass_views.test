@@ -103,5 +103,55 @@ test bandpass_views-2.7 {the supply bench takes an f0 code of 1 or more at every
     expr {$least >= 1}
 } -result 1
 
+
+# -----------------------------------------------------------------------------
+# Common-mode amplifier offset
+# -----------------------------------------------------------------------------
+
+# Largest magnitude of the two amplifiers' offsets over the given logs. A
+# log without both figures is an error, not a zero.
+proc worst_offset {logs} {
+    set worst 0.0
+    foreach log $logs {
+        foreach name {cm_offset_a cm_offset_b} {
+            set values [datasheet::printed $log $name]
+            if {[llength $values] == 0} {
+                error "$log printed no $name"
+            }
+            foreach value $values {
+                set worst [expr {max($worst, abs($value))}]
+            }
+        }
+    }
+    return $worst
+}
+
+proc offset_log {name a b} {
+    set path [file join $::scratch $name.log]
+    set channel [open $path w]
+    puts $channel "cm_offset_a = $a\ncm_offset_b = $b"
+    close $channel
+    return $path
+}
+
+test bandpass_views-3.1 {the worst offset is the larger magnitude in either order} -body {
+    list [worst_offset [list [offset_log first -9.9e-03 2e-03]]] \
+        [worst_offset [list [offset_log second 2e-03 -9.9e-03]]] \
+        [worst_offset [list [offset_log third 1e-03 1e-03] [offset_log fourth 0 1.01e-02]]]
+} -result {0.0099 0.0099 0.0101}
+
+test bandpass_views-3.2 {a log without an offset figure is refused} -body {
+    set path [file join $scratch missing.log]
+    set channel [open $path w]
+    puts $channel "cm_offset_a = 1e-03"
+    close $channel
+    list [catch {worst_offset [list $path]} message] [string match "*printed no cm_offset_b" $message]
+} -result {1 1}
+
+test bandpass_views-3.3 {both common-mode amplifiers stay within 10 mV at the five corners} -body {
+    set worst [worst_offset [lmap corner {tt ss ff cold hot} {file join $runs supply $corner run.log}]]
+    list [expr {$worst < 0.010}] [format %.4f $worst]
+} -match glob -result {1 *}
+
 file delete -force $scratch
 cleanupTests

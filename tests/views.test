@@ -109,7 +109,7 @@ test config-1.5 {every bench writer has its bench entry} -body {
 } -result [lrepeat [llength [glob -directory [file join $root benches] *.tcl]] 1]
 
 test config-1.6 {every fault patch has its entry and says that it is a test bug} -body {
-    set text [read_text [file join $root signoff primitives.toml]]
+    set text [read_text [file join $root signoff primitives.toml]][read_text [file join $root signoff bandpass.toml]]
     lmap path [lsort [glob -directory [file join $root tests faults] *.patch]] {
         set fault [file rootname [file tail $path]]
         list [regexp "name  = \"$fault\"\npatch = \"tests/faults/$fault.patch\"" $text] \

@@ -6,6 +6,8 @@
 # Every device carries a label on each pin, so the drawing is a grid of
 # devices and the nets are named by the labels.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing sizes.tcl]
+
 namespace eval draw {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
     variable version "v {xschem version=3.4.5 file_version=1.2}"
@@ -37,25 +39,6 @@ namespace eval draw {
 # -----------------------------------------------------------------------------
 # Sizes
 # -----------------------------------------------------------------------------
-
-proc draw::read_sizes {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set result [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 7} {
-            error "$path: garbled line '$line'"
-        }
-        lassign $line cell device model w l nf mult
-        dict set result $cell/$device [dict create model $model w $w l $l nf $nf mult $mult]
-    }
-    return $result
-}
 
 proc draw::size {device} {
     variable sizes
@@ -508,7 +491,7 @@ proc draw::main {arguments} {
     if {[llength $arguments] > 1} {
         set folder [lindex $arguments 1]
     }
-    set sizes [read_sizes $path]
+    set sizes [sizes::read_sizes $path]
     file mkdir $folder
     declare
     reference $folder

@@ -17,6 +17,9 @@ The first two commands start from a fresh clone and do all set-up and work.
 | `make`           | builds every layout, netlist, bench and gm/ID table, runs `signoff run` on every configuration and prints the sign-off summary with the open rows |
 | `make test`      | everything `make` does, then every unit test (`tests/run.tcl`), some of which read what `make` built |
 | `make sizing`    | the gm/ID tables under `build/gmid` (doc/sizing.rst)                         |
+| `make sizes`     | rewrites `sizing/bandpass.sizes` from the gm/ID tables                        |
+| `make schematic` | rewrites the band-pass schematics and testbenches under `xschem/` from the sizes |
+| `make netlist`   | netlists the band-pass schematic and testbenches with xschem into `build/`   |
 | `make datasheet` | rewrites doc/primitives_results.rst from the last whole sign-off run         |
 
 `bash .ci/run` is what CI runs: it installs the system packages, checks the
@@ -34,12 +37,25 @@ failed is on the list of open rows in `signoff/pending`, which CI prints.
 | Configuration            | Contents                                    |
 |--------------------------|---------------------------------------------|
 | `signoff/primitives.toml`| the primitive sweep cells and their benches |
+| `signoff/bandpass.toml`  | the band-pass filter, its tune, supply and ringdown benches and its planted faults |
 
 `signoff/*.limits.toml` are locked copies of the specification and never
 change here. `signoff/primitives.toml` is written by `make config` from the
 sweep in `layout/sweep.tcl`.
 
-## 3. Tools
+The band-pass filter has no layout yet, so its rows are held on the schematic
+and stand in `signoff/pending` for their extracted items (doc/bandpass.rst).
+
+## 3. Schematics
+
+The band-pass schematics are xschem files under `xschem/`, written by
+`xschem/draw.tcl` from `sizing/bandpass.sizes`. To open one, run
+`xschem --rcfile xschem/xschemrc xschem/bandpass.sch` from the project root
+with `PDK_ROOT` and `PDK` set, and descend into the cells with `e`. The
+testbenches are `xschem/*_tb.sch`; their ngspice control scripts are
+`benches/*.ctl`.
+
+## 4. Tools
 
 The flow needs these tools on the PATH and the sky130A kit under `PDK_ROOT`
 (default `/opt/pdk`).
@@ -54,7 +70,7 @@ The flow needs these tools on the PATH and the sky130A kit under `PDK_ROOT`
 | xschem    | schematics and testbenches                   |
 | tclsh     | generators, tests (with tcllib)              |
 
-## 4. Folders
+## 5. Folders
 
 The folders are listed below.
 
@@ -62,8 +78,9 @@ The folders are listed below.
 |---------------------|---------------------------------------------------------|
 | layout/primitives/  | the Magic Tcl primitive library                         |
 | layout/             | the sweep list, its Magic build and the configuration writer |
-| benches/            | testbench writers                                       |
-| sizing/             | the gm/ID tables and width queries (doc/sizing.rst)     |
+| xschem/             | band-pass schematics, symbols and testbenches           |
+| benches/            | testbench writers and ngspice control scripts           |
+| sizing/             | the gm/ID tables, width queries, block sizes and the sizes check |
 | signoff/            | configurations, locked limits and the open rows         |
 | tests/              | unit tests; tests/cases/ for own inputs                 |
 | doc/                | datasheets and the design review table                  |
