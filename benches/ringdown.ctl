@@ -5,7 +5,9 @@
 * At Q code 15 and each f0 code below, an AC run finds f0, then one
 * transient holds a differential input pulse of a quarter period at one
 * period, and a 10 mV step on vdd at 14 periods. Envelopes are the peak of
-* the differential output in each cycle after the pulse.
+* the differential output in each cycle after the pulse. cm_shift is the
+* output common mode's move from the step to the end, which shows that the
+* step was applied.
 
 .control
 set noaskquit
@@ -37,6 +39,7 @@ let cm_ripple = -1
 let q_ring_table = vector(6) * 0
 let growth_table = vector(6) * 0
 let ripple_table = vector(6) * 0
+let shift_table = vector(6) * 0
 
 alter vq3 dc = rail
 alter vq2 dc = rail
@@ -120,6 +123,9 @@ repeat 6
   meas tran envelope_2 max swing from = $two_from to = $two_to
   meas tran envelope_8 max swing from = $eight_from to = $eight_to
   meas tran cm_pp pp cm from = $last_from to = $t_stop
+  meas tran cm_before find cm at = $t_step
+  meas tran cm_after find cm at = $t_stop
+  let cm_move = cm_after - cm_before
 
   let ratio = envelope_8 / envelope_1
   let decay = envelope_2 / envelope_8
@@ -131,6 +137,7 @@ repeat 6
   let growth_table[run] = {$wave}.ratio
   let q_ring_table[run] = {$wave}.q_decay
   let ripple_table[run] = {$wave}.cm_pp
+  let shift_table[run] = {$wave}.cm_move
   destroy $wave
   let run = run + 1
 end
@@ -139,8 +146,12 @@ end
 * Figures
 * -----------------------------------------------------------------------------
 
+let cm_shift = 0
 let run = 0
 repeat 6
+  if abs(shift_table[run]) > abs(cm_shift)
+    let cm_shift = shift_table[run]
+  end
   if growth_table[run] > growth
     let growth = growth_table[run]
   end
@@ -152,6 +163,6 @@ end
 let q_ring = q_ring_table[5]
 let q_ring_1 = q_ring_table[0]
 print codes
-print growth_table q_ring_table ripple_table
-print growth cm_ripple q_ring q_ring_1
+print growth_table q_ring_table ripple_table shift_table
+print growth cm_ripple cm_shift q_ring q_ring_1
 .endc

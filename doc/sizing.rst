@@ -265,3 +265,22 @@ is higher than the tables' and their n slightly lower.
 The default ngspice reltol leaves errors of a few 1e-4 in ID along a sweep,
 which a difference over a few millivolts turns into percent, so the decks
 tighten it to 1e-6.
+
+9. Block Sizes
+==============
+
+``sizing/bandpass.tcl`` writes ``sizing/bandpass.sizes`` (``make sizes``).
+It takes the loop tail current at f0 code 31 from the target f0 of 13.4 kHz,
+the node capacitance and the tt table's gm/ID of a 16/4 um loop device at
+that current, found in a few fixed-point steps. The tail arrays and their
+gate-line diodes are then counted in copies of one 1/2 um unit, because the
+threshold moves with the total width across the model bins, as section 8
+describes. A 1/2 um unit and a 57-unit diode carry the same current to 1%,
+while a 3.3/4 um device under a 19/4 um diode carried 26% less than the
+width ratio. R is set from UT ln(K)/R times 1.147, the ratio that the
+reference gave on the schematic at tt (doc/bandpass.rst, section 6).
+
+``sizing/sizes.tcl`` holds the xschem netlist to the sizes file. Every
+device of either side must be in the other, with the same model, W and L
+(the resistor's L) within 1%, and the same nf and multiplier. A garbled or
+missing file is an error.

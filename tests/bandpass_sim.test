@@ -216,5 +216,55 @@ test bandpass_sim-3.2 {tail_vds at tt is the least VDS of the loop tails that ar
     list [expr {$difference < 1e-3}] [format %.4f $least]
 } -match glob -result {1 *}
 
+# -----------------------------------------------------------------------------
+# Start-up
+# -----------------------------------------------------------------------------
+
+# vdd rises from 0 to its level in 100 us with every code at 0. The drop on
+# R, which carries Iref, must reach its operating point within 2 ms, and the
+# injector must then pass less than 1 nA.
+proc start_up {corner} {
+    set deck [list "* bandpass start-up at $corner" {*}[header $corner]]
+    lappend deck ".include $::netlist"
+    lappend deck "x1 vdd 0 vcm vcm outp outn vcm 0 0 0 0 0 0 0 0 0 bandpass"
+    lappend deck "Vdd vdd 0 pwl 0 0 100u {vdd}" "C1 outp 0 1p" "C2 outn 0 1p"
+    lappend deck ".control" "tran 1u 2m"
+    lappend deck "meas tran drop_end find v(x1.xreference.ns) at = 1.99m"
+    set level [lindex [regexp -inline -line {^\.param vdd=(\S+)} [join [header $corner] \n]] 1]
+    lappend deck "alter @vdd\[pwl\] = \[ 0 $level 1 $level \]" "op"
+    lappend deck "let drop_op = v(x1.xreference.ns)"
+    lappend deck "let injector = [device xreference ms3 id pfet_01v8_lvt]"
+    lappend deck "print drop_op injector"
+    lappend deck ".endc" ".end"
+    set path [file join $::scratch start_$corner.spice]
+    set channel [open $path w]
+    puts $channel [join $deck \n]
+    close $channel
+    set here [pwd]
+    cd $::scratch
+    set code [catch {exec ngspice -b $path 2>@1} text]
+    cd $here
+    set result {}
+    foreach name {drop_end drop_op injector} {
+        if {$code || ![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]
+                || ![string is double -strict $value]} {
+            error "the start-up run at $corner printed no $name"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+foreach corner {tt cold} index {1 2} {
+    test bandpass_sim-4.$index "the reference starts from 0 V at $corner and its injector then passes under 1 nA" -body {
+        set run [start_up $corner]
+        dict with run {
+            set ratio [expr {$drop_end / $drop_op}]
+        }
+        list [expr {abs($ratio - 1) < 0.02}] [expr {abs([dict get $run injector]) < 1e-9}] \
+            [format %.3f $ratio] [format %.3g [dict get $run injector]]
+    } -match glob -result {1 1 * *}
+}
+
 file delete -force $scratch
 cleanupTests

@@ -297,7 +297,8 @@ set nominal [dict create \
     c_node   1e-6 \
     cm_level 0.5 \
     cm_swing 0 \
-    cm_tilt  0]
+    cm_tilt  0 \
+    cm_supply 0]
 
 set falling [with $nominal q_tilt -0.25]
 
@@ -322,7 +323,8 @@ set ringing [dict create \
     c_node   1e-6 \
     cm_level 0.5 \
     cm_swing 0 \
-    cm_tilt  0]
+    cm_tilt  0 \
+    cm_supply 0]
 
 set both_settings {
     code_1k code_8k f0_1k_hz f0_8k_hz q_8k_q5 q_lowest q_highest q_top q_step
@@ -571,6 +573,10 @@ test ringdown-5.3 {cm_ripple is the largest over the codes in both orders} -body
     concat \
         [mismatches [ring_run swing_rising [with $ringing cm_swing 0.3e-3 cm_tilt 1]] {cm_ripple 1.2e-3} 0.03] \
         [mismatches [ring_run swing_falling [with $ringing cm_swing 0.6e-3 cm_tilt -0.5]] {cm_ripple 1.2e-3} 0.03]
+} -result {}
+
+test ringdown-5.4 {a common mode that follows vdd by 0.1 moves by 1 mV after the step} -body {
+    mismatches [ring_run supply [with $ringing cm_supply 0.1]] {cm_shift 1e-3} 0.03
 } -result {}
 
 file delete -force $scratch

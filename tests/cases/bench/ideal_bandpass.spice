@@ -3,13 +3,13 @@
 * =============================================================================
 
 * The deck sets f_step, f_offset, q_low, q_ratio, q_bend, q_tilt, c_node,
-* cm_level, cm_swing and cm_tilt. At f0 code f and Q code q the resonator has
+* cm_level, cm_swing, cm_tilt and cm_supply. At f0 code f and Q code q the resonator has
 *   f0 = f_offset + f_step f
 *   Q  = q_low q_ratio^q q_bend^(q (q - 1) / 2) (1 + q_tilt (f - 1) / 30)
 * and a gain of 1 at f0. A negative q_low gives a loop that grows. The
 * common mode carries a sine at f0 of amplitude
 *   cm_swing (1 + cm_tilt (f - 1) / 30)
-* in transient runs.
+* in transient runs, and moves by cm_supply times the change of vdd from 1 V.
 
 .subckt bandpass vdd vss inp inn outp outn vcm f4 f3 f2 f1 f0 q3 q2 q1 q0
 
@@ -41,7 +41,7 @@ Rband  band  vss   1e9
 Rstore store vss   1e9
 
 * Outputs
-Bhold  vcm   vss   v = cm_level + cm_swing * (1 + cm_tilt * (v(fcode, vss) - 1) / 30)
+Bhold  vcm   vss   v = cm_level + cm_supply * (v(vdd, vss) - 1) + cm_swing * (1 + cm_tilt * (v(fcode, vss) - 1) / 30)
 + * sin(2 * pi * v(frequency, vss) * time)
 Eoutp  outp  vcm   band vss 0.5
 Eoutn  outn  vcm   band vss -0.5
