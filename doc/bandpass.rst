@@ -30,7 +30,10 @@ by a short device's leakage while the reference is off and pulled to vdd by a
 small mirror copy once it runs. A copy of Iref feeds the gate-line diode,
 which sits under a replica of a loop device and a replica switch, so that its
 VDS equals the tails' drain voltage. A second copy feeds the diode of the
-negative pair's gate line.
+negative pair's gate line, which sits in the same kind of stack. With that
+diode at its own VGS instead, the negative tails lost current against the
+loss tail at -40 C and Q at Q code 15 fell to 7.8 there, against 10.7 at tt
+(signoff run signoff/bandpass.toml on commit a7e4769).
 
 Every tail array and its diode are copies of one unit device (W = 1 um,
 L = 2 um), because the kit's model picks its bin by the total width and would
@@ -134,8 +137,8 @@ The main devices are listed below. The whole list is
 The tables below are written by ``doc/bandpass_datasheet.tcl`` from the last
 whole sign-off run (``make datasheet``), which they name. The layout is not
 drawn yet, so every row was measured on the schematic and stands in
-``signoff/pending`` for its extracted item. q_top is a stretch row and is
-missed at ss (9.75) and cold (7.79).
+``signoff/pending`` for its extracted item. The stretch row q_top is met at
+every corner, and the noise rows are not measured yet.
 
 .. include:: bandpass_results.rst
 
@@ -156,10 +159,10 @@ tt with operating-point hand results from a separate ngspice run.
      - 0.978
      - 0.9 to 1.1
    * - Q at the 8 kHz setting and Q of 5 code over Gm/(Gl - Gx + Go)
-     - 1.041
+     - 1.046
      - 0.9 to 1.1
    * - Q at f0 code 31 and Q code 15 over Gm/(Gl - Gx + Go)
-     - 1.089
+     - 1.096
      - 0.9 to 1.1
    * - ringdown q_ring over the tune Q, f0 code 31 and Q code 15
      - 1.001
@@ -167,16 +170,27 @@ tt with operating-point hand results from a separate ngspice run.
    * - Iref over UT ln(K)/R at tt, ss and cold
      - 1.145, 1.111, 1.137
      - 1.0 to 1.25
+   * - idd_8k over Iref times the units that are on, plus 6 Iref
+     - 1.012
+     - 0.9 to 1.1
+   * - tail_vds against the least VDS of the loop tails that are on
+     - 0.2020 V, equal
+     - 1 mV
+   * - drop on R 2 ms after vdd rises from 0 V in 100 us, over its operating point, tt and cold
+     - 1.000, 1.000
+     - 0.98 to 1.02
 
-C is read from the kit's model instances of the drawn capacitors. All five
-comparisons pass.
+C is read from the kit's model instances of the drawn capacitors. Once the
+reference runs, its start-up injector passes 3.7 pA at tt and 5.6 fA at
+-40 C. Every comparison passes.
 
 The code-31 window was checked at both ends on the schematic. f0 at code 31
 is 10.13 kHz at ss, below the 11.0 kHz that keeps the loop_mirror_halved
 fault visible. One tune run at ss, -40 C and 0.95 V (``signoff sim
 signoff/bandpass.toml tune --corner ss --schematic --at temp=-40 --at
-vdd=0.95``, commit 37dc81a) gave 9.15 kHz at code 31, Q of 7.0 at code 15,
-and the 1 kHz and 8 kHz settings at codes 2 and 27.
+vdd=0.95``) gave 9.15 kHz at code 31, Q of 11.3 at code 15, and the 1 kHz
+and 8 kHz settings at codes 2 and 27. It ran on the same files as the sign-off
+run of section 5.
 
 The planted faults of ``signoff/bandpass.toml`` are listed below. Their
 outcomes are in section 5.

@@ -74,8 +74,8 @@ its linearity, matching and noise benches are not built yet.
        with one point held to a separate VDS sweep by tests/gmid_sim.test.
        Q on the schematic at the five corners with the tune bench.
        tests/bandpass_sim.test holds the tune Q at tt to Gm/(Gl - Gx + Go)
-       from operating-point gm and gds (1.041 at the 8 kHz setting and Q of
-       5 code, 1.089 at codes 31 and 15) and to the ringdown's q_ring
+       from operating-point gm and gds (1.046 at the 8 kHz setting and Q of
+       5 code, 1.096 at codes 31 and 15) and to the ringdown's q_ring
        (1.001).
    * - R4
      - The common-mode loops had no compensation, and bottom plates on one line
@@ -176,8 +176,10 @@ core after the first landing.
      - shifts the Q code
      - The top r is placed near 0.86 from simulated Q.
      - The top r is 0.88 from simulated Q. Tune at the five corners gives Q
-       at code 15 of 7.6 (cold) to 12.6 (hot), so q_top is missed at cold
-       and ss, and ringdown's q_ring agrees with the tune Q at tt.
+       at code 15 of 11.1 (ss) to 12.9 (hot), and ringdown's q_ring agrees
+       with the tune Q at tt. The negative pair's gate-line diode is held at
+       the tails' VDS like the main one, without which Q at code 15 fell to
+       7.8 at -40 C.
    * - F2
      - With a real common-mode loop the tails keep about 95 mV at -40 C
        against 4 UT of 80 mV.
@@ -186,7 +188,7 @@ core after the first landing.
        tail_headroom of at least 4 UT.
      - The project row tail_headroom, met on the schematic at the five
        corners (7.19 UT at ss is the least). The supply bench prints both
-       common-mode amplifiers' offsets, -2.5 and -3.8 mV at tt. The ss,
+       common-mode amplifiers' offsets, -2.8 and -3.8 mV at tt. The ss,
        -40 C, 0.95 V crossing comes with step 5.
    * - F3
      - The input pair compresses by 1 dB near 30 mV, long before 1% THD.
@@ -271,6 +273,6 @@ shortest simulation that would show it once the block exists.
        2, 4, 8 and 16 and report the worst, and the phase is required to fall
        through f0 at every f0 code and corner.
      - The ringdown bench runs f0 codes 1, 2, 4, 8, 16 and 31 at Q code 15
-       and prints the worst growth (0.21 at hot on the schematic). The match
+       and prints the worst growth (0.212 at hot on the schematic). The match
        bench and stable_mc are not written yet and stay pending with this
        rule in their reason.

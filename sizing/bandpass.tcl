@@ -189,6 +189,8 @@ proc bandpass::sizes {library} {
     lappend rows [fingered bp_reference MDX $n $finger $l $negative_fingers]
     lappend rows [list bp_reference MC $n [round [expr {[value loop_w] * [value iref] / $pair_current}]] [value pair_l] 1 1]
     lappend rows [list bp_reference MS $n {*}$switch]
+    lappend rows [list bp_reference MCX $n [round [expr {[value loop_w] * [value iref] / $pair_current}]] [value pair_l] 1 1]
+    lappend rows [list bp_reference MSX $n {*}$switch]
     lappend rows [list bp_reference MR $n [round [expr {[value loop_w] * [value replica] / $pair_current}]] [value pair_l] 1 1]
     lappend rows [list bp_reference MS1 $p [value narrow_w] [value start_sense_l] 1 1]
     lappend rows [list bp_reference MS2 $n [value narrow_w] [value start_leak_l] 1 1]

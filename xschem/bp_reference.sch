@@ -231,7 +231,43 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=l48 sig_type=std_logic lab=gatex}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l49 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 400 0 0 {name=MDX
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 400 0 0 {name=MCX
+L=4
+W=5.919
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 370 0 1 {name=l52 sig_type=std_logic lab=gatex}
+C {devices/lab_pin.sym} 240 400 0 0 {name=l53 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 280 430 0 1 {name=l54 sig_type=std_logic lab=cascodex}
+C {devices/lab_pin.sym} 280 400 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 400 0 0 {name=MSX
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 370 0 1 {name=l56 sig_type=std_logic lab=cascodex}
+C {devices/lab_pin.sym} 500 400 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 430 0 1 {name=l58 sig_type=std_logic lab=diodex}
+C {devices/lab_pin.sym} 540 400 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 400 0 0 {name=MDX
 L=2
 W=1
 nf=1
@@ -245,11 +281,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 370 0 1 {name=l52 sig_type=std_logic lab=gatex}
-C {devices/lab_pin.sym} 240 400 0 0 {name=l53 sig_type=std_logic lab=gatex}
-C {devices/lab_pin.sym} 280 430 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 280 400 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 400 0 0 {name=MP4
+C {devices/lab_pin.sym} 800 370 0 1 {name=l60 sig_type=std_logic lab=diodex}
+C {devices/lab_pin.sym} 760 400 0 0 {name=l61 sig_type=std_logic lab=gatex}
+C {devices/lab_pin.sym} 800 430 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 400 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 400 0 0 {name=MP4
 L=4
 W=19
 nf=1
@@ -263,11 +299,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 430 0 1 {name=l56 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 500 400 0 0 {name=l57 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 540 370 0 1 {name=l58 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 540 400 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 400 0 0 {name=MR
+C {devices/lab_pin.sym} 1060 430 0 1 {name=l64 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1020 400 0 0 {name=l65 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1060 370 0 1 {name=l66 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 400 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 400 0 0 {name=MR
 L=4
 W=11.84
 nf=1
@@ -281,11 +317,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 370 0 1 {name=l60 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 760 400 0 0 {name=l61 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 800 430 0 1 {name=l62 sig_type=std_logic lab=shift}
-C {devices/lab_pin.sym} 800 400 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 400 0 0 {name=R2 model=res_xhigh_po_0p35 L=677.5 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 370 0 0 {name=l64 sig_type=std_logic lab=shift}
-C {devices/lab_pin.sym} 1040 430 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 400 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 370 0 1 {name=l68 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1280 400 0 0 {name=l69 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1320 430 0 1 {name=l70 sig_type=std_logic lab=shift}
+C {devices/lab_pin.sym} 1320 400 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 600 0 0 {name=R2 model=res_xhigh_po_0p35 L=677.5 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l72 sig_type=std_logic lab=shift}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l74 sig_type=std_logic lab=vss}

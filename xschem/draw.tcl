@@ -279,9 +279,11 @@ proc draw::reference {folder} {
     device MS  {D cascode G vdd S diode B vss}
     device MD  {D diode G gate S vss B vss}
 
-    # Gate line of the negative pair's tail
+    # Gate line of the negative pair's tail, held the same way
     device MP5 {D gatex G n2 S vdd B vdd}
-    device MDX {D gatex G gatex S vss B vss}
+    device MCX {D gatex G vcm S cascodex B vss}
+    device MSX {D cascodex G vdd S diodex B vss}
+    device MDX {D diodex G gatex S vss B vss}
 
     # Vcm replica of a loop pair, raised by R2
     device MP4 {D vcm G n2 S vdd B vdd}
