@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.tcl from the run: signoff run signoff/primitives.toml on commit a23b25f, in the CI run on a clean clone under two cores.
+.. Written by doc/datasheet.tcl from the run: signoff run signoff/primitives.toml on commit a27935b.
 .. Run 'make datasheet' after 'make' to write it again.
 
 The verdict of the run was ``SIGNOFF PASS``.
