@@ -87,8 +87,8 @@ its linearity, matching and noise benches are not built yet.
        capacitor's units turned the other way, with centroid tests in
        tests/capacitor.test. The capacitor bench prints each such array's
        ``plate_imbalance`` after extraction (doc/primitives.rst). cm_quiet
-       is met on the schematic at the five corners. The loop-gain run of row
-       cm_margin is not written yet and stays pending.
+       is met on the schematic at the five corners. The loop-gain bench of the
+       row cm_margin is not written yet and the row stays pending.
    * - R5
      - The reference's mismatch is common to every tail and was left out of
        sigma of f0, which reached 5.8% at code 2 with 18 um2 devices.
@@ -230,7 +230,9 @@ and the sign-off command's manual.
      - sign-off fails
      - ``bandpass:spec:cm_margin*`` is in the locked pending list, and the loop
        gain is measured by a command bench on a copy of the netlist.
-     - Not built yet. The row cm_margin stays pending.
+     - The own row cm_margin (at least 60 degrees) is in
+       signoff/bandpass.toml. Its loop-gain bench is not written yet, so the
+       row stands in signoff/pending as ``bandpass:spec:cm_margin*``.
    * - N4
      - q_step cannot be measured from three Q codes.
      - breaks q_step
