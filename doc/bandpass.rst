@@ -217,4 +217,26 @@ outcomes are in section 5.
 7. Run Time
 ===========
 
-@TIME@
+The table below gives the sign-off times of ``signoff/bandpass.toml`` and the
+whole CI run (``.ci/run`` on a clean clone with an empty HOME) at commit
+84bcada. One tune or supply run takes about 65 s on one core at tt, and one
+ringdown run about 30 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Step
+     - 8 cores
+     - 2 cores (taskset)
+   * - band-pass spec (15 bench runs)
+     - 145 s
+     - 380 s
+   * - band-pass faults (15 bench runs)
+     - 196 s
+     - 501 s
+   * - whole CI run
+     - 545 s
+     - 1252 s
+
+The two-core run stays below the 45 minutes that the plan allows.

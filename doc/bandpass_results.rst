@@ -1,4 +1,4 @@
-.. Written by doc/bandpass_datasheet.tcl from the run: signoff run signoff/bandpass.toml on commit a27935b.
+.. Written by doc/bandpass_datasheet.tcl from the run: signoff run signoff/bandpass.toml on commit e72ab7e.
 .. Run 'make datasheet' after 'make' to write it again.
 
 The verdict of the run was ``SIGNOFF OPEN``.
@@ -28,6 +28,7 @@ q_top         min 10          11.6     11.1     12.2     11.6     12.9
 noise_1k      max 300e-6 V    not run  not run  not run  not run  not run
 noise_8k      max 300e-6 V    not run  not run  not run  not run  not run
 tail_headroom min 4           7.81     7.19     8.49     7.68     8.04
+cm_margin     min 60     deg  not run  not run  not run  not run  not run
 ============= ========== ==== ======== ======== ======== ======== ========
 
 The settings table gives the codes that the tune bench found, the

@@ -148,7 +148,8 @@ its linearity, matching and noise benches are not built yet.
        under two cores measured whenever benches are added.
      - The time printed at the end of every CI log. The run under two cores
        with the benches of step 2 is given in doc/primitives.rst, and with
-       the band-pass benches in doc/bandpass.rst, section 7.
+       the band-pass benches in doc/bandpass.rst, section 7 (1252 s on two
+       cores, 545 s on eight, at commit 84bcada).
    * - R12
      - The supply table understated the loss and negative pairs at 62 nA.
      - minor

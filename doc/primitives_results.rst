@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.tcl from the run: signoff run signoff/primitives.toml on commit a27935b.
+.. Written by doc/datasheet.tcl from the run: signoff run signoff/primitives.toml on commit e72ab7e.
 .. Run 'make datasheet' after 'make' to write it again.
 
 The verdict of the run was ``SIGNOFF PASS``.
