@@ -18,11 +18,11 @@ namespace eval bandpass {
         f0_top          13.4e3
         iref            20e-9
         k               8
-        loop_fingers    10
-        loss_fingers    6
-        input_fingers   2
-        cm_fingers      3
-        follower_fingers 30
+        loop_units    10
+        loss_units    6
+        input_units   2
+        cm_units      3
+        follower_units 30
         r_top           0.88
         cm_centre       0.75
         replica         40e-9
@@ -51,7 +51,7 @@ namespace eval bandpass {
     # Every tail and its diode are copies of one unit, so that their ratios
     # do not depend on the width bins of the model.
     variable fixed {
-        finger_w        1
+        unit_w        1
         tail_l          2
         pair_l          4
         loop_w          16
@@ -59,10 +59,10 @@ namespace eval bandpass {
         negative_w      8
         input_w         4
         cm_w            4
-        load_finger_w   0.42
+        load_unit_w   0.42
         load_l          8
-        load_a_fingers  15
-        load_b_fingers  5
+        load_a_units  15
+        load_b_units  5
         reference_w     19
         switch_w        0.42
         switch_l        1
@@ -132,8 +132,8 @@ proc bandpass::round {value} {
 
 # COUNT copies of one unit device. The model picks its bin by the total
 # width, so copies (not fingers) keep every ratio on one bin.
-proc bandpass::fingered {cell name model finger l count} {
-    list $cell $name $model $finger $l 1 $count
+proc bandpass::copies {cell name model w l count} {
+    list $cell $name $model $w $l 1 $count
 }
 
 # -----------------------------------------------------------------------------
@@ -147,27 +147,27 @@ proc bandpass::sizes {library} {
     set qcodes [expr {(1 << [value qbits]) - 1}]
     set top [loop_top $library]
     set loop_unit [expr {$top / $codes}]
-    set finger_current [expr {$loop_unit / [value loop_fingers]}]
+    set unit_current [expr {$loop_unit / [value loop_units]}]
     set pair_current [expr {$top / 2.0}]
     set n nfet_01v8_lvt
     set p pfet_01v8_lvt
-    set finger [value finger_w]
+    set unit_w [value unit_w]
     set l [value tail_l]
     set switch [list [value switch_w] [value switch_l] 1 1]
 
-    # Gate-line diodes. The negative pair's line has a unit finger of
-    # r_top/15 of a loss finger, so that code 15 sets Gx = r_top Gl.
-    set diode_fingers [expr {int(round([value iref] / $finger_current))}]
-    set negative_unit [expr {[value r_top] / $qcodes * [value loss_fingers] * $finger_current}]
-    set negative_fingers [expr {int(round([value iref] / $negative_unit))}]
+    # Gate-line diodes. A unit on the negative pair's line carries r_top/15
+    # of a loss unit, so that code 15 sets Gx = r_top Gl.
+    set diode_units [expr {int(round([value iref] / $unit_current))}]
+    set negative_unit [expr {[value r_top] / $qcodes * [value loss_units] * $unit_current}]
+    set negative_units [expr {int(round([value iref] / $negative_unit))}]
 
     # Line currents of nodes A and B over the common-mode amplifier's diode,
-    # in loop fingers, with Gx at cm_centre of Gl
-    set loss [value loss_fingers]
-    set line_a [expr {([value loop_fingers] + $loss * (1 + [value cm_centre]) + [value input_fingers]) / 2.0}]
-    set line_b [expr {[value loop_fingers] / 2.0}]
-    set diode_a [expr {int(round([value load_a_fingers] * [value cm_fingers] / $line_a))}]
-    set diode_b [expr {int(round([value load_b_fingers] * [value cm_fingers] / $line_b))}]
+    # in loop units, with Gx at cm_centre of Gl
+    set loss [value loss_units]
+    set line_a [expr {([value loop_units] + $loss * (1 + [value cm_centre]) + [value input_units]) / 2.0}]
+    set line_b [expr {[value loop_units] / 2.0}]
+    set diode_a [expr {int(round([value load_a_units] * [value cm_units] / $line_a))}]
+    set diode_b [expr {int(round([value load_b_units] * [value cm_units] / $line_b))}]
 
     set resistance [expr {[value reference] * $ut * log([value k]) / [value iref]}]
     set shift_resistance [expr {[value shift] / [value replica]}]
@@ -185,8 +185,8 @@ proc bandpass::sizes {library} {
     lappend rows [list bp_reference MP5 $p $w 4 1 1]
     lappend rows [list bp_reference R1 res_xhigh_po_0p35 0.35 [round [expr {$resistance / $sheet}]] 1 1]
     lappend rows [list bp_reference R2 res_xhigh_po_0p35 0.35 [round [expr {$shift_resistance / $sheet}]] 1 1]
-    lappend rows [fingered bp_reference MD $n $finger $l $diode_fingers]
-    lappend rows [fingered bp_reference MDX $n $finger $l $negative_fingers]
+    lappend rows [copies bp_reference MD $n $unit_w $l $diode_units]
+    lappend rows [copies bp_reference MDX $n $unit_w $l $negative_units]
     lappend rows [list bp_reference MC $n [round [expr {[value loop_w] * [value iref] / $pair_current}]] [value pair_l] 1 1]
     lappend rows [list bp_reference MS $n {*}$switch]
     lappend rows [list bp_reference MCX $n [round [expr {[value loop_w] * [value iref] / $pair_current}]] [value pair_l] 1 1]
@@ -209,12 +209,12 @@ proc bandpass::sizes {library} {
     foreach name {MX1 MX2} {
         lappend rows [list bp_core $name $n [value negative_w] [value pair_l] 1 1]
     }
-    set load [value load_finger_w]
+    set load [value load_unit_w]
     foreach name {MA1 MA2} {
-        lappend rows [fingered bp_core $name $p $load [value load_l] [value load_a_fingers]]
+        lappend rows [copies bp_core $name $p $load [value load_l] [value load_a_units]]
     }
     foreach name {MB1 MB2} {
-        lappend rows [fingered bp_core $name $p $load [value load_l] [value load_b_fingers]]
+        lappend rows [copies bp_core $name $p $load [value load_l] [value load_b_units]]
     }
     set unit [value unit]
     set half [expr {[value floating] / 2}]
@@ -230,20 +230,20 @@ proc bandpass::sizes {library} {
         lappend rows [list bp_cmfb_a $name $n [value cm_w] [value pair_l] 1 1]
         lappend rows [list bp_cmfb_b $name $n [value cm_w] [value pair_l] 1 1]
     }
-    lappend rows [fingered bp_cmfb_a MP $p $load [value load_l] $diode_a]
-    lappend rows [fingered bp_cmfb_b MP $p $load [value load_l] $diode_b]
+    lappend rows [copies bp_cmfb_a MP $p $load [value load_l] $diode_a]
+    lappend rows [copies bp_cmfb_b MP $p $load [value load_l] $diode_b]
 
     # Tail arrays, weight k of 2^k units behind one switch
-    foreach {cell fingers} [list bp_tail_loop [value loop_fingers] bp_tail_loss $loss \
-            bp_tail_input [value input_fingers] bp_tail_cm [value cm_fingers]] {
+    foreach {cell units} [list bp_tail_loop [value loop_units] bp_tail_loss $loss \
+            bp_tail_input [value input_units] bp_tail_cm [value cm_units]] {
         for {set bit 0} {$bit < [value bits]} {incr bit} {
-            lappend rows [fingered $cell MT$bit $n $finger $l [expr {$fingers << $bit}]]
+            lappend rows [copies $cell MT$bit $n $unit_w $l [expr {$units << $bit}]]
             lappend rows [list $cell MS$bit $n {*}$switch]
         }
     }
     for {set bit 0} {$bit < [value bits]} {incr bit} {
         for {set qbit 0} {$qbit < [value qbits]} {incr qbit} {
-            lappend rows [fingered bp_tail_negative MT$bit$qbit $n $finger $l [expr {1 << ($bit + $qbit)}]]
+            lappend rows [copies bp_tail_negative MT$bit$qbit $n $unit_w $l [expr {1 << ($bit + $qbit)}]]
             lappend rows [list bp_tail_negative MF$bit$qbit $n {*}$switch]
             lappend rows [list bp_tail_negative MQ$bit$qbit $n {*}$switch]
         }
@@ -251,7 +251,7 @@ proc bandpass::sizes {library} {
 
     # Output followers
     lappend rows [list bp_follower MF nfet_03v3_nvt [value follower_w] [value follower_l] 1 1]
-    lappend rows [fingered bp_follower MT $n $finger $l [value follower_fingers]]
+    lappend rows [copies bp_follower MT $n $unit_w $l [value follower_units]]
 
     return [dict create rows $rows top $top loop_unit $loop_unit negative_unit $negative_unit \
         capacitance [node_capacitance] resistance $resistance]

@@ -132,13 +132,6 @@ proc draw::instance {name cell connections} {
     }
 }
 
-# Raw lines (a source, a code block) at the next place
-proc draw::raw {text} {
-    variable items
-    lassign [next_place] x y
-    lappend items [string map [list @x $x @y $y] $text]
-}
-
 # -----------------------------------------------------------------------------
 # Symbols of the project's cells
 # -----------------------------------------------------------------------------
@@ -168,9 +161,8 @@ proc draw::symbol_ports {cell} {
     dict get $ports $cell
 }
 
-proc draw::symbol_text {cell ports description} {
+proc draw::symbol_text {ports description} {
     variable version
-    variable banner
     set offsets [symbol_offsets $ports]
     set left [expr {([llength $ports] + 1) / 2}]
     set top [expr {-10 * $left - 20}]
@@ -235,7 +227,7 @@ proc draw::write_file {folder name text} {
 
 proc draw::emit {folder name ports description} {
     write_file $folder $name.sch [schematic_text $ports $description]
-    write_file $folder $name.sym [symbol_text $name $ports $description]
+    write_file $folder $name.sym [symbol_text $ports $description]
 }
 
 # Every cell's port order, which is also its .subckt port order
