@@ -21,7 +21,7 @@ namespace eval bandpass {
         loop_units    10
         loss_units    6
         input_units   2
-        cm_units      3
+        cm_units      9
         follower_units 30
         r_top           0.88
         cm_centre       0.75
@@ -33,7 +33,7 @@ namespace eval bandpass {
     # UT ln(K)/R; transconductance is a loop pair's Gm over the table's
     # gm/ID times It/4 over the code range.
     variable measured {
-        reference       1.147
+        reference       1.098
         transconductance 1.0
     }
 
@@ -42,7 +42,8 @@ namespace eval bandpass {
     variable capacitor {
         unit            8
         floating        64
-        grounded        6
+        grounded_a      9
+        grounded_b      6
         area            2.0e-15
         perimeter       0.19e-15
     }
@@ -64,6 +65,8 @@ namespace eval bandpass {
         load_a_units  15
         load_b_units  5
         reference_w     19
+        mirror_w        38
+        mirror_l        8
         switch_w        0.42
         switch_l        1
         follower_w      5
@@ -106,9 +109,12 @@ proc bandpass::unit_capacitance {} {
     expr {[value area] * $side * $side + [value perimeter] * 4 * $side}
 }
 
+# Geometric mean of the two nodes' differential capacitance, which sets f0
 proc bandpass::node_capacitance {} {
     set unit [unit_capacitance]
-    expr {[value floating] * $unit + [value grounded] * $unit / 2.0}
+    set node_a [expr {[value floating] * $unit + [value grounded_a] * $unit / 2.0}]
+    set node_b [expr {[value floating] * $unit + [value grounded_b] * $unit / 2.0}]
+    expr {sqrt($node_a * $node_b)}
 }
 
 # Loop tail current at code 31. gm/ID depends on the pair's current density,
@@ -178,11 +184,12 @@ proc bandpass::sizes {library} {
     set w [value reference_w]
     lappend rows [list bp_reference MN1 $n $w 4 1 1]
     lappend rows [list bp_reference MN2 $n $w 4 1 [value k]]
-    lappend rows [list bp_reference MP1 $p $w 4 1 1]
-    lappend rows [list bp_reference MP2 $p $w 4 1 1]
-    lappend rows [list bp_reference MP3 $p $w 4 1 1]
-    lappend rows [list bp_reference MP4 $p $w 4 1 [expr {round([value replica] / [value iref])}]]
-    lappend rows [list bp_reference MP5 $p $w 4 1 1]
+    set mirror [list [value mirror_w] [value mirror_l] 1]
+    lappend rows [list bp_reference MP1 $p {*}$mirror 1]
+    lappend rows [list bp_reference MP2 $p {*}$mirror 1]
+    lappend rows [list bp_reference MP3 $p {*}$mirror 1]
+    lappend rows [list bp_reference MP4 $p {*}$mirror [expr {round([value replica] / [value iref])}]]
+    lappend rows [list bp_reference MP5 $p {*}$mirror 1]
     lappend rows [list bp_reference R1 res_xhigh_po_0p35 0.35 [round [expr {$resistance / $sheet}]] 1 1]
     lappend rows [list bp_reference R2 res_xhigh_po_0p35 0.35 [round [expr {$shift_resistance / $sheet}]] 1 1]
     lappend rows [copies bp_reference MD $n $unit_w $l $diode_units]
@@ -221,8 +228,11 @@ proc bandpass::sizes {library} {
     foreach name {CA1 CA2 CB1 CB2} {
         lappend rows [list bp_core $name cap_mim_m3_1 $unit $unit 1 $half]
     }
-    foreach name {CA3 CA4 CB3 CB4} {
-        lappend rows [list bp_core $name cap_mim_m3_1 $unit $unit 1 [value grounded]]
+    foreach name {CA3 CA4} {
+        lappend rows [list bp_core $name cap_mim_m3_1 $unit $unit 1 [value grounded_a]]
+    }
+    foreach name {CB3 CB4} {
+        lappend rows [list bp_core $name cap_mim_m3_1 $unit $unit 1 [value grounded_b]]
     }
 
     # Common-mode amplifiers

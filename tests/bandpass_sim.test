@@ -99,6 +99,8 @@ proc core {name quantity {type nfet_01v8_lvt}} {
 # Gm of a pair is half a device's gm. A diode-connected loss device adds
 # its gds to Gl, a cross-coupled device takes its gds from Gx, and the other
 # drains on a line add gds/2 to the differential conductance of its node.
+# Node A carries more grounded MIM than node B, so f0 takes sqrt(CA CB) and
+# Q the factor sqrt(CA/CB).
 proc core_figures {corner fcode qcode} {
     set quantities {}
     foreach name {M11 M12 M21 M22 ML1 MX1 MI2} {
@@ -106,7 +108,8 @@ proc core_figures {corner fcode qcode} {
     }
     lappend quantities gds_ma1 [core MA1 gds pfet_01v8_lvt] gds_mb1 [core MB1 gds pfet_01v8_lvt]
     lappend quantities c_float "@c.x1.xcore.xca1.c1\[capacitance\]"
-    lappend quantities c_ground "@c.x1.xcore.xca3.c1\[capacitance\]"
+    lappend quantities c_ground_a "@c.x1.xcore.xca3.c1\[capacitance\]"
+    lappend quantities c_ground_b "@c.x1.xcore.xcb3.c1\[capacitance\]"
     set point [operating_point $corner $fcode $qcode $quantities]
     dict with point {
         set gm1 [expr {($gm_m11 + $gm_m12) / 4.0}]
@@ -115,10 +118,13 @@ proc core_figures {corner fcode qcode} {
         set gx [expr {($gm_mx1 - $gds_mx1) / 2.0}]
         set go_a [expr {($gds_m11 + $gds_mi2 + $gds_ma1) / 2.0}]
         set go_b [expr {($gds_m21 + $gds_mb1) / 2.0}]
-        set c [expr {2 * $c_float + $c_ground / 2.0}]
+        set c_a [expr {2 * $c_float + $c_ground_a / 2.0}]
+        set c_b [expr {2 * $c_float + $c_ground_b / 2.0}]
     }
     set gm [expr {sqrt($gm1 * $gm2)}]
-    dict create f0 [expr {$gm / (2 * acos(-1) * $c)}] q [expr {$gm / ($gl - $gx + $go_a + $go_b)}] \
+    set c [expr {sqrt($c_a * $c_b)}]
+    set q [expr {$gm * sqrt($c_a / $c_b) / ($gl - $gx + $go_a + $go_b)}]
+    dict create f0 [expr {$gm / (2 * acos(-1) * $c)}] q $q \
         gm $gm gl $gl gx $gx go [expr {$go_a + $go_b}] c $c
 }
 
@@ -175,7 +181,7 @@ foreach corner {tt ss cold} index {1 2 3} {
 
 test bandpass_sim-2.4 {Iref at tt agrees with the factor that the sizing script uses} -body {
     set ratio [reference_ratio tt]
-    list [expr {abs($ratio / 1.147 - 1) < 0.03}] [format %.3f $ratio]
+    list [expr {abs($ratio / 1.098 - 1) < 0.03}] [format %.3f $ratio]
 } -match glob -result {1 *}
 
 # -----------------------------------------------------------------------------
@@ -183,12 +189,12 @@ test bandpass_sim-2.4 {Iref at tt agrees with the factor that the sizing script 
 # -----------------------------------------------------------------------------
 
 # Every tail is a count of units of the gate line's diode current, Iref/57
-# (Iref/163 on the negative pair's line). At f0 code c and Q code q the
-# tails hold 20c (loop), 6c (loss), 2c (input), 12c (common mode), 60
+# (Iref/161 on the negative pair's line). At f0 code c and Q code q the
+# tails hold 20c (loop), 6c (loss), 2c (input), 36c (common mode), 60
 # (followers) and c q negative units. The reference, the gate-line stacks
 # and the Vcm replica draw 6 Iref.
 proc hand_supply {iref c q} {
-    expr {$iref / 57.0 * (40 * $c + 60) + $iref / 163.0 * $c * $q + 6 * $iref}
+    expr {$iref / 57.0 * (64 * $c + 60) + $iref / 161.0 * $c * $q + 6 * $iref}
 }
 
 test bandpass_sim-3.1 {idd_8k at tt lies within 10% of the count of units times Iref} -body {

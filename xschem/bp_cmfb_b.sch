@@ -90,7 +90,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MP
 L=8
 W=0.42
 nf=1
-mult=3
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

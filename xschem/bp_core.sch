@@ -285,10 +285,10 @@ C {devices/lab_pin.sym} 1040 430 0 0 {name=l62 sig_type=std_logic lab=bn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 400 0 0 {name=CB2 model=cap_mim_m3_1 W=8 L=8 MF=32 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 370 0 0 {name=l63 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1300 430 0 0 {name=l64 sig_type=std_logic lab=bp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CA3 model=cap_mim_m3_1 W=8 L=8 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CA3 model=cap_mim_m3_1 W=8 L=8 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l65 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 600 0 0 {name=CA4 model=cap_mim_m3_1 W=8 L=8 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 600 0 0 {name=CA4 model=cap_mim_m3_1 W=8 L=8 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 260 570 0 0 {name=l67 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 600 0 0 {name=CB3 model=cap_mim_m3_1 W=8 L=8 MF=6 spiceprefix=X}

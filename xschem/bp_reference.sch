@@ -47,13 +47,13 @@ C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 0 0 0 {name=R1 model=res_xhigh_po_0p35 L=417.8 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 0 0 0 {name=R1 model=res_xhigh_po_0p35 L=399.9 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MP1
-L=4
-W=19
+L=8
+W=38
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,8 +70,8 @@ C {devices/lab_pin.sym} 760 0 0 0 {name=l13 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MP2
-L=4
-W=19
+L=8
+W=38
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,8 +142,8 @@ C {devices/lab_pin.sym} 240 200 0 0 {name=l29 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 280 170 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 200 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 200 0 0 {name=MP3
-L=4
-W=19
+L=8
+W=38
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 540 170 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 200 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 200 0 0 {name=MC
 L=4
-W=5.919
+W=5.85
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -214,8 +214,8 @@ C {devices/lab_pin.sym} 1280 200 0 0 {name=l45 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MP5
-L=4
-W=19
+L=8
+W=38
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 400 0 0 {name=MCX
 L=4
-W=5.919
+W=5.85
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -271,7 +271,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 400 0 0 {name=MDX
 L=2
 W=1
 nf=1
-mult=163
+mult=161
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -286,8 +286,8 @@ C {devices/lab_pin.sym} 760 400 0 0 {name=l61 sig_type=std_logic lab=gatex}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 400 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 400 0 0 {name=MP4
-L=4
-W=19
+L=8
+W=38
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 1060 370 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 400 0 0 {name=MR
 L=4
-W=11.84
+W=11.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

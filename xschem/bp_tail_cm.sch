@@ -18,7 +18,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MT4
 L=2
 W=1
 nf=1
-mult=48
+mult=144
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -54,7 +54,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=MT3
 L=2
 W=1
 nf=1
-mult=24
+mult=72
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -90,7 +90,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MT2
 L=2
 W=1
 nf=1
-mult=12
+mult=36
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -126,7 +126,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MT1
 L=2
 W=1
 nf=1
-mult=6
+mult=18
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -162,7 +162,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 200 0 0 {name=MT0
 L=2
 W=1
 nf=1
-mult=3
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
