@@ -16,7 +16,7 @@ export PDK_ROOT PDK
 # Build
 # -----------------------------------------------------------------------------
 
-.PHONY: all layout netlist bench sizing sizes schematic check-sizes config datasheet drc lvs signoff summary unit test clean
+.PHONY: all layout netlist bench bias sizing sizes schematic check-sizes config datasheet drc lvs signoff summary crossings unit test clean
 
 all: layout bench sizing check-sizes signoff summary
 
@@ -31,11 +31,11 @@ build/layout.stamp: $(LIBRARY) layout/build.tcl layout/sweep.tcl
 	@touch $@
 
 BENCHES  := mirror pair capacitor
-TESTBENCHES := tune supply ringdown
+TESTBENCHES := tune supply ringdown thd noise match cmloop lines
 
-bench: $(BENCHES:%=build/bench/%.spice) $(TESTBENCHES:%=build/bench/%.spice)
+bench: $(BENCHES:%=build/bench/%.spice) $(TESTBENCHES:%=build/bench/%.spice) build/bench/bias.spice
 
-build/bench/%.spice: benches/%.tcl layout/sweep.tcl $(LIBRARY)
+$(BENCHES:%=build/bench/%.spice): build/bench/%.spice: benches/%.tcl layout/sweep.tcl $(LIBRARY)
 	tclsh $< $@
 
 # gm/ID tables of every device type at every corner of the band-pass table
@@ -84,7 +84,25 @@ build/bench/%.spice: xschem/%_tb.sch benches/%.ctl $(SCHEMATICS) xschem/xschemrc
 	    || { cat build/bench/$*.out; echo "xschem wrote no complete testbench $*"; exit 1; }
 	@echo "$@"
 
-build/bench/supply.spice: benches/tune.ctl
+build/bench/supply.spice build/bench/thd.spice build/bench/noise.spice: benches/tune.ctl
+
+build/bench/bias.spice: xschem/bias_tb.sch benches/bias.ctl $(SCHEMATICS) xschem/xschemrc
+	@mkdir -p build/bench
+	@rm -f $@
+	@$(XSCHEM) --tcl 'set undo_type memory' -o build/bench -N bias.spice $< > build/bench/bias.out 2>&1 || test $$? -eq 10
+	@grep -q '^xreference1 .* bp_reference$$' $@ && grep -q '^\.end$$' $@ \
+	    || { cat build/bench/bias.out; echo "xschem wrote no complete testbench bias"; exit 1; }
+	@echo "$@"
+
+# Unit current of 30 reference copies with the kit's mismatch models at tt,
+# for the common term of sigma of f0
+bias: build/bench/bias.spice
+	@mkdir -p build/bias
+	@{ echo "* bias: reference mismatch at tt"; \
+	   echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt_mm"; \
+	   echo ".option seed=1"; echo ".param vdd=1.0"; sed 1d $<; } > build/bias/bias.spice
+	@ngspice -b build/bias/bias.spice > build/bias/bias.txt 2>&1 || { cat build/bias/bias.txt; exit 1; }
+	@grep '^unit_' build/bias/bias.txt
 
 check-sizes: build/netlist/bandpass.spice
 	tclsh sizing/sizes.tcl sizing/bandpass.sizes build/netlist/bandpass.spice
@@ -103,7 +121,7 @@ signoff: layout netlist bench
 
 # Tables of doc/primitives_results.rst and doc/bandpass_results.rst from
 # the last whole sign-off runs
-datasheet:
+datasheet: bias
 	@commit="on commit $$(git rev-parse --short HEAD)"; \
 	test -z "$$(git status --porcelain)" || commit="$$commit with uncommitted changes"; \
 	tclsh doc/datasheet.tcl "signoff run signoff/primitives.toml $$commit" > build/primitives_results.rst && \
@@ -121,6 +139,45 @@ summary:
 	done
 	@echo "Open rows (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
+
+# -----------------------------------------------------------------------------
+# Crossing study
+# -----------------------------------------------------------------------------
+
+CROSSINGS := ss_cold ff_hot ss_rc_low ff_rc_high
+
+# Benches at the corner crossings, outside CI, and doc/crossings_results.rst
+# from their outputs. Every corner runs on one copy of the netlist and the
+# testbenches, because they may be written again during the runs. Two
+# corners run at a time on one core each, in folders of their own, because
+# signoff locks its default folder. A failed run does not stop the others,
+# and the writer reports its figures as missing and fails.
+crossings: build/netlist/bandpass.spice build/bench/tune.spice build/bench/ringdown.spice build/bench/lines.spice
+	@rm -rf build/crossings
+	@mkdir -p build/crossings/bench
+	@cp build/netlist/bandpass.spice build/crossings/bandpass.spice
+	@cp build/bench/tune.spice build/bench/ringdown.spice build/bench/lines.spice build/crossings/bench
+	@for file in build/crossings/bandpass.spice build/crossings/bench/*.spice; do \
+	    grep -v '^ *$$' $$file | tail -n 1 | grep -q '^\.ends\?$$' \
+	        || { echo "$$file was copied while it was written, run make crossings again"; exit 1; }; \
+	done
+	@commit="on commit $$(git rev-parse --short HEAD)"; \
+	test -z "$$(git status --porcelain)" || commit="$$commit with uncommitted changes"; \
+	commit="$$commit, netlist MD5 $$(md5sum < build/crossings/bandpass.spice | cut -c1-8)"; \
+	count=0; for name in $(CROSSINGS); do \
+	    ( start=$$(date +%s); \
+	      signoff sim signoff/crossings.toml tune ringdown lines --corner $$name -j 1 \
+	          -D netlist=build/crossings/bandpass.spice -D decks=build/crossings/bench \
+	          --out build/crossings/$$name > build/crossings/$$name.txt 2>&1; \
+	      echo "run time: $$(( $$(date +%s) - start )) s" >> build/crossings/$$name.txt; \
+	      echo "build/crossings/$$name.txt" ) & \
+	    count=$$((count + 1)); \
+	    test $$((count % 2)) -ne 0 || wait; \
+	done; wait; \
+	tclsh doc/crossings.tcl "signoff sim signoff/crossings.toml tune ringdown lines $$commit" \
+	    build/crossings $(CROSSINGS) > build/crossings/results.rst; status=$$?; \
+	test $$status -gt 1 || mv build/crossings/results.rst doc/crossings_results.rst; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Tests

@@ -25,7 +25,10 @@ and negative pairs use L = 4 um, which keeps Go near 0.02 Gm.
 
 The bias comes from a constant-gm reference in weak inversion: an
 nfet_01v8_lvt diode and a K = 8 device over a res_xhigh_po_0p35 resistor,
-with a PMOS mirror and a start-up injector. The injector's gate is pulled low
+with a PMOS mirror and a start-up injector. The mirror devices are 38/8 um,
+four times the area of the 19/4 um NMOS diode, because the mismatch between
+the mirror and its copy to the gate line passes into every tail and f0 in
+full (section 7). The injector's gate is pulled low
 by a short device's leakage while the reference is off and pulled to vdd by a
 small mirror copy once it runs. A copy of Iref feeds the gate-line diode,
 which sits under a replica of a loop device and a replica switch, so that its
@@ -38,7 +41,7 @@ loss tail at -40 C and Q at Q code 15 fell to 7.8 there, against 10.7 at tt
 Every tail array and its diode are copies of one unit device (W = 1 um,
 L = 2 um), because the kit's model picks its bin by the total width and would
 otherwise move the ratios. The f0 code switches binary weights of 10 units
-(loop pairs), 6 (loss pair), 2 (input pair) and 3 (each half of each
+(loop pairs), 6 (loss pair), 2 (input pair) and 9 (each half of each
 common-mode amplifier) through one NMOS switch a weight. The negative pair's
 tail holds one weight of 2^(i+j) units for every f0 bit i and Q bit j, behind
 two series switches, so it is the product of both codes and is off at f0
@@ -48,7 +51,12 @@ Q code 15.
 Each node's lines are loaded by long PMOS devices (W/L of 0.79 on A and 0.26
 on B) whose gates come from the node's common-mode amplifier. The amplifier
 is two NMOS pairs that compare each line with Vcm and share one
-diode-connected PMOS load, with tails switched by the f0 code. Vcm is the VGS
+diode-connected PMOS load, with tails switched by the f0 code. The loop's
+second pole sits on the load gates, so the diode carries a large share of the
+load current (12 units against 15 on A, 9 against 5 on B), and each line of
+A carries 9 grounded MIM units against 6 on B. Both keep the phase margin
+above 60 degrees (section 9). Node A's larger capacitance raises Q by the
+factor sqrt(CA/CB), about 1.01. Vcm is the VGS
 of a replica of a loop device plus the drop of 40 nA on a res_xhigh_po_0p35
 resistor (about 0.2 V, proportional to temperature). The lines of A are
 buffered to ``outp`` and ``outn`` by nfet_03v3_nvt source followers with
@@ -97,7 +105,8 @@ q[3:0] = j   Gx = 0.88 (j/15) Gl at every f0 code
 ========
 
 The main devices are listed below. The whole list is
-``sizing/bandpass.sizes``.
+``sizing/bandpass.sizes``. The currents and capacitances are from an
+operating point of the schematic netlist at tt, f0 code 18 and Q code 12.
 
 .. list-table::
    :header-rows: 1
@@ -108,28 +117,29 @@ The main devices are listed below. The whole list is
      - Current at the 8 kHz setting, tt
    * - loop pairs Gm1, Gm2
      - 16/4 um
-     - 34 nA a side
+     - 32 nA a side
    * - loss and negative pairs
      - 8/4 um
-     - 20 nA and 14 nA a side
+     - 19 nA and 14 nA a side
    * - input pair
      - 4/4 um
-     - 7 nA a side
+     - 6.4 nA a side
    * - loads of A and B
      - 15 and 5 units of 0.42/8 um
-     - 75 nA and 34 nA a line
+     - 71 nA and 32 nA a line
    * - tail unit
      - 1/2 um, 10 units a loop code
-     - 0.38 nA a unit
+     - 0.36 nA a unit
    * - reference
-     - 19/4 um, K = 8, R of 3.08 MOhm
-     - 21 nA
+     - NMOS 19/4 um, K = 8, PMOS mirror 38/8 um, R of 2.95 MOhm
+     - 20 nA
    * - capacitors
-     - 64 floating and 6 grounded units of 8 by 8 um a node
-     - 8.98 pF a node
+     - 64 floating units of 8 by 8 um a node, 9 (A) and 6 (B) grounded
+       units a line
+     - 9.10 pF (A), 8.90 pF (B)
    * - followers
      - nfet_03v3_nvt 5/0.9 um
-     - 11 nA
+     - 13 nA
 
 5. Results on the Schematic
 ===========================

@@ -25,8 +25,9 @@ namespace eval draw {
         res_xhigh_po_0p35 {P {0 -30} M {0 30} B {-20 0}}
     }
 
-    variable bits  {4 3 2 1 0}
-    variable qbits {3 2 1 0}
+    variable bits   {4 3 2 1 0}
+    variable qbits  {3 2 1 0}
+    variable copies 30
 
     # Cell being drawn
     variable items {}
@@ -468,6 +469,72 @@ proc draw::testbenches {folder} {
         "Vinn inn vcm dc 0 ac -0.5 pwl 0 0 1 0"
         ".include benches/ringdown.ctl"
     } "Ringdown testbench" "dc 0 pwl 0 0 1 0"
+    testbench $folder thd_tb {
+        "* thd: distortion at f0 over the input amplitude"
+        "Vinp inp vcm dc 0 ac 0.5 sin(0 0 1k)"
+        "Vinn inn vcm dc 0 ac -0.5 sin(0 0 1k)"
+        ".include benches/tune.ctl"
+        ".include benches/thd.ctl"
+    } "Distortion testbench"
+    testbench $folder noise_tb {
+        "* noise: input-referred noise over the -3 dB band"
+        "Vinp inp vcm dc 0 ac 0.5"
+        "Vinn inn vcm dc 0 ac -0.5"
+        ".include benches/tune.ctl"
+        ".include benches/noise.ctl"
+    } "Noise testbench"
+    testbench $folder match_tb {
+        "* match: f0 at the fixed codes and stability, one mismatch sample"
+        "Vinp inp vcm dc 0 ac 0.5"
+        "Vinn inn vcm dc 0 ac -0.5"
+        ".include benches/match.ctl"
+    } "Matching testbench"
+    testbench $folder cmloop_tb {
+        "* cmloop: common-mode loop gain of nodes A and B"
+        "Vinp inp vcm dc 0"
+        "Vinn inn vcm dc 0"
+        ".include benches/cmloop.ctl"
+    } "Common-mode loop testbench"
+    testbench $folder lines_tb {
+        "* lines: line common mode, load and tail voltages at f0 codes 1 and 31"
+        "Vinp inp vcm dc 0"
+        "Vinn inn vcm dc 0"
+        ".include benches/lines.ctl"
+    } "Line bias testbench"
+    bias_testbench $folder
+}
+
+# Copies of the reference, each with a loop tail at f0 code 31 whose drain
+# is held at the tails' operating voltage, for the common term of mismatch
+proc draw::bias_testbench {folder} {
+    variable items
+    variable version
+    variable bits
+    variable copies
+    begin bias_tb
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        instance xreference$copy bp_reference \
+            [list vdd vdd vss 0 gate gate$copy gatex gatex$copy vcm vcm$copy]
+        set connections [list out drain$copy gate gate$copy vss 0]
+        foreach bit $bits {
+            dict set connections f$bit vdd
+        }
+        instance xtail$copy bp_tail_loop $connections
+    }
+
+    set code [list "* bias: unit current of the reference copies" ".param vtail=0.2"]
+    lappend code "Vdd vdd 0 {vdd}"
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        lappend code "Vdrain$copy drain$copy 0 {vtail}"
+    }
+    lappend code ".include benches/bias.ctl"
+    set text [string map {\{ \\\{ \} \\\} \" \\\"} [join $code \n]]
+    lassign [next_place] x y
+    lappend items "C {devices/code_shown.sym} $x [expr {$y + 60}] 0 0 {name=stimulus only_toplevel=false value=\"\n$text\n\"}"
+
+    set lines [list $version "G {}" "K {}" "V {}" "S {}" "E {}"]
+    lappend lines "T {Reference mismatch testbench} -400 -80 0 0 0.4 0.4 {}"
+    write_file $folder bias_tb.sch [join [concat $lines $items] \n]\n
 }
 
 # -----------------------------------------------------------------------------
