@@ -1,4 +1,4 @@
-.. Written by doc/crossings.tcl from the run: signoff sim signoff/crossings.toml tune ringdown lines on commit 1b4d13b with uncommitted changes, netlist MD5 d0ed5c20.
+.. Written by doc/crossings.tcl from the run: signoff sim signoff/crossings.toml tune ringdown lines on commit 680ac2d, netlist MD5 d0ed5c20.
 .. Run 'make crossings' to write it again.
 
 At the 4 crossings, 32 of the 32 figures of the row table are met,
@@ -11,10 +11,10 @@ corner's three benches on one core.
 ========== ======= ============== ======= =============== ============
 Corner     Process Resistors, MIM VDD (V) Temperature (C) Run time (s)
 ========== ======= ============== ======= =============== ============
-ss_cold    ss      high, high     0.95    -40             139
-ff_hot     ff      low, low       0.95    85              114
-ss_rc_low  ss      low, low       1.0     27              114
-ff_rc_high ff      high, high     1.0     27              111
+ss_cold    ss      high, high     0.95    -40             123
+ff_hot     ff      low, low       0.95    85              109
+ss_rc_low  ss      low, low       1.0     27              132
+ff_rc_high ff      high, high     1.0     27              129
 ========== ======= ============== ======= =============== ============
 
 The row table gives each judged row at every crossing. "miss" marks a
