@@ -96,7 +96,7 @@ The codes below set the tails. Code 0 of ``f[4:0]`` is the off state.
 Code         Effect
 ============ ===================================================================
 f[4:0] = 0   every tail is off, the negative pair's included
-f[4:0] = k   loop, input, loss and common-mode tails at k units, f0 near 0.44k kHz at tt
+f[4:0] = k   loop, input, loss and common-mode tails at k units, f0 near 0.43k kHz at tt
 q[3:0] = 0   negative pair off, Q near 1.66
 q[3:0] = j   Gx = 0.88 (j/15) Gl at every f0 code
 ============ ===================================================================
@@ -147,16 +147,112 @@ operating point of the schematic netlist at tt, f0 code 18 and Q code 12.
 The tables below are written by ``doc/bandpass_datasheet.tcl`` from the last
 whole sign-off run (``make datasheet``), which they name. The layout is not
 drawn yet, so every row was measured on the schematic and stands in
-``signoff/pending`` for its extracted item. The stretch row q_top is met at
-every corner, and the noise rows are not measured yet.
+``signoff/pending`` for its extracted item. Every row except area is met on
+the schematic, and so are the stretch rows q_top, noise_1k and noise_8k.
 
 .. include:: bandpass_results.rst
 
-6. Checks Against Hand Results
-==============================
+6. Linearity
+============
+
+The thd testbench finds the 1 kHz and 8 kHz settings and the Q of 5 code as
+the tune testbench does, then drives each setting at its f0 with a
+differential sine of 10, 32, 100 and 320 mV peak. Each transient runs 14
+cycles, and THD (harmonics 2 to 9) and the gain at f0 are read from a DFT of
+the last 4. The level for 1% THD is interpolated in log amplitude and log
+THD between the two amplitudes that bracket 1%, and 320 mV would be printed
+as a lower bound. The 1 dB compression level is the amplitude at which the
+gain at f0 has fallen 1 dB below its value at 10 mV.
+
+At tt the 1% level is 82 mV at the 1 kHz setting and 91 mV at the 8 kHz
+setting, against a limit of 10 mV, and it is lowest at -40 C (69 and 77 mV).
+The gain at f0 is 1 dB down at about 29 and 31 mV, because the input pair
+compresses long before the resonator's harmonics reach 1%. The tables of
+section 5 give every corner. These figures are from the sign-off run that
+section 5 names.
+
+7. Matching
+===========
+
+The match testbench runs once for each of 30 mismatch samples at tt. It
+reads f0 at the 1 kHz and 8 kHz codes that the tune testbench chose at tt
+(f0 codes 1 and 18, Q code 12, written into ``benches/match.ctl``), and
+requires the phase of node A's response to fall through f0 at Q code 15 at
+every f0 code from 1 to 31. Each code's test is one AC sweep of 20 points a
+decade, from which the peak and its two neighbours give f0 and the signed
+damping of the resonance. A sample prints ``stable = 1`` only when the
+damping is positive at all 31 codes.
+
+Sigma of f0 has a common term, the error of the reference and its gate-line
+diode, which moves every tail together, and an independent term from the two
+loop tails' own units, which falls with the code. The bias testbench
+(``xschem/bias_tb.sch``, run by ``make bias``) holds 30 copies of the
+reference, each feeding a loop tail array at f0 code 31, and reads sigma over
+mean of the unit current with the kit's mismatch models at tt. It gave 4.5%
+on the sizes of commit 1b4d13b, where the reference's PMOS mirror was 19/4 um,
+and 3.0% with the mirror at 38/8 um. The mismatch between the mirror and its
+copy to the gate line dominated, because the pfet_01v8_lvt mismatch
+coefficient is twice the nfet's.
+
+Over the 30 samples sigma over mean of f0 is 4.1% at the 1 kHz code and 2.3%
+at the 8 kHz code, against a limit of 5%. Every sample is stable at every
+code. The least damping over all samples is 0.028 (Q near 36, at f0 code 2),
+against about 0.077 without mismatch. Note that a sigma from 30 samples is
+uncertain by about 13%, so the common term of the bias testbench and the
+total at the 8 kHz code, which were drawn from different samples, cannot be
+subtracted reliably.
+
+8. Noise and Dynamic Range
+==========================
+
+The noise testbench finds the settings as the tune testbench does, reads the
+-3 dB band of the differential gain H, runs a noise analysis of ``outp`` -
+``outn`` over that band and integrates the output noise density over |H|^2.
+At tt the input-referred noise is 83 uV rms at both settings, and 70 to
+91 uV over the corners, against the stretch limit of 300 uV. The nfet pairs
+at node A and the loop pairs carry most of it. The kit's nfet_01v8_lvt model
+gives about 2.2 times the 2qI shot-noise power at these currents, and the
+PMOS load units about 0.55 times.
+
+The dynamic range is the 1% THD level as an rms sine over the integrated
+noise, DR = 20 log10(level / (sqrt(2) vin)). The figure of merit at the 8 kHz
+setting is FOM = P / (N f0 DR), with P the supply power (idd_8k times vdd),
+N = 2 and DR as a power ratio. At tt DR is 56.8 dB at the 1 kHz setting and
+57.9 dB at the 8 kHz setting, and FOM is 0.058 fJ. Section 5 gives every
+corner.
+
+9. Common-Mode Loops
+====================
+
+Each node's common-mode loop runs from the lines through the amplifier's two
+pairs and its diode to the gates of the PMOS loads. The cmloop bench is a
+command bench, because sign-off supplies the cell netlist and a deck cannot
+place a probe inside it. ``benches/cmloop.tcl`` copies that netlist, moves
+the loads' gate pin of ``xcore`` to a new net, and joins it to the
+amplifier's output (``pga`` or ``pgb``) through a series voltage source with
+a shunt current source beside it. Two AC runs give the voltage and current
+return ratios, which combine into the loop gain T by Middlebrook's double
+injection. Injection by voltage alone reads wrong here, because the loads'
+gate capacitance outweighs the capacitance on the amplifier's output. The
+margin is 180 degrees plus the phase of T where |T| falls through 1.
+
+The bench runs f0 codes 1 and 31 at Q codes 15 and 0, because the margin is
+least at Q code 0, where the negative pair is off and the amplifier runs
+unbalanced. The least margin is 67.3 degrees at ff (node A, f0 code 31, Q
+code 0, crossover near 170 kHz), and 70.5 degrees at tt. A sign-off run
+with the first amplifier sizes (3 units in each half of the amplifier's
+tail, a diode of 4 units on node A and 6 grounded MIM units a line, on
+commit 1b4d13b with the reference mirror already at 38/8 um) gave 40.2 to
+48.2 degrees from the same bench, and the row failed at every corner.
+
+10. Checks Against Hand Results
+===============================
 
 ``tests/bandpass_sim.test`` compares the figures of the same sign-off run at
-tt with operating-point hand results from a separate ngspice run.
+tt with operating-point hand results from a separate ngspice run. The tests
+of the linearity, matching, noise and common-mode benches compare one
+figure each with a hand calculation or a second simulation. The ratios below
+are from the sign-off run of section 5 and the tests run on it.
 
 .. list-table::
    :header-rows: 1
@@ -165,42 +261,65 @@ tt with operating-point hand results from a separate ngspice run.
    * - Figure
      - Ratio
      - Bound
-   * - f0 at the 8 kHz setting over sqrt(Gm1 Gm2)/(2 pi C)
+   * - f0 at the 8 kHz setting over sqrt(Gm1 Gm2)/(2 pi sqrt(CA CB))
      - 0.978
      - 0.9 to 1.1
-   * - Q at the 8 kHz setting and Q of 5 code over Gm/(Gl - Gx + Go)
+   * - Q at the 8 kHz setting and Q of 5 code over Gm sqrt(CA/CB)/(Gl - Gx + Go)
      - 1.046
      - 0.9 to 1.1
-   * - Q at f0 code 31 and Q code 15 over Gm/(Gl - Gx + Go)
-     - 1.096
+   * - Q at f0 code 31 and Q code 15 over the same
+     - 1.098
      - 0.9 to 1.1
    * - ringdown q_ring over the tune Q, f0 code 31 and Q code 15
-     - 1.001
+     - 1.003
      - 0.9 to 1.1
    * - Iref over UT ln(K)/R at tt, ss and cold
-     - 1.145, 1.111, 1.137
+     - 1.099, 1.076, 1.107
      - 1.0 to 1.25
    * - idd_8k over Iref times the units that are on, plus 6 Iref
-     - 1.012
+     - 1.005
      - 0.9 to 1.1
    * - tail_vds against the least VDS of the loop tails that are on
-     - 0.2020 V, equal
+     - 0.2054 V, equal
      - 1 mV
-   * - drop on R 2 ms after vdd rises from 0 V in 100 us, over its operating point, tt and cold
-     - 1.000, 1.000
-     - 0.98 to 1.02
+   * - THD at 10 and 32 mV, 8 kHz setting, over a tanh model of every pair
+       propagated through the resonator at 3 f0
+     - 0.98, 1.06
+     - 0.7 to 1.3
+   * - integrated input noise at the 1 kHz setting over the shot noise of
+       node A's devices referred through Gin, node B's through Gm1
+     - 0.994
+     - 0.9 to 1.1
+   * - rise time of the line common mode after a 0.5 mV step on the
+       amplifier's vcm input, over the second-order prediction from the
+       bench's crossover and margin, node A, f0 code 31, Q codes 15 and 0
+     - 1.07, 1.06
+     - 0.8 to 1.2
+   * - mean unit current of the bias testbench without mismatch over the
+       loop tails' current per unit in the filter at f0 code 31
+     - 1.002
+     - 0.97 to 1.03
+   * - sigma over mean of the unit current over a Pelgrom estimate from the
+       kit's mismatch coefficients
+     - 0.97
+     - 0.7 to 1.4
 
-C is read from the kit's model instances of the drawn capacitors. Once the
-reference runs, its start-up injector passes 3.7 pA at tt and 5.6 fA at
--40 C. Every comparison passes.
+C is read from the kit's model instances of the drawn capacitors. The
+THD model works each pair's fundamental out with its large-signal tanh gain,
+because at 32 mV the loop is detuned by about 26 degrees and small-signal
+phases put the harmonics in the wrong places. The noise check uses an
+excess of 2.2 over 2qI for the nfet pairs and 0.55 for the PMOS load units,
+each measured on one device at the filter's bias. The line common mode
+overshoots by less than 2% in the common-mode check, so the rise time is
+compared instead of the overshoot. With the first common-mode amplifier
+sizes the overshoot was 9.6% and 19.0%, which gave 59.1 and 49.1 degrees
+against the bench's 54.8 and 44.3. Once the reference runs, its start-up
+injector passes under 1 nA at tt and -40 C. Every comparison passes.
 
 The code-31 window was checked at both ends on the schematic. f0 at code 31
-is 10.13 kHz at ss, below the 11.0 kHz that keeps the loop_mirror_halved
-fault visible. One tune run at ss, -40 C and 0.95 V (``signoff sim
-signoff/bandpass.toml tune --corner ss --schematic --at temp=-40 --at
-vdd=0.95``) gave 9.15 kHz at code 31, Q of 11.3 at code 15, and the 1 kHz
-and 8 kHz settings at codes 2 and 27. It ran on the same files as the sign-off
-run of section 5.
+is 10.12 kHz at ss, below the 11.0 kHz that keeps the loop_mirror_halved
+fault visible, and 9.32 kHz at the crossing of ss, -40 C and 0.95 V with
+high passives (doc/crossings.rst).
 
 The planted faults of ``signoff/bandpass.toml`` are listed below. Their
 outcomes are in section 5.
@@ -224,8 +343,8 @@ outcomes are in section 5.
        carries three times its unit current
      - f0_low
 
-7. Run Time
-===========
+11. Run Time
+============
 
 The table below gives the sign-off times of ``signoff/bandpass.toml`` and the
 whole CI run (``.ci/run`` on a clean clone with an empty HOME) at commit

@@ -26,9 +26,9 @@ Step   Contents
 
 The twelve findings below were raised against the plan before design work
 started. Step 2 covers the Early voltages of R3, the bottom-plate orientation
-of R4, the capacitor array of R9 and the run time of R11. Step 3 has so far
-covered the tuning and supply rows on the schematic (doc/bandpass.rst), and
-its linearity, matching and noise benches are not built yet.
+of R4, the capacitor array of R9 and the run time of R11. Step 3 covers every
+row on the schematic (doc/bandpass.rst), and the crossing study of step 5 has
+run on the schematic (doc/crossings.rst).
 
 .. list-table::
    :header-rows: 1
@@ -47,13 +47,14 @@ its linearity, matching and noise benches are not built yet.
      - R and the unit ratio are taken from a simulated reference, the diode is
        held at the tails' VDS, and code 31 is placed at 12.8 to 14.0 kHz at tt.
      - The tune bench at all five corners on the schematic (doc/bandpass.rst,
-       section 5): f0 at code 31 is 13.55 kHz at tt and 10.13 kHz at ss.
+       section 5): f0 at code 31 is 13.42 kHz at tt and 10.12 kHz at ss.
        tests/bandpass_sim.test holds Iref within 0 to 25% above UT ln(K)/R at
-       tt, ss and cold (1.145, 1.111 and 1.137) and at tt within 3% of the
+       tt, ss and cold (1.099, 1.076 and 1.107) and at tt within 3% of the
        factor that sizing/bandpass.tcl uses. The gate-line diode sits in a
        stack that holds its VDS at the tails' drain voltage. The
-       loop_mirror_halved fault and one run at ss, -40 C and 0.95 V are in
-       doc/bandpass.rst, section 6.
+       loop_mirror_halved fault is in doc/bandpass.rst, section 10, and the
+       crossing of ss, -40 C and 0.95 V with high passives gives 9.32 kHz at
+       code 31 (doc/crossings.rst).
    * - R2
      - The negative pair's tail followed the Q code alone, so Q changed tenfold
        between the 1 kHz and 8 kHz settings.
@@ -87,17 +88,28 @@ its linearity, matching and noise benches are not built yet.
        capacitor's units turned the other way, with centroid tests in
        tests/capacitor.test. The capacitor bench prints each such array's
        ``plate_imbalance`` after extraction (doc/primitives.rst). cm_quiet
-       is met on the schematic at the five corners. The loop-gain bench of the
-       row cm_margin is not written yet and the row stays pending.
+       is met on the schematic at the five corners. The cmloop bench breaks
+       each loop at the load gates in a copy of the netlist and measures T by
+       double injection at f0 codes 1 and 31 and Q codes 15 and 0. The first
+       amplifier gave 40.2 to 48.2 degrees. With the amplifier's tails at three
+       times the current and 9 grounded MIM units on each line of A, the row
+       cm_margin is met at every corner, 67.3 degrees at ff being the least
+       (doc/bandpass.rst, section 9). tests/bandpass_cmloop.test compares the
+       margin with a step response of the same loop.
    * - R5
      - The reference's mismatch is common to every tail and was left out of
        sigma of f0, which reached 5.8% at code 2 with 18 um2 devices.
      - breaks f0_sigma_1k
      - The gate-line diode is drawn at about 75 um2, the K device at about
        600 um2, and the reference's PMOS mirror alike.
-     - Not built yet. The match bench at tt over 30 samples and the bias-only
-       deck come with step 3. The mirror cells' sigma of step 2
-       (doc/primitives.rst) shows the area law these sizes rest on.
+     - The bias testbench (30 copies of the reference and gate-line diode
+       with mismatch, ``make bias``) gave a common term of 4.5% with the
+       reference's PMOS mirror at 19/4 um, because the pfet's mismatch
+       coefficient is twice the nfet's. The mirror is now 38/8 um, and the
+       common term is 3.0%. The match bench over 30 samples at tt gives
+       sigma over mean of f0 of 4.1% at the 1 kHz code and 2.3% at the 8 kHz
+       code, so f0_sigma_1k and f0_sigma_8k are met on the schematic
+       (doc/bandpass.rst, section 7).
    * - R6
      - The lowest f0 code pointed at code 0, the off state.
      - breaks f0_low, stable
@@ -113,14 +125,20 @@ its linearity, matching and noise benches are not built yet.
      - breaks rows at ff and 85 C
      - Loads of W/L at most 1.
      - Loads of W/L 0.79 (node A) and 0.26 (node B). Tune and ringdown at
-       code 1 at hot and ff are met on the schematic. The ff, 85 C, 0.95 V
-       crossing comes with step 5.
+       code 1 at hot and ff are met on the schematic. At the ff, 85 C, 0.95 V
+       crossing with low passives the lines sit within 20 mV of vcm at f0
+       code 1, and the least load VSD is 0.37 V (doc/crossings.rst).
    * - R8
      - A THD grid ending at 80 mV does not bracket 1%.
      - breaks thd_1k, thd_8k
      - At most four amplitudes from 10 to 320 mV, interpolation in log
        amplitude and log THD, and 320 mV printed as a lower bound.
-     - Not built yet. The thd bench comes with step 3.
+     - The thd bench runs 10, 32, 100 and 320 mV and interpolates the 1%
+       level in log amplitude and log THD. The level lies between grid
+       points at every corner, 69 to 92 mV at the 1 kHz setting and 77 to
+       110 mV at the 8 kHz setting on the schematic. tests/thd_measure.test
+       holds the interpolation and the bound on a stand-in with a known
+       cubic law.
    * - R9
      - The area budget counted MIM plate area only, so full dummy units and
        wide units push the block toward the area limit.
@@ -136,10 +154,10 @@ its linearity, matching and noise benches are not built yet.
      - At 85 C, 4 UT is 123 mV against a tail VDS of 150 mV.
      - minor
      - Vcm = VGS + 0.2 V.
-     - The supply bench's tail_headroom is 7.19 to 8.49 UT on the schematic
+     - The supply bench's tail_headroom is 7.38 to 8.56 UT on the schematic
        at the five corners. Vcm is the replica's VGS plus a PTAT drop of
-       about 0.2 V on a res_xhigh_po_0p35 resistor. The crossing runs come
-       with step 5.
+       about 0.2 V on a res_xhigh_po_0p35 resistor. At the four crossings the
+       least loop-tail VDS is 6.8 UT or more (doc/crossings.rst).
    * - R11
      - One ngspice start takes 9 to 12 s, and the whole CI run was estimated at
        45 to 55 minutes on 2 cores.
@@ -148,14 +166,14 @@ its linearity, matching and noise benches are not built yet.
        under two cores measured whenever benches are added.
      - The time printed at the end of every CI log. The run under two cores
        with the benches of step 2 is given in doc/primitives.rst, and with
-       the band-pass benches in doc/bandpass.rst, section 7 (1252 s on two
-       cores, 545 s on eight, at commit 84bcada).
+       the band-pass benches in doc/bandpass.rst, section 11.
    * - R12
      - The supply table understated the loss and negative pairs at 62 nA.
      - minor
      - The table was corrected.
-     - The supply bench gives idd_8k of 0.34 to 0.51 uA on the schematic at
-       the five corners.
+     - The supply bench gives idd_8k of 0.47 to 0.68 uA on the schematic at
+       the five corners, with the common-mode amplifiers at three times
+       their first current.
 
 3. Feasibility Run
 ==================
@@ -177,7 +195,7 @@ core after the first landing.
      - shifts the Q code
      - The top r is placed near 0.86 from simulated Q.
      - The top r is 0.88 from simulated Q. Tune at the five corners gives Q
-       at code 15 of 11.1 (ss) to 12.9 (hot), and ringdown's q_ring agrees
+       at code 15 of 11.9 (ss) to 13.9 (hot), and ringdown's q_ring agrees
        with the tune Q at tt. The negative pair's gate-line diode is held at
        the tails' VDS like the main one, without which Q at code 15 fell to
        7.8 at -40 C.
@@ -188,14 +206,17 @@ core after the first landing.
      - Amplifier offset below 10 mV, Vcm from the replica, and the own row
        tail_headroom of at least 4 UT.
      - The project row tail_headroom, met on the schematic at the five
-       corners (7.19 UT at ss is the least). The supply bench prints both
-       common-mode amplifiers' offsets, -2.8 and -3.8 mV at tt. The ss,
-       -40 C, 0.95 V crossing comes with step 5.
+       corners (7.38 UT at ss is the least). The supply bench prints both
+       common-mode amplifiers' offsets, -4.2 and -5.2 mV at tt, and at most
+       6.7 mV at the five corners. At the ss, -40 C, 0.95 V crossing the least
+       loop-tail VDS is 6.8 UT (doc/crossings.rst).
    * - F3
      - The input pair compresses by 1 dB near 30 mV, long before 1% THD.
      - none for the rows
      - The datasheet gives the 1 dB point beside the THD level.
-     - Not built yet. The thd bench's gain at each amplitude comes with step 3.
+     - The thd bench prints the gain at f0 at each amplitude and the 1 dB
+       compression level, about 29 and 31 mV at tt against 1% THD at 82 and
+       91 mV (doc/bandpass.rst, section 6).
 
 4. Review of the Schematic Steps
 ================================
@@ -232,8 +253,9 @@ and the sign-off command's manual.
      - ``bandpass:spec:cm_margin*`` is in the locked pending list, and the loop
        gain is measured by a command bench on a copy of the netlist.
      - The own row cm_margin (at least 60 degrees) is in
-       signoff/bandpass.toml. Its loop-gain bench is not written yet, so the
-       row stands in signoff/pending as ``bandpass:spec:cm_margin*``.
+       signoff/bandpass.toml, measured by the command bench cmloop, and met
+       on the schematic at every corner. Its extracted item stands in
+       signoff/pending as ``bandpass:spec:cm_margin``.
    * - N4
      - q_step cannot be measured from three Q codes.
      - breaks q_step
@@ -246,10 +268,11 @@ and the sign-off command's manual.
        f0 at 8.1 kHz at ss, so it passed.
      - fault not caught
      - The window is 12.8 to 14.0 kHz at tt.
-     - f0 at code 31 is 13.55 kHz at tt and 10.13 kHz at ss on the
-       schematic. The loop_mirror_halved fault gives 7.40 kHz at ss, and one
-       run at ss, -40 C and 0.95 V gives 9.15 kHz (doc/bandpass.rst,
-       section 6). The crossing study itself comes with step 5.
+     - f0 at code 31 is 13.42 kHz at tt and 10.12 kHz at ss on the
+       schematic. The loop_mirror_halved fault gives 7.39 kHz at ss, and the
+       crossing of ss, -40 C and 0.95 V with high passives gives 9.32 kHz
+       (doc/crossings.rst). The crossing study has run on the schematic, and
+       its extracted run comes with the layout.
 
 5. Second Review of the Plan
 ============================
@@ -276,6 +299,8 @@ shortest simulation that would show it once the block exists.
        2, 4, 8 and 16 and report the worst, and the phase is required to fall
        through f0 at every f0 code and corner.
      - The ringdown bench runs f0 codes 1, 2, 4, 8, 16 and 31 at Q code 15
-       and prints the worst growth (0.212 at hot on the schematic). The match
-       bench and stable_mc are not written yet and stay pending with this
-       rule in their reason.
+       and prints the worst growth. The match bench tests the phase at Q code
+       15 at every f0 code from 1 to 31 in each of 30 mismatch samples at tt,
+       and every sample is stable (least damping 0.028, at f0 code 2), so
+       stable_mc is met on the schematic. tests/match_measure.test holds the
+       test on stand-ins that grow at one code only.

@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.tcl from the run: signoff run signoff/primitives.toml on commit e72ab7e.
+.. Written by doc/datasheet.tcl from the run: signoff run signoff/primitives.toml on commit 680ac2d.
 .. Run 'make datasheet' after 'make' to write it again.
 
 The verdict of the run was ``SIGNOFF PASS``.

@@ -100,11 +100,15 @@ test config-1.4 {the per-cell mismatch rows name every mirror and pair after the
          [string map {, {}} $pair_list]
 } -result [list 1 [numbers 2 [llength $mirrors]] 1 [numbers 2 [llength $pairs]]]
 
-test config-1.5 {every bench writer has its bench entry} -body {
-    set text [read_text [file join $root signoff primitives.toml]]
+# A Tcl file under benches/ either writes a primitive bench's deck or is the
+# command of a band-pass bench.
+test config-1.5 {every bench writer or bench command has its bench entry} -body {
+    set decks [read_text [file join $root signoff primitives.toml]]
+    set commands [read_text [file join $root signoff bandpass.toml]]
     lmap path [lsort [glob -directory [file join $root benches] *.tcl]] {
         set bench [file rootname [file tail $path]]
-        regexp "name = \"$bench\"\ndeck = \"build/bench/$bench.spice\"" $text
+        expr {[regexp "name = \"$bench\"\ndeck = \"build/bench/$bench.spice\"" $decks]
+            || [regexp "name    = \"$bench\"\ncommand = \"tclsh benches/$bench.tcl\"" $commands]}
     }
 } -result [lrepeat [llength [glob -directory [file join $root benches] *.tcl]] 1]
 

@@ -20,7 +20,9 @@ The first two commands start from a fresh clone and do all set-up and work.
 | `make sizes`     | rewrites `sizing/bandpass.sizes` from the gm/ID tables                        |
 | `make schematic` | rewrites the band-pass schematics and testbenches under `xschem/` from the sizes |
 | `make netlist`   | netlists the band-pass schematic and testbenches with xschem into `build/`   |
-| `make datasheet` | rewrites doc/primitives_results.rst from the last whole sign-off run         |
+| `make datasheet` | rewrites doc/primitives_results.rst and doc/bandpass_results.rst from the last whole sign-off runs, after `make bias` |
+| `make bias`      | runs the band-pass reference with mismatch in 30 copies and prints sigma over mean of the unit current |
+| `make crossings` | runs the band-pass tune, ringdown and lines benches at four corner crossings, outside CI, and rewrites doc/crossings_results.rst |
 
 `bash .ci/run` is what CI runs: it installs the system packages, checks the
 tools, creates `~/.xschem` and calls `make test`.
@@ -37,7 +39,8 @@ failed is on the list of open rows in `signoff/pending`, which CI prints.
 | Configuration            | Contents                                    |
 |--------------------------|---------------------------------------------|
 | `signoff/primitives.toml`| the primitive sweep cells and their benches |
-| `signoff/bandpass.toml`  | the band-pass filter, its tune, supply and ringdown benches and its planted faults |
+| `signoff/bandpass.toml`  | the band-pass filter, its tune, supply, ringdown, thd, noise, match and cmloop benches and its planted faults |
+| `signoff/crossings.toml` | the band-pass corner crossings, used by `make crossings` with `signoff sim` only |
 
 `signoff/*.limits.toml` are locked copies of the specification and never
 change here. `signoff/primitives.toml` is written by `make config` from the
@@ -53,7 +56,8 @@ The band-pass schematics are xschem files under `xschem/`, written by
 `xschem --rcfile xschem/xschemrc xschem/bandpass.sch` from the project root
 with `PDK_ROOT` and `PDK` set, and descend into the cells with `e`. The
 testbenches are `xschem/*_tb.sch`; their ngspice control scripts are
-`benches/*.ctl`.
+`benches/*.ctl`. The cmloop bench is a command, `benches/cmloop.tcl`, which
+breaks each common-mode loop in a copy of the netlist that sign-off supplies.
 
 ## 4. Tools
 
