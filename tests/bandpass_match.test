@@ -14,8 +14,11 @@ set netlist [file join $root build netlist bandpass.spice]
 set bench   [file join $root build bench bias.spice]
 set scratch [exec mktemp -d -t bandpass-match.XXXXXX]
 
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set kit      [file join $pdk_root sky130A libs.tech combined]
+# The kit comes from the environment that make and CI export
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    error "PDK_ROOT is not set"
+}
+set kit [file join $env(PDK_ROOT) sky130A libs.tech combined]
 
 # -----------------------------------------------------------------------------
 # Helpers
