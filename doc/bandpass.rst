@@ -347,9 +347,11 @@ outcomes are in section 5.
 ============
 
 The table below gives the sign-off times of ``signoff/bandpass.toml`` and the
-whole CI run (``.ci/run`` on a clean clone with an empty HOME) at commit
-84bcada. One tune or supply run takes about 65 s on one core at tt, and one
-ringdown run about 30 s.
+whole CI run (``.ci/run`` on a clean clone with an empty HOME), on eight cores
+at commit 3d8fbd9 and on two cores (taskset) at commit 03c9be0, which differs
+from it only in one test's way of finding the kit. One tune run takes about
+65 s on one core at tt, a thd run about 130 s, a noise run about 70 s, a
+match sample about 12 s and a cmloop run about 8 s.
 
 .. list-table::
    :header-rows: 1
@@ -358,14 +360,19 @@ ringdown run about 30 s.
    * - Step
      - 8 cores
      - 2 cores (taskset)
-   * - band-pass spec (15 bench runs)
-     - 145 s
-     - 380 s
+   * - band-pass spec (60 bench runs, 30 of them match samples)
+     - 337 s
+     - 1211 s
    * - band-pass faults (15 bench runs)
-     - 196 s
-     - 501 s
+     - 221 s
+     - 586 s
    * - whole CI run
-     - 545 s
-     - 1252 s
+     - 1058 s
+     - 2475 s
 
-The two-core run stays below the 45 minutes that the plan allows.
+The two-core run stays below the 45 minutes that the plan allows, with
+about 4 minutes to spare. An earlier two-core run of commit 680ac2d, whose
+benches are the same, took 2108 s (985 s for the spec and 473 s for the
+faults), so the two-core time varies by about 15% from run to run. The thd,
+noise and supply benches each repeat the tune bench's search for the
+settings, which is close to half of the spec's CPU time.

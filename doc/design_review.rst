@@ -149,7 +149,10 @@ run on the schematic (doc/crossings.rst).
        both dummy kinds, whose areas signoff reports (doc/primitives.rst).
        The arrays spend about 260 um2 per 8 um unit, so two 9 pF nodes would
        take 24000 to 26000 um2 against the budget's 15000 um2, and the budget
-       is still at risk. The block's area comes with step 4.
+       is still at risk. The grounded units added for the common-mode loops
+       bring the MIM units from 140 to 158 (13% more capacitor area), and the
+       common-mode amplifiers' tail arrays are three times their first size,
+       so the risk has grown. The block's area comes with step 4.
    * - R10
      - At 85 C, 4 UT is 123 mV against a tail VDS of 150 mV.
      - minor
