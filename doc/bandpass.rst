@@ -208,7 +208,7 @@ subtracted reliably.
 The noise testbench finds the settings as the tune testbench does, reads the
 -3 dB band of the differential gain H, runs a noise analysis of ``outp`` -
 ``outn`` over that band and integrates the output noise density over |H|^2.
-At tt the input-referred noise is 83 uV rms at both settings, and 70 to
+At tt the input-referred noise is 83 uV rms at both settings, and 69 to
 91 uV over the corners, against the stretch limit of 300 uV. The nfet pairs
 at node A and the loop pairs carry most of it. The kit's nfet_01v8_lvt model
 gives about 2.2 times the 2qI shot-noise power at these currents, and the
