@@ -16,9 +16,9 @@ export PDK_ROOT PDK
 # Build
 # -----------------------------------------------------------------------------
 
-.PHONY: all layout netlist bench bias sizing sizes schematic check-sizes config datasheet drc lvs signoff summary crossings unit test clean
+.PHONY: all layout netlist bench merged bias sizing sizes schematic check-sizes area config datasheet drc lvs signoff summary crossings unit test clean
 
-all: layout bench sizing check-sizes signoff summary
+all: layout bench sizing check-sizes area signoff summary
 
 layout: build/layout.stamp
 
@@ -30,7 +30,7 @@ build/layout.stamp: $(LIBRARY) layout/build.tcl layout/sweep.tcl
 	@grep '^build' build/layout.out
 	@touch $@
 
-BENCHES  := mirror pair capacitor
+BENCHES  := mirror pair capacitor array
 TESTBENCHES := tune supply ringdown thd noise match cmloop lines
 
 bench: $(BENCHES:%=build/bench/%.spice) $(TESTBENCHES:%=build/bench/%.spice) build/bench/bias.spice
@@ -48,6 +48,22 @@ build/gmid/tables.stamp: sizing/gmid.tcl
 
 config:
 	tclsh layout/config.tcl > signoff/primitives.toml
+
+# Cells that are signed off on their merged extraction, from the sweep. Each
+# is extracted by signoff with its variable set empty, because signoff
+# returns the merged netlist itself for a cell that names one.
+MERGED_CELLS := $(shell echo 'if {[catch {source layout/sweep.tcl; puts $$merged} message]} {puts stderr $$message; exit 1}' | tclsh)
+ifneq ($(.SHELLSTATUS),0)
+$(error layout/sweep.tcl gives no merged list)
+endif
+
+merged: $(MERGED_CELLS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout.stamp layout/merge.tcl
+	@mkdir -p build/merged
+	@signoff extract signoff/primitives.toml $* -D merged_$*= > build/merged/$*.out 2>&1 \
+	    || { cat build/merged/$*.out; exit 1; }
+	tclsh layout/merge.tcl build/extracted/$*.spice $@
 
 # -----------------------------------------------------------------------------
 # Band-pass schematic
@@ -107,12 +123,23 @@ bias: build/bench/bias.spice
 check-sizes: build/netlist/bandpass.spice
 	tclsh sizing/sizes.tcl sizing/bandpass.sizes build/netlist/bandpass.spice
 
+# Area budget of the block from the drawn tiles and the sizes, kept in
+# build/area/budget.txt. The run is named by its commit, or as a working
+# tree when anything is uncommitted.
+area: layout
+	@mkdir -p build/area
+	@$(MAGIC) layout/area_measure.tcl < /dev/null > build/area/measure.out 2>&1 \
+	    || { grep '^area_measure:' build/area/measure.out || cat build/area/measure.out; exit 1; }
+	@run="make area on commit $$(git rev-parse --short HEAD)"; \
+	test -z "$$(git status --porcelain)" || run="make area on a working tree"; \
+	tclsh layout/area.tcl "$$run" > build/area/budget.txt && cat build/area/budget.txt
+
 # -----------------------------------------------------------------------------
 # Sign-off
 # -----------------------------------------------------------------------------
 
 # Every configuration is run whole; the verdict is its last line.
-signoff: layout netlist bench
+signoff: layout netlist bench merged
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config > build/signoff-$$name.txt 2>&1 || status=1; \
@@ -129,7 +156,7 @@ datasheet: bias
 	mv build/primitives_results.rst doc/primitives_results.rst && \
 	mv build/bandpass_results.rst doc/bandpass_results.rst
 
-drc lvs: layout bench
+drc lvs: layout bench merged
 	@for config in $(CONFIGS); do signoff run $$config --only $@ || exit 1; done
 
 summary:

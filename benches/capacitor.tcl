@@ -10,6 +10,13 @@
 # current into the bottom net's source with the top net driven is the
 # coupling between the two nets, wiring included, and the currents into the
 # dummy net's source with either plate driven give the plate imbalance.
+#
+# A grounded capacitor, whose bottom plate is the dummy net, reads every
+# parasitic of its top net to the substrate and the dummies as well. Its
+# ratio error is therefore taken only against the array's first grounded
+# capacitor, and its excess over its units of the first floating
+# capacitor's measured unit is printed as grounded_error, which no limit
+# judges.
 
 set root [pwd]
 source [file join [file dirname [info script]] .. layout sweep_check.tcl]
@@ -61,26 +68,31 @@ foreach {cell generator params} $sweep {
     set rail [dict get $plan rail]
     lappend instances "* $cell"
 
-    set first ""
+    set first [dict create floating {} grounded {}]
+    set grounded {}
     set number 0
     foreach cap [dict get $plan params caps] {
         incr number
         set top [dict get $cap top]
         set bottom [dict get $cap bottom]
         set units [dict get $cap units]
+        set kind [expr {$bottom eq $rail ? "grounded" : "floating"}]
         set tag c${index}k$number
         lappend instances {*}[copy $cell $ports $tag $top]
         lappend measures \
             "let capacitance = abs(imag(i(V${tag}_$bottom))) / $omega" \
             "print capacitance" \
             "let c$tag = capacitance"
-        if {$first eq ""} {
-            set first [list $tag $units]
+        if {[dict get $first $kind] eq ""} {
+            dict set first $kind [list $tag $units]
         } else {
-            lassign $first first_tag first_units
+            lassign [dict get $first $kind] first_tag first_units
             lappend measures \
                 "let ratio_error = abs((c$tag / c$first_tag) / ($units / $first_units) - 1)" \
                 "print ratio_error"
+        }
+        if {$kind eq "grounded"} {
+            lappend grounded [list $tag $units]
         }
 
         if {[dict exists $cap both] && [dict get $cap both]} {
@@ -88,6 +100,17 @@ foreach {cell generator params} $sweep {
             lappend measures \
                 "let plate_imbalance = abs(imag(i(V${tag}_$rail)) - imag(i(V${tag}b_$rail))) / $omega / c$tag" \
                 "print plate_imbalance"
+        }
+    }
+
+    # Grounded capacitors over the floating unit
+    if {[dict get $first floating] ne ""} {
+        lassign [dict get $first floating] first_tag first_units
+        foreach entry $grounded {
+            lassign $entry tag units
+            lappend measures \
+                "let grounded_error = c$tag / ($units * c$first_tag / $first_units) - 1" \
+                "print grounded_error"
         }
     }
 }

@@ -376,3 +376,86 @@ benches are the same, took 2108 s (985 s for the spec and 473 s for the
 faults), so the two-core time varies by about 15% from run to run. The thd,
 noise and supply benches each repeat the tune bench's search for the
 settings, which is close to half of the spec's CPU time.
+
+12. Area
+========
+
+The area row allows at most 50000 um2, and the block's budget target is
+42500 um2, which leaves 15% of the limit for what an estimate misses. Until
+the block is drawn, ``make area`` works the budget out from tiles that the
+library draws in its sweep. Magic measures the bounding box of each tile's
+GDS, and ``layout/area.tcl`` applies it to the devices of
+``sizing/bandpass.sizes`` times the instances of the schematic. A region of
+unit devices takes its units times the tile's area a unit, and a region of
+sized devices takes its gate area over the tile's gate density (gate area of
+the tile's devices over its box, dummies left out). The reference's two
+res_xhigh_po_0p35 resistors are drawn with the kit's generator at the
+lengths of the sizes file, as serpentines near a square, and measured. The
+array tiles hold one switch a weight and their own substrate ring, so the
+switches are counted in their unit area.
+
+Guard rings, wiring and spacing are taken as 29% of the four device regions,
+the proportion of the plan's own budget (9500 um2 against 33000 um2),
+because no part of the block is placed yet. The tiles of the capacitor and
+tail arrays already hold their dummies and rings, so the share covers the
+rings of the reference and the signal core, the channels between the
+regions and their spacing.
+
+The table below gives each region with the tiles and the run that its
+figure comes from, beside the plan's budget for the region.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 38 22
+
+   * - Region
+     - Area
+     - Plan
+     - Derivation
+     - Tiles and run
+   * - capacitor arrays of A and B
+     - 27676 um2
+     - 14000 um2
+     - 82 units of 8 by 8 um on node A and 76 on node B, at 175.2 um2 a
+       unit (14363 um2 over the tile's 82 units)
+     - ``cap_node_a``, make area on a working tree
+   * - tail arrays, gate-line diodes and switches
+     - 20561 um2
+     - 9000 um2
+     - 1116 common-mode tail units at 7.63 um2 a unit (2129 um2 over 279
+       units), and 1611 other units of 1/2 um (two loop tails, loss, input
+       and negative pair's tails, gate-line diodes, follower tails) at
+       7.48 um2 a unit (2318 um2 over 310 units)
+     - ``arr_cm_tail``, ``arr_loop_tail``, make area on a working tree
+   * - reference and its resistors
+     - 8765 um2
+     - 5000 um2
+     - 2605 um2 of gate at 34.5% gate density (7560 um2), and R1 and R2 of
+       399.9 and 677.5 um drawn in 22 and 29 segments (438 and 767 um2)
+     - ``dev_plvt_large``, res_xhigh_po_0p35 drawn, make area on a working
+       tree
+   * - pairs, loads, common-mode amplifiers and followers
+     - 3933 um2
+     - 5000 um2
+     - 553 um2 of NMOS gate at 25.4% (2177 um2), and 205 um2 of PMOS load
+       and amplifier diode gate at 11.7% (1756 um2)
+     - ``pair_plvt_large``, ``mid_plvt_2to3``, make area on a working tree
+   * - guard rings, wiring and spacing
+     - 17671 um2
+     - 9500 um2
+     - 29% of the 60934 um2 of the four regions above
+     - no tile, make area on a working tree
+   * - total
+     - 78605 um2
+     - 42500 um2
+     -
+     -
+
+The budget is over. Its total of 78605 um2 is 36105 um2 above the target of
+42500 um2 and 28605 um2 above the limit of 50000 um2. The capacitor arrays
+and the tail arrays take 48237 um2 between them, against the 23000 um2 that
+the plan gives them, and the common-mode tails alone take 8515 um2. The
+target does not change. The design change of the plan's levers closes the
+gap in a later step, before the block is drawn. Drawn at the 57% plate
+density of the 20 um tile ``cap_dense_20u``, the same plate area would take
+17612 um2 instead of 27676 um2.

@@ -153,6 +153,63 @@ proc datasheet::mirror_rows {sweep folder csv} {
     return $rows
 }
 
+# The array bench steps the selected weight and prints, at each current, the
+# error of every array that has that weight.
+proc datasheet::array_rows {sweep folder csv} {
+    variable corners
+    set arrays [cells $sweep mirror_array]
+    set counts [lmap entry $arrays {llength [dict get [lindex $entry 1] weights]}]
+    set total 0
+    foreach count $counts {
+        incr total $count
+    }
+    if {$total == 0} {
+        return {}
+    }
+    set by_corner [dict create]
+    foreach corner $corners {
+        dict set by_corner $corner [expect \
+            [printed [file join $folder array $corner run.log] array_error] \
+            [expr {2 * $total}] "array array_error at $corner"]
+    }
+    set owners {}
+    for {set k 0} {$k < [tcl::mathfunc::max 0 {*}$counts]} {incr k} {
+        set index 0
+        foreach count $counts {
+            if {$k < $count} {
+                lappend owners $index
+            }
+            incr index
+        }
+    }
+    set sigma [dict create]
+    set lines [split [string trim [read_text $csv]] \n]
+    foreach line [lrange $lines 1 end] {
+        lassign [csv::split $line] name where value
+        if {[regexp {^array_sigma_(.+)$} $name -> cell]} {
+            if {![string is double -strict $value]} {
+                error "datasheet: $csv: '$line' has no value"
+            }
+            dict set sigma $cell $value
+        }
+    }
+    set rows {}
+    set index 0
+    foreach entry $arrays {
+        lassign $entry cell params
+        set row [list $cell [join [dict get $params weights] :]]
+        set positions [lsearch -all -exact [concat $owners $owners] $index]
+        foreach corner $corners {
+            set values [dict get $by_corner $corner]
+            lappend row [figure [worst [lmap position $positions {lindex $values $position}]]]
+        }
+        lappend row [expr {[dict exists $sigma $cell] ? [figure [dict get $sigma $cell]] : "not run"}]
+        lappend rows $row
+        incr index
+    }
+    return $rows
+}
+
 proc datasheet::pair_rows {sweep folder csv} {
     variable corners
     set pairs [cells $sweep pair]
@@ -178,9 +235,20 @@ proc datasheet::pair_rows {sweep folder csv} {
     return $rows
 }
 
-# The capacitor bench prints one capacitance a capacitor, one ratio_error for
-# every capacitor after an array's first, and one plate_imbalance for every
-# capacitor drawn both ways.
+# Ratio errors of one array: one for every floating capacitor after the
+# first, and one for every grounded capacitor, on the dummy net, after the
+# first grounded one
+proc datasheet::ratio_count {params} {
+    set rail [expr {[dict exists $params dummy_net] ? [dict get $params dummy_net] : "vss"}]
+    set kinds [dict create]
+    foreach cap [dict get $params caps] {
+        dict incr kinds [expr {[dict get $cap bottom] eq $rail}]
+    }
+    return [expr {[llength [dict get $params caps]] - [dict size $kinds]}]
+}
+
+# The capacitor bench prints one capacitance a capacitor, the ratio errors
+# above, and one plate_imbalance for every capacitor drawn both ways.
 proc datasheet::capacitor_rows {sweep folder} {
     variable corners
     set arrays [cells $sweep capacitor_array]
@@ -188,7 +256,7 @@ proc datasheet::capacitor_rows {sweep folder} {
     foreach entry $arrays {
         set caps [dict get [lindex $entry 1] caps]
         dict incr expected capacitance [llength $caps]
-        dict incr expected ratio_error [expr {[llength $caps] - 1}]
+        dict incr expected ratio_error [ratio_count [lindex $entry 1]]
         foreach cap $caps {
             if {[dict exists $cap both] && [dict get $cap both]} {
                 dict incr expected plate_imbalance
@@ -213,10 +281,11 @@ proc datasheet::capacitor_rows {sweep folder} {
             incr flipped [expr {[dict exists $cap both] && [dict get $cap both]}]
         }
         set row [list $cell [join [lmap cap $caps {dict get $cap units}] :]]
+        set ratios [ratio_count $params]
         foreach corner $corners {
             set start [dict get $positions ratio_error]
-            set values [lrange [dict get $by_corner $corner ratio_error] $start [expr {$start + [llength $caps] - 2}]]
-            lappend row [figure [worst $values]]
+            set values [lrange [dict get $by_corner $corner ratio_error] $start [expr {$start + $ratios - 1}]]
+            lappend row [expr {$ratios ? [figure [worst $values]] : "none"}]
         }
         set start [dict get $positions capacitance]
         set first [lindex [dict get $by_corner tt capacitance] $start]
@@ -229,7 +298,7 @@ proc datasheet::capacitor_rows {sweep folder} {
             lappend row "one way"
         }
         dict incr positions capacitance [llength $caps]
-        dict incr positions ratio_error [expr {[llength $caps] - 1}]
+        dict incr positions ratio_error $ratios
         dict incr positions plate_imbalance $flipped
         lappend rows $row
     }
@@ -260,6 +329,7 @@ proc datasheet::main {root run folder} {
 
     set mirror [mirror_rows $sweep $spec $csv]
     set pair [pair_rows $sweep $spec $csv]
+    set arrays [array_rows $sweep $spec $csv]
     set capacitor [capacitor_rows $sweep $spec]
     set area [area_rows $sweep $report]
 
@@ -270,6 +340,11 @@ proc datasheet::main {root run folder} {
     lappend text "The mirror table gives each cell's worst ratio error of the two" \
         "currents per corner and the sigma over mean of its ratio at tt." "" \
         [table {Cell Ratio tt ss ff "Sigma/mean"} $mirror] ""
+    if {[llength $arrays]} {
+        lappend text "The current array table gives each array's worst output error of the" \
+            "two currents per corner and the sigma over mean of its least weight at tt." "" \
+            [table {Cell Weights tt ss ff "Sigma/mean"} $arrays] ""
+    }
     lappend text "The pair table gives each cell's balance per corner and the sigma of" \
         "its input offset at tt, in mV." "" \
         [table {Cell tt ss ff "Offset sigma (mV)"} $pair] ""

@@ -307,3 +307,86 @@ shortest simulation that would show it once the block exists.
        and every sample is stable (least damping 0.028, at f0 code 2), so
        stable_mc is met on the schematic. tests/match_measure.test holds the
        test on stand-ins that grow at one code only.
+
+6. Review of the Layout Plan
+============================
+
+The five findings below were raised against the plan's block layout (its
+section 5) before the layout work of step 4 began. Step 4 follows the order
+of the plan's section 5.6. Its first part (tiles and budget, with the dense
+arrays, the merged extraction of the loop tail tile and the sizes file
+driving the layout) covers L4 and L5 in part, and the rest waits for the
+block layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The supply bench reads x1.xtail1.d0 to d4 and the lines bench
+       x1.xreference.n1, n2 and ns, which exist in the flat extracted netlist
+       only under the schematic's instance names and as named nets. The
+       cmloop bench edits the instance lines xcore and xcma, which a flat
+       netlist does not have.
+     - breaks idd_8k, cm_margin
+     - Layout instance names are the schematic's, every probed net is
+       labelled in the top cell, the merged netlist starts from the netlist
+       of ``signoff extract``, a unit test holds every bench probe to it, and
+       the loop bench finds the loads by their nets.
+     - Step 4, block layout: the probe test, and idd_8k and cm_margin after
+       extraction at every corner. The merged extraction of the loop tail
+       tile in the first part starts from the netlist of ``signoff
+       extract``, which carries the schematic's names.
+   * - L2
+     - The band-pass faults patch only the sizes file, so sign-off would
+       compare an unpatched merged netlist with the patched schematic and
+       report an error, which is no catch.
+     - faults check fails
+     - Every band-pass fault's build rebuilds the layout, the extraction and
+       the merge, the layout takes every count from the sizes file, the two
+       loop tails get rows of their own there, and the four rebuilds are
+       counted in the CI time.
+     - Step 4, first part: the sizes file drives the tail arrays' layout.
+       Step 4, block layout: the faults check of the first sign-off after
+       extraction and the CI time on two cores.
+   * - L3
+     - Sign-off refuses a command bench that never reads $SIGNOFF_NETLIST,
+       and no locked pending row covers a rings row before the top cell
+       exists.
+     - the row errors, guard_ring_deleted is not caught
+     - The ring check also reads the netlist and requires its transistor
+       count (m counted) to agree with the GDS, and the row comes with the
+       top cell.
+     - Step 4, block layout: the row rings and the guard_ring_deleted fault.
+   * - L4
+     - Dense arrays alone leave the block near 60000 um2, and scaling the
+       currents by cutting unit counts would take f0_sigma_1k to 4.6 to 4.9%
+       and the stability margin from 3.1 to about 2.3 sigma.
+     - risks f0_sigma_1k, stable_mc
+     - Lever 2 lowers the unit current through a longer R or a larger diode
+       and keeps the unit counts, its area is budgeted, and f0_sigma and the
+       least damping are run again over 300 samples before the layout uses
+       the change.
+     - Step 4, first part: ``make area`` gives the budget from drawn tiles,
+       78605 um2 against the target of 42500 um2 (band-pass datasheet,
+       section 12), so the design change is needed. The change, its
+       300-sample match run, and f0_sigma_1k and stable_mc in CI follow in
+       step 4 before the block layout.
+   * - L5
+     - The mirror generators draw a diode-connected reference, while the
+       gate-line diode sits under its cascode in the reference cell, so an
+       array of both matches no subcircuit. MIM mismatch scales with mf, not
+       mult.
+     - risks subcell LVS and the tails' accuracy
+     - The block's current arrays hold weighted outputs only, the diode stays
+       in the reference cell, and the merge joins transistors only.
+     - Step 4, first part: the dense array tiles ``arr_loop_tail`` and
+       ``arr_cm_tail`` hold the weighted units behind their switches and no
+       reference device, and the merged extraction joins transistors only.
+       Step 4, block layout: LVS of each subcell and the bias testbench on
+       the extracted reference and loop tail.

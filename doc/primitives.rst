@@ -131,8 +131,7 @@ are turned the other way, with the top plate on its ``bottom`` net, so that
 both plates of a floating capacitor see the same bottom-plate parasitic. The
 map is point-symmetric about the centre of its ``rows`` rows, so every
 capacitor's centroid lies at the centre, and units of one capacitor are kept
-from touching where the counts allow. At most one unit name may have an odd
-count, and it takes the centre cell. Inner cells left over are dummies. For
+from touching where the counts allow. Inner cells left over are dummies. For
 the floating pair of 8 units a side and for 1:2:4 in three rows the maps
 are::
 
@@ -143,19 +142,117 @@ are::
                      D D D D D
 
 Upper-case letters have their top plate on ``top``, lower-case letters are
-turned, and ``D`` is a dummy. ``dummy`` selects a ring of full dummy units
+turned, and ``D`` is a dummy. A unit name with an odd count cannot be
+point-symmetric on its own. Two names with the same odd count are paired, and
+their odd units take the mirror pair of cells nearest the centre, one each.
+Their centroids then lie on either side of the centre, each off by that
+cell's distance over its count, and are point mirrors of each other, so the
+pair's joint centroid stays at the centre. A single odd count left over takes
+the centre cell, which needs an odd number of rows and columns. Odd counts
+that no other name matches are refused when more than one is left. ``dummy`` selects a ring of full dummy units
 (``unit``, the default) or narrow MIM strips of the 1 um minimum width along
 the edges (``strip``), which save area. Dummy plates sit on ``dummy_net``
 (default ``vss``), which also carries the substrate tap ring around the
 array.
 
-Every unit has the same two metal4 stubs, one from its top plate and one
-from its bottom-plate contact, which run up across a channel of metal3 tracks
-and drop onto their own net's track. Wiring capacitance therefore scales with
-the unit count. Odd columns are mirrored, so a top plate never faces a
-neighbour's bottom contact. The two nets of one capacitor have their buses on
-opposite sides, and dummy-net tracks shield the groups of tracks. The ports
-are the capacitor nets in order of first appearance, then the dummy net.
+A grounded capacitor has its bottom plate on ``dummy_net``, beside the
+dummies, and its top plate on its own net. A top plate on the dummy net is
+refused, which also refuses a grounded capacitor turned both ways.
+
+Rows are stacked in pairs around a shared channel of metal3 tracks, so an
+array of R rows has R/2 channels, and one more for an odd R. Every unit has
+the same two metal4 stubs, one from its top plate and one from its
+bottom-plate contact. The lower row of a pair sends them up across the
+channel and the upper row sends them down, and each stub drops onto its own
+net's track. Wiring capacitance therefore scales with the unit count.
+Alternate columns are mirrored, so a top plate never faces a neighbour's
+bottom contact. The two rows of a pair are mirrored the other way round and
+top plate stubs leave from the middle of the plate, so the stubs of the two
+rows never meet. Rows that face each other across the 1.2 um gap between
+pairs are mirrored alike.
+
+The tracks of a channel are ordered from the bottom as follows:
+
+============ ==========================================================
+Position     Tracks
+============ ==========================================================
+edge         dummy net
+lower edge   nets that several capacitors share, then the dummy net
+middle       nets of one bus side, dummy net, nets of the other side
+upper edge   dummy net, then the shared nets in reverse
+edge         dummy net
+============ ==========================================================
+
+Stubs of a shared net or of the dummy net stop on the first track of their
+net on their own row's side, so they cross no other capacitor's track. All
+other stubs cross the whole channel. The two nets of a floating capacitor
+have their buses on opposite sides, and dummy-net tracks shield the groups
+of tracks. Grounded plates need no bus, because the dummy-net tracks end on
+the tap ring at both sides. Bottom plates keep 1.2 um to each other and to
+every metal3 of another net. Tracks are 0.4 um wide on a 0.7 um pitch. The
+rail line along the top and bottom strips touches their plates, which are on
+the same net. The ports are the capacitor nets in order of first appearance,
+then the dummy net.
+
+The plate density is the drawn MIM area of the capacitor units, dummies not
+counted, over the cell's bounding box with the tap ring. The table below
+takes each box from the figure CELL.area_um2 of ``signoff run
+signoff/primitives.toml`` on the working tree of this change. The figures
+before the change are from the area table of section 6, made by the same
+run on the earlier routing with one channel a row.
+
+============== ============ ============ ============ ===========
+Cell           Units (um2)  Area (um2)   Density      Before
+============== ============ ============ ============ ===========
+cap_ab_8u      1024         3314.1       30.9%        24.6%
+cap_124_10u    700          5635.4       12.4%        11.5%
+cap_min_2u     64           1560.3       4.1%         3.1%
+cap_max_30u    2700         5088.8       53.1%        52.7%
+cap_rect_7x9   504          1869.4       27.0%        23.4%
+cap_node_a     5248         13794        38.0%        new
+cap_dense_20u  6400         11145        57.4%        new
+============== ============ ============ ============ ===========
+
+Units of 20 um reach 55% in a 4 x 4 array. Units of 16 um need about 32
+units (55.3% in 4 x 8, measured on the drawn box in Magic), and units of
+12 um stay near 47% in 4 x 8, because the kit's unit carries a 1.86 um
+contact column and every row half a channel.
+
+3.7 mirror_array
+----------------
+
+A weighted current array of NMOS units, each weight behind its own NMOS
+switch in series, as the tails of the band-pass block are built. ``weights``
+lists the unit counts of the outputs (1 to 8 weights, 4096 units in all),
+``rows`` is an even row count (2 to 32), ``switch`` is ``{w l}`` of the
+switches (default 0.42 by 1 um), and ``dummies`` (1 to 4, default 1) is the
+number of dummy fingers at each row end. Only ``nlvt`` is accepted, and each
+unit is one finger of width ``w``. The array holds outputs only: the
+gate-line diode belongs to the cell that biases it, so that every array
+matches its own subcircuit in LVS. The ports are ``out``, ``gate``, ``vss``
+and the code inputs ``f``\ *n-1* to ``f0``, in the order of the block's tail
+subcircuits. The drains of the weights are labelled ``d0`` upwards.
+
+Each row is one device of the kit's generator whose fingers share their
+diffusion. Stripes alternate between source (``vss``) and drain, so each drain
+stripe (a slot) carries two units of one weight. Rows come in pairs that share
+one line of gate contacts on local interconnect: the upper row of a pair is
+the mirror image of the lower one. Every source stripe lies at the same x in
+every row and runs through the whole array as a metal1 column up to the
+ring. Each drain stripe drops a via onto a metal2 track of its own row, laid
+over the row's diffusion and away from the gate line, and the tracks end on
+metal1 buses at the left. Each drain bus runs down to its switch below the
+array, and the switches' drains join on the ``out`` track.
+
+The slots are placed in pairs mirrored through the array's centre and dealt
+out in proportion along the rows, so a weight with an even slot count has its
+centroid at the centre. Odd slots left over are paired with spare slots or
+with each other next to the centre. A weight with an odd unit count puts its
+last unit at a row end of a middle row, where the outer fingers become dummies
+shorted on that weight's drain, and every row then has one stripe more at
+each end. Spare slots and end fingers are dummies on ``vss``. The dummies
+keep their gates on the gate line and are written into the netlist, because
+their source and drain are one net but their gate is not.
 
 4. Sweep
 ========
@@ -193,6 +290,11 @@ cap_124_10u       capacitor_array       10 x 10, 3 rows, dummy units, 1:2:4 on c
 cap_min_2u        capacitor_array       2 x 2, 4 rows, dummy units, 8 and 8 both ways
 cap_max_30u       capacitor_array       30 x 30, 1 row, strips, 1:2 on com
 cap_rect_7x9      capacitor_array       7 x 9, 2 rows, strips, 2:6 on com
+cap_node_a        capacitor_array       8 x 8, 6 rows, strips, ap/an 64 both ways, ap and an 9 each to vss
+cap_dense_20u     capacitor_array       20 x 20, 4 rows, strips, ap/an 8 and bp/bn 8 both ways
+arr_loop_tail     mirror_array          nlvt, w 1, l 2, 10:20:40:80:160, 10 rows (loop tail)
+arr_cm_tail       mirror_array          nlvt, w 1, l 2, 9:18:36:72:144, 10 rows (common-mode tail)
+arr_odd_min       mirror_array          nlvt, w 0.42, l 0.5, 1:2:3, 2 rows, 2 dummies
 ================= ===================== ================================================
 
 5. Benches
@@ -208,32 +310,93 @@ Bench       Setup                                                        Figures
 =========== ============================================================ ==================================
 mirror      reference from a current source, 100 nA and 1 uA per unit,   ``ratio_error`` per cell and
             output held at the reference voltage by a unity VCVS         current, ``ratio`` of one cell
+array       gate line from a 16-unit diode at 0.3 and 3 nA per unit,     ``array_error`` per output and
+            one weight switched on at a time, its drains held at the     current, ``arrayN_ratio`` of the
+            diode's voltage by a high-gain source on the output          least weight of array N
 pair        50 nA per finger and side, gates at 0.6 vdd (NMOS) or        ``balance`` per cell, ``offset``
             0.3 vdd (PMOS), drains held at 0.9 or 0.1 vdd, a cell's      of one cell
             own tail biased by a one-finger diode in the bench
 capacitor   AC at 1 MHz, one net driven and every other net held at      ``capacitance`` and ``ratio_error``
-            AC ground, the current into the other plate's net sensed     per capacitor, ``plate_imbalance``
+            AC ground, the current into the other plate's net sensed     per capacitor, ``plate_imbalance``,
+                                                                         ``grounded_error``
 =========== ============================================================ ==================================
 
 The offset is the differential input at which both drain currents are equal,
 found by a DC sweep of the input from -100 to 100 mV in 0.5 mV steps. The
 plate imbalance of a capacitor drawn both ways is the difference of its two
 nets' capacitances to the dummy net over its floating capacitance. A
+grounded capacitor is read into the dummy net, so it also reads every
+parasitic of its top net to the substrate and the dummies. Its ratio error is
+therefore taken against the array's first grounded capacitor only, like with
+like, and floating capacitors are compared with the first floating one. The
+grounded error is a grounded capacitor's capacitance over its unit count
+times the measured unit of the array's first floating capacitor, less one.
+No limit judges it. A
 mismatch row takes one value a sample, so the mirror and pair benches print
 ``ratio`` and ``offset`` for the one cell that the parameter ``mirror_cell``
 or ``pair_cell`` chooses. The locked rows mirror_sigma and pair_offset take
 the first cell, and the project's rows mirror_sigma_cells and
 pair_offset_cells of ``signoff/primitives.toml`` take the others.
 
+A current array has no reference of its own, so the array bench feeds its
+gate line from a diode of 16 units, given as one instance whose ``mult``
+scales its mismatch like 16 units. It steps through the weights, switching
+one on at a time, and drives the output from a source of gain 1000 that holds
+the drains of that weight (``d0`` and up, probed inside the cell) at the
+diode's voltage, so the switch's drop does not enter the ratio. The arrays
+run at 0.3 and 3 nA per unit, near the band-pass unit current of 0.36 nA,
+because a 0.42 by 1 um switch cannot pass the largest weight at the mirrors'
+1 uA per unit. The leakage of the switches that are off stays in the figure,
+as it does in the block. The project's row array_ratio holds every output
+within 1% of its weight at tt, ss and ff, the limit of mirror_ratio, and the
+stretch rows array_sigma_CELL print the sigma over mean of each array's least
+weight over 30 samples at tt.
+
 Each figure that the benches print was checked against a known result.
 ``tests/bench_sim.test`` plants 1 mV in series with one gate of a pair and
 reads an offset of -1 mV and a balance of half gm/ID times 1 mV, and plants a
-fifth output unit in a 1:4 mirror and reads a ratio error of 0.25.
+fifth output unit in a 1:4 mirror and reads a ratio error of 0.25. It also
+plants an eleventh unit in the least weight of ``arr_loop_tail`` and reads an
+array error of 0.1 on that output at both currents and below 0.1% on the
+others.
 ``tests/capacitor_bench.test`` plants a fifth unit in the four-unit capacitor
 of the 1:2:4 array and reads a ratio error of 0.25, and plants 10 fF from one
 plate to the dummy net and reads it as its share of the capacitor. Both run
 on the schematic netlists. ``tests/capacitance.test`` holds the extracted capacitance of ``cap_ab_8u``
 within 8% of 8 units of 2 fF/um2 and 0.19 fF/um.
+
+5.1 Merged extraction
+---------------------
+
+Magic's extraction writes every finger as a device of its own, and a bench
+on such a netlist runs far longer than on the schematic. The cells listed in
+``merged`` in ``layout/sweep.tcl`` (``arr_loop_tail`` and ``arr_cm_tail``)
+are therefore simulated on a merged netlist, named as ``extracted`` in their
+``[[cell]]`` of ``signoff/primitives.toml``. ``make merged`` runs ``signoff
+extract`` on the cell with that entry set empty, so that Magic extracts it,
+and ``layout/merge.tcl`` joins the transistors that share model, W, L and all
+four nets into one device with ``m`` and ``mult`` set to the count and AD,
+AS, PD and PS set to the mean. MIM devices, capacitors and resistors pass
+through unchanged, and a line that cannot be read stops the script with
+nothing written. ``m`` scales the current and the junction charge, and the
+kit divides the mismatch sigma by the square root of ``l w mult``, so a merged
+group keeps the sigma of its fingers. Magic's own ``ext2spice merge`` writes
+``M`` without ``mult`` and keeps the first finger's junction terms before
+multiplying them, so it is not used. Every fault's build makes the merged
+netlist again, because signoff compares it with the patched schematic. The
+loop tail goes from 345 devices to 16.
+
+The merged netlist was compared once with Magic's own extraction of the same
+cell, with ``signoff sim signoff/primitives.toml BENCH --corner tt --samples
+30`` and the same command with ``-D merged_CELL=`` on the working tree of
+this change. On ``arr_loop_tail`` the array bench gave every nominal output
+error and ratio within 5.5e-8 of the unmerged run, and a sigma over mean of
+the least weight of 0.153 against 0.151 over 30 samples, while the 31 runs
+took 2 min 48 s against 6 min 07 s. On ``mcc_nlvt_1to3`` merged as a trial,
+the mirror bench gave the same output currents within 1e-10, and the sigma
+of the ratio over 300 samples was 5.7% lower merged, about one standard
+error. These runs took the diode of the array bench with ``m`` alone; the
+diode now also carries ``mult``.
 
 6. Sign-off Results
 ===================
@@ -250,6 +413,8 @@ Fault                 Patch                                            Must fail
 mirror_output_longer  mirror output units 0.05 um longer               mirror_ratio
 pair_side_longer      B side of every pair 0.05 um longer              pair_balance
 capacitor_unit_wider  second capacitor's units 0.2 um wider            capacitor_ratio
+array_slot_moved      one slot of a current array's first weight of    array_ratio
+                      four units or more moved to the next weight
 ===================== ================================================ ===============
 
 The tables below are written by ``doc/datasheet.tcl`` (``make datasheet``)
@@ -285,10 +450,9 @@ capacitance, about 6 fF beside the 133 fF of an 8 um unit, so extracted
 arrays read about 4% above the kit model. Ratios are not affected. The
 band-pass loses the same share of f0 after extraction.
 
-An array spends about 260 um2 per 8 um unit with its channels, stubs and
-buses, against about 100 um2 in the plan's area budget. Two 9 pF nodes would
-take 24000 to 26000 um2 instead of 15000 um2. Sharing one channel between
-two rows would bring this to about 19000 um2 and has not been done.
+With channels shared by two rows, an array spends about 170 um2 per 8 um
+unit (cap_node_a, 13794 um2 for 82 units), against about 100 um2 in the
+plan's area budget.
 
 The dummy strips are drawn by the library at the 1 um minimum width, because
 the kit's generator stops at 2 um. A two-row array with both orientations
@@ -297,6 +461,14 @@ units), and the sweep draws such arrays in four rows. Capacitors that share
 nets in a chain (a-b, b-c, c-d) get wiring coupling that does not scale with
 the unit count, and no sweep cell covers that case.
 
-A capacitor may not have a plate on the dummy net, so a grounded capacitor
-and dummies on ``vss`` cannot share one array. The band-pass's grounded line
-capacitors need either that case or an array of their own.
+In cap_node_a each grounded capacitor reads 16% above nine floating units
+at tt (14% at ss, 18% at ff, ``grounded_error`` of ``signoff run
+signoff/primitives.toml`` on the working tree of this change). The excess,
+about 200 fF, is the parasitic of ap or an to the substrate, mostly from the
+bottom plates of the 32 turned units on that net, and it loads node A in the
+band-pass as well. The two grounded capacitors match within 0.03% at every
+corner, because 14 columns make the array nearly point-symmetric with ap and
+an swapped. With 11 columns in 8 rows they differed by 0.42% at ff.
+
+The swaps of the placement map stop in a local minimum for cap_node_a, whose
+map keeps 8 pairs of like side neighbours.

@@ -31,6 +31,18 @@ proc section {title} {
 
 set cells [lmap {cell generator params} $sweep {set cell}]
 
+# Merged cells, each a sweep cell
+if {![info exists merged]} {
+    puts stderr "config: layout/sweep.tcl sets no merged list"
+    exit 1
+}
+foreach cell $merged {
+    if {$cell ni $cells || [llength [lsearch -all -exact $merged $cell]] > 1} {
+        puts stderr "config: merged cell '$cell' is not in the sweep or is repeated"
+        exit 1
+    }
+}
+
 # Bench index of every mirror and pair cell, as the bench writers number them
 proc indices {sweep generators} {
     set found {}
@@ -44,6 +56,7 @@ proc indices {sweep generators} {
 }
 set mirror_cells [indices $sweep {mirror_interdigitated mirror_centroid}]
 set pair_cells   [indices $sweep pair]
+set array_cells  [indices $sweep mirror_array]
 
 proc toml_numbers {numbers} {
     return "\[[join $numbers {, }]\]"
@@ -64,8 +77,26 @@ puts "cells     = [toml_list $cells]"
 puts {layout    = "build/gds/{cell}.gds"}
 puts {schematic = "build/netlist/{cell}.spice"}
 puts ""
+if {[llength $merged] > 0} {
+    section "Merged extractions"
+    puts "# These cells are simulated on the netlists of 'make merged', which extracts"
+    puts "# them with Magic after setting their variable empty."
+    puts ""
+    puts {[vars]}
+    set width [tcl::mathfunc::max {*}[lmap cell $merged {string length merged_$cell}]]
+    foreach cell $merged {
+        puts [format "%-*s = \"build/merged/%s.spice\"" $width merged_$cell $cell]
+    }
+    foreach cell $merged {
+        puts ""
+        puts {[[cell]]}
+        puts "name      = \"$cell\""
+        puts "extracted = \"\$merged_$cell\""
+    }
+    puts ""
+}
 section "Benches"
-foreach bench {mirror pair capacitor} {
+foreach bench {mirror pair capacitor array} {
     puts {[[bench]]}
     puts "name = \"$bench\""
     puts "deck = \"build/bench/$bench.spice\""
@@ -101,11 +132,42 @@ puts {stretch   = true}
 puts "at        = {pair_cell = [toml_numbers [lrange $pair_cells 1 end]]}"
 puts {about     = "sigma of the input offset of each pair cell after the first"}
 puts ""
+if {[llength $array_cells]} {
+    section "Current arrays"
+    puts "# Each output of every current array near the block's unit current, and the"
+    puts "# least weight of each array over mismatch."
+    puts ""
+    puts {[[spec]]}
+    puts {name   = "array_ratio"}
+    puts {figure = "array.array_error"}
+    puts {max    = 0.01}
+    puts {about  = "relative error of each output of each current array over its weight, 0.3 and 3 nA per unit, drains at the diode's voltage"}
+    puts ""
+    set number 0
+    foreach {cell generator params} $sweep {
+        if {$generator ne "mirror_array"} {
+            continue
+        }
+        incr number
+        puts {[[spec]]}
+        puts "name      = \"array_sigma_$cell\""
+        puts "figure    = \"array.array${number}_ratio\""
+        puts {max       = 0.05}
+        puts {samples   = 30}
+        puts {statistic = "sigma/mean"}
+        puts {corners   = ["tt"]}
+        puts {reason    = "mismatch is characterised at the typical corner"}
+        puts {stretch   = true}
+        puts "about     = \"sigma over mean of the least weight of $cell over a 16-unit diode\""
+        puts ""
+    }
+}
 section "Planted faults"
 set faults {
     mirror_output_longer mirror_ratio
     pair_side_longer     pair_balance
     capacitor_unit_wider capacitor_ratio
+    array_slot_moved     array_ratio
 }
 foreach {fault row} $faults {
     if {$fault ne [lindex $faults 0]} {
@@ -114,6 +176,6 @@ foreach {fault row} $faults {
     puts {[[fault]]}
     puts "name  = \"$fault\""
     puts "patch = \"tests/faults/$fault.patch\""
-    puts {build = "make -B layout bench"}
+    puts {build = "make -B layout bench merged"}
     puts "fails = \"spec:$row\""
 }

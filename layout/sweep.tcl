@@ -20,6 +20,10 @@ set sweep {
     mcc_nlvt_1to3     mirror_centroid       {type nlvt w 2    l 2    nf 2 ratio {2 6} rows 2}
     mcc_plvt_1to8     mirror_centroid       {type plvt w 1    l 4    nf 1 ratio {1 8} rows 3}
 
+    arr_loop_tail     mirror_array          {type nlvt w 1    l 2    weights {10 20 40 80 160} rows 10}
+    arr_cm_tail       mirror_array          {type nlvt w 1    l 2    weights {9 18 36 72 144} rows 10}
+    arr_odd_min       mirror_array          {type nlvt w 0.42 l 0.5  weights {1 2 3} rows 2 dummies 2}
+
     pair_nlvt_min     pair                  {type nlvt w 0.42 l 0.35 nf 1 tail 0}
     pair_nlvt_tail    pair                  {type nlvt w 2    l 1    nf 2 tail 1 tail_units 2 tail_nf 4}
     pair_plvt_large   pair                  {type plvt w 5    l 4    nf 4 units 4 tail 1 tail_units 2 tail_nf 2}
@@ -42,4 +46,13 @@ set sweep {
                                                  {top t1 bottom com units 1} {top t2 bottom com units 2}}}
     cap_rect_7x9      capacitor_array       {unit {7 9}   rows 2 dummy strip caps {
                                                  {top x1 bottom com units 2} {top x3 bottom com units 6}}}
+    cap_node_a        capacitor_array       {unit {8 8}   rows 6 dummy strip caps {
+                                                 {top ap bottom an units 64 both 1} {top ap bottom vss units 9}
+                                                 {top an bottom vss units 9}}}
+    cap_dense_20u     capacitor_array       {unit {20 20} rows 4 dummy strip caps {
+                                                 {top ap bottom an units 8 both 1} {top bp bottom bn units 8 both 1}}}
 }
+
+# Cells signed off on their own merged extraction from 'make merged', whose
+# benches run far faster than on one device a finger
+set merged {arr_loop_tail arr_cm_tail}

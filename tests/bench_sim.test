@@ -11,7 +11,7 @@ namespace import ::tcltest::*
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set library [file join $root layout primitives]
-foreach part {params pattern generators ring capacitor netlist} {
+foreach part {params pattern weights generators ring capacitor array netlist} {
     if {[file exists [file join $library $part.tcl]]} {
         source [file join $library $part.tcl]
     }
@@ -180,5 +180,96 @@ test mirror-sim-1.4 {mirror_cell 1 prints the first mirror's ratio} -body {
     set values [dict get [planted_mirror 1] ratio]
     list [llength $values] [near [lindex $values 0] 1.0 0.01]
 } -result {1 1}
+
+# -----------------------------------------------------------------------------
+# Array bench
+# -----------------------------------------------------------------------------
+
+set array_count 0
+foreach {cell generator params} $sweep {
+    if {$generator eq "mirror_array"} {
+        incr array_count
+    }
+}
+
+# The first array of the sweep is the loop tail; eleven units in its least
+# weight read as an error of 0.1 on that output alone.
+set plant_array1 {"XMT0    d0 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=10" "XMT0    d0 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=11"}
+
+test array-sim-1.1 {the sweep's first array is still the loop tail} -body {
+    set first [lsearch -exact $sweep mirror_array]
+    set params [lindex $sweep [expr {$first + 1}]]
+    list [lindex $sweep [expr {$first - 1}]] [dict get $params weights] [dict get $params w] [dict get $params l]
+} -result {arr_loop_tail {10 20 40 80 160} 1 2}
+
+proc planted_array {} {
+    once array {
+        set netlist [netlists mirror_array]
+        set planted [string map $::plant_array1 $netlist]
+        if {$planted eq $netlist} {
+            error "the planted edit found nothing to change"
+        }
+        run_bench array $planted {}
+    }
+}
+
+# Position of an output among the printed errors at one current: the bench
+# steps the selected weight and prints every array that has it.
+proc array_position {array weight} {
+    set counts {}
+    foreach {cell generator params} $::sweep {
+        if {$generator eq "mirror_array"} {
+            lappend counts [llength [dict get $params weights]]
+        }
+    }
+    set position 0
+    for {set k 0} {$k < [tcl::mathfunc::max {*}$counts]} {incr k} {
+        set a 0
+        foreach count $counts {
+            incr a
+            if {$k >= $count} {
+                continue
+            }
+            if {$a == $array && $k == $weight} {
+                return $position
+            }
+            incr position
+        }
+    }
+    error "array $array has no weight $weight"
+}
+
+proc array_outputs {} {
+    set count 0
+    foreach {cell generator params} $::sweep {
+        if {$generator eq "mirror_array"} {
+            incr count [llength [dict get $params weights]]
+        }
+    }
+    return $count
+}
+
+test array-sim-1.2 {eleven units in the least weight read as 0.1 at both currents} -body {
+    set values [dict get [planted_array] array_error]
+    set total [array_outputs]
+    set index [array_position 1 0]
+    list [llength $values] [near [lindex $values $index] 0.1 0.02] [near [lindex $values [expr {$total + $index}]] 0.1 0.02]
+} -result [list [expr {2 * [array_outputs]}] 1 1]
+
+test array-sim-1.3 {the other outputs of the planted array stay within 0.1%} -body {
+    set values [dict get [planted_array] array_error]
+    set total [array_outputs]
+    lsort -unique [lmap weight {1 2 3 4} {
+        set index [array_position 1 $weight]
+        expr {[lindex $values $index] < 1e-3 && [lindex $values [expr {$total + $index}]] < 1e-3}
+    }]
+} -result 1
+
+test array-sim-1.4 {each array prints the plain ratio of its least weight once} -body {
+    set values [planted_array]
+    list [llength [dict get $values array1_ratio]] [near [lindex [dict get $values array1_ratio] 0] 1.1 0.01] \
+        [near [lindex [dict get $values array2_ratio] 0] 1.0 0.01] \
+        [llength [lsearch -all -glob [dict keys $values] array*_ratio]]
+} -result [list 1 1 1 $array_count]
 
 cleanupTests

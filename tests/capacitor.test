@@ -1,11 +1,13 @@
 # =============================================================================
-# capacitor.test    Tests for the capacitor placement map
+# capacitor.test    Tests for the capacitor placement map and channels
 # =============================================================================
 
 package require tcltest 2
 namespace import ::tcltest::*
 
-source [file join [file dirname [info script]] .. layout primitives pattern.tcl]
+foreach part {params pattern generators ring capacitor} {
+    source [file join [file dirname [info script]] .. layout primitives $part.tcl]
+}
 
 # -----------------------------------------------------------------------------
 # Helpers
@@ -47,17 +49,25 @@ proc rectangular {grid} {
     return 1
 }
 
-proc point_symmetric {grid} {
+# Cells whose mirror image holds another name, as sorted name pairs
+proc mirror_pairs {grid} {
     set rows [llength $grid]
     set cols [llength [lindex $grid 0]]
+    set pairs {}
     for {set y 0} {$y < $rows} {incr y} {
         for {set x 0} {$x < $cols} {incr x} {
-            if {[lindex $grid $y $x] ne [lindex $grid [expr {$rows - 1 - $y}] [expr {$cols - 1 - $x}]]} {
-                return 0
+            set a [lindex $grid $y $x]
+            set b [lindex $grid [expr {$rows - 1 - $y}] [expr {$cols - 1 - $x}]]
+            if {$a ne $b} {
+                lappend pairs [lsort [list $a $b]]
             }
         }
     }
-    return 1
+    return $pairs
+}
+
+proc point_symmetric {grid} {
+    expr {[llength [mirror_pairs $grid]] == 0}
 }
 
 # Cells of the outer ring that are not D
@@ -125,14 +135,23 @@ proc blocks {grid} {
     return $faults
 }
 
-# Shape, symmetry, counts and centroids of a map against its request
+# Shape, symmetry, counts and centroids of a map against its request. Only
+# names of equal odd counts may stand in each other's mirror image, once
+# each, and their centroids must then be each other's mirror image.
 proc map_faults {caps grid dummy} {
     set faults {}
     if {![rectangular $grid]} {
         return [list "not rectangular"]
     }
-    if {![point_symmetric $grid]} {
-        lappend faults "not point-symmetric"
+    set paired {}
+    foreach pair [lsort -unique [mirror_pairs $grid]] {
+        lassign $pair a b
+        set count [prim::pattern::count $grid $a]
+        if {$count % 2 == 0 || $count != [prim::pattern::count $grid $b]
+                || [llength [lsearch -all -exact [mirror_pairs $grid] $pair]] != 2} {
+            lappend faults "not point-symmetric"
+        }
+        lappend paired $a $b
     }
     if {$dummy eq "unit" && [llength [ring_faults $grid]]} {
         lappend faults "dummy ring"
@@ -158,8 +177,16 @@ proc map_faults {caps grid dummy} {
         if {[prim::pattern::count $grid $name] != $count} {
             lappend faults "$name count [prim::pattern::count $grid $name], not $count"
         }
-        if {$count && ![near [prim::pattern::centroid $grid $name] $centre]} {
+        if {$count && $name ni $paired && ![near [prim::pattern::centroid $grid $name] $centre]} {
             lappend faults "$name centroid"
+        }
+    }
+    foreach {a b} $paired {
+        set mean [lmap u [prim::pattern::centroid $grid $a] v [prim::pattern::centroid $grid $b] {
+            expr {($u + $v) / 2.0}
+        }]
+        if {![near $mean $centre]} {
+            lappend faults "$a $b centroids"
         }
     }
     foreach name [names $grid] {
@@ -186,6 +213,9 @@ set requests [list \
     spare_centre  [list [cap a b 4] [cap c d 4]]                                3 unit \
     one_row       [list [cap t1 com 1] [cap t2 com 2]]                          1 strip \
     large         [list [cap ap an 64 1] [cap bp bn 64 1]]                      8 strip \
+    node_a        [list [cap ap an 64 1] [cap ap vss 9] [cap an vss 9]]         6 strip \
+    odd_halves    [list [cap p n 6 1]]                                          2 strip \
+    pair_centre   [list [cap a z 9] [cap b z 9] [cap c z 1]]                    3 unit \
 ]
 
 # -----------------------------------------------------------------------------
@@ -245,7 +275,7 @@ test capmap-1.8 {the same request gives the same map} -body {
 test capmap-2.1 {no unit name stands beside itself where it holds at most half the cells} -body {
     set faults {}
     foreach {id caps rows dummy} $requests {
-        if {$id in {single_both ratio_31 one_row}} {
+        if {$id in {single_both ratio_31 one_row odd_halves pair_centre node_a}} {
             continue
         }
         set grid [capmap $caps $rows $dummy]
@@ -269,7 +299,7 @@ test capmap-2.2 {floating capacitors alternate with each other like a checkerboa
 test capmap-2.3 {no map holds a square of one name or three in a line} -body {
     set faults {}
     foreach {id caps rows dummy} $requests {
-        if {$id in {single_both ratio_31 one_row}} {
+        if {$id in {single_both ratio_31 one_row odd_halves pair_centre node_a}} {
             continue
         }
         foreach fault [blocks [capmap $caps $rows $dummy]] {
@@ -290,6 +320,151 @@ test capmap-2.5 {both halves of a capacitor turned both ways are spread alike} -
     set grid [capmap [list [cap p n 8 1]] 2 strip]
     list [prim::pattern::count $grid A] [prim::pattern::count $grid a] [side_pairs $grid $::same_name]
 } -result {4 4 0}
+
+# -----------------------------------------------------------------------------
+# Odd counts
+# -----------------------------------------------------------------------------
+
+test capodd-1.1 {two grounded capacitors of nine units take the mirror pair next to the centre} -body {
+    set grid [capmap [list [cap ap an 64 1] [cap ap vss 9] [cap an vss 9]] 6 strip]
+    list [llength $grid] [llength [lindex $grid 0]] [lindex $grid 2 6] [lindex $grid 3 7] \
+        [lmap name {A a B C D} {prim::pattern::count $grid $name}] [lsort -unique [mirror_pairs $grid]]
+} -result {6 14 B C {32 32 9 9 2} {{B C}}}
+
+test capodd-1.2 {the paired centroids lie one cell over the count from the centre, mirrored} -body {
+    set grid [capmap [list [cap ap an 64 1] [cap ap vss 9] [cap an vss 9]] 6 strip]
+    list [prim::pattern::centroid $grid A] [lmap name {B C} {
+        lmap value [prim::pattern::centroid $grid $name] {format %.4f $value}
+    }]
+} -result {{6.5 2.5} {{6.4444 2.4444} {6.5556 2.5556}}}
+
+test capodd-1.3 {a pair needs no centre cell, so an even row count is accepted} -body {
+    set grid [capmap [list [cap a z 9] [cap b z 9]] 2 unit]
+    list [llength $grid] [llength [lindex $grid 0]] [lsort -unique [mirror_pairs $grid]]
+} -result {4 11 {{A B}}}
+
+test capodd-1.4 {the odd halves of a capacitor turned both ways pair off} -body {
+    set grid [capmap [list [cap p n 6 1]] 2 strip]
+    list [prim::pattern::count $grid A] [prim::pattern::count $grid a] [lsort -unique [mirror_pairs $grid]]
+} -result {3 3 {{A a}}}
+
+test capodd-1.5 {an odd count left over takes the centre beside a pair} -body {
+    set grid [capmap [list [cap a z 9] [cap b z 9] [cap c z 1]] 3 unit]
+    list [lindex $grid 2 4] [lsort -unique [mirror_pairs $grid]]
+} -result {C {{A B}}}
+
+test capodd-1.6 {a second pair takes the next mirror pair of cells} -body {
+    set grid [capmap [list [cap a z 9] [cap b z 9] [cap c z 5] [cap e z 5]] 4 unit]
+    lsort -unique [mirror_pairs $grid]
+} -result {{A B} {C E}}
+
+test capodd-1.7 {nine and nine pair off, nine and seven do not} -body {
+    list [llength [capmap [list [cap a z 9] [cap b z 9]] 2 unit]] \
+         [lindex [failure {capmap [list [cap a z 9] [cap b z 7]] 2 unit}] 0]
+} -result {4 {PRIM PARAM caps}}
+
+# Listed in tests/misses: the swaps stop in a local minimum for this map.
+test capodd-2.1 {node A's map sets no unit beside a unit of its own name} -body {
+    side_pairs [capmap [list [cap ap an 64 1] [cap ap vss 9] [cap an vss 9]] 6 strip] $::same_name
+} -result 0
+
+test capodd-1.8 {the centre pairs are the nearest mirror pairs, nearest first} -body {
+    list [prim::pattern::central_pairs 6 14 2] [prim::pattern::central_pairs 3 5 2]
+} -result {{34 35} {2 6}}
+
+# -----------------------------------------------------------------------------
+# Channels
+# -----------------------------------------------------------------------------
+
+proc plan {caps rows {dummy strip}} {
+    prim::capacitor_array::plan [dict create unit {8 8} rows $rows dummy $dummy caps $caps]
+}
+
+# Channels of a plan, each as its lower level and its track nets
+proc channels {plan} {
+    set stack [prim::capacitor_array::stack $plan 8.4]
+    set result {}
+    dict for {level list} [dict get $stack channel] {
+        lappend result $level [lmap track $list {lindex $track 0}]
+    }
+    return $result
+}
+
+test capchan-1.1 {two rows share each channel, so eight rows have four channels} -body {
+    set plan [plan [list [cap ap an 64 1] [cap bp bn 64 1]] 8]
+    dict keys [dict get [prim::capacitor_array::stack $plan 8.4] channel]
+} -result {0 2 4 6}
+
+test capchan-1.2 {a row left over at the top has a channel of its own} -body {
+    set plan [plan [list [cap t1 com 1] [cap t2 com 2] [cap t4 com 4] [cap t8 com 8]] 3]
+    dict keys [dict get [prim::capacitor_array::stack $plan 8.4] channel]
+} -result {0 2}
+
+test capchan-1.3 {floating capacitors keep rail, one side, rail, the other side, rail} -body {
+    dict get [plan [list [cap ap an 8 1] [cap bp bn 8 1]] 4] tracks
+} -result {vss ap bp vss an bn vss}
+
+test capchan-1.4 {a shared net has a track at each edge of the channel} -body {
+    dict get [plan [list [cap t1 com 1] [cap t2 com 2] [cap t4 com 4]] 3 unit] tracks
+} -result {vss com vss t1 t2 t4 vss com vss}
+
+test capchan-1.5 {node A's nets are both shared, and the edge copies mirror each other} -body {
+    set plan [plan [list [cap ap an 64 1] [cap ap vss 9] [cap an vss 9]] 6]
+    list [dict get $plan tracks] [dict get $plan shared] [dict get $plan sides]
+} -result {{vss ap an vss an ap vss} {ap an} {ap left an right}}
+
+test capchan-1.6 {rows keep 1.2 um to the channel, and the rows of a pair face it from both sides} -body {
+    set plan [plan [list [cap ap an 8 1] [cap bp bn 8 1]] 4]
+    set stack [prim::capacitor_array::stack $plan 8.4]
+    set row_y [dict get $stack row_y]
+    set list [dict get $stack channel 0]
+    list [format %.2f [expr {[lindex $list 0 1] - 0.2 - ([dict get $row_y 0] + 8.4)}]] \
+         [format %.2f [expr {[dict get $row_y 1] - ([lindex $list end 1] + 0.2)}]] \
+         [format %.2f [expr {[dict get $row_y 2] - ([dict get $row_y 1] + 8.4)}]] \
+         [format %.2f [expr {[lindex $list 1 1] - [lindex $list 0 1]}]]
+} -result {1.20 1.20 1.20 0.70}
+
+test capchan-1.7 {a channel between rows of dummies holds the rail alone} -body {
+    channels [plan [list [cap t1 com 1] [cap t2 com 2] [cap t4 com 4]] 3 unit]
+} -result {0 {vss com vss t1 t2 t4 vss com vss} 2 {vss com vss t1 t2 t4 vss com vss} 4 vss}
+
+test capchan-1.8 {strips add a rail line below the array and, over an upper row, above it} -body {
+    set stack [prim::capacitor_array::stack [plan [list [cap ap an 8 1] [cap bp bn 8 1]] 4] 8.4]
+    list [llength [dict get $stack lines]] [lindex [dict get $stack lines] 0] \
+         [format %.2f [dict get $stack top_line]] [format %.2f [dict get $stack top]]
+} -result {16 {vss 0.2} 54.60 54.80}
+
+# -----------------------------------------------------------------------------
+# Grounded capacitors
+# -----------------------------------------------------------------------------
+
+test capground-1.1 {a grounded capacitor has no bus of the dummy net and names it once among the ports} -body {
+    set plan [plan [list [cap x vss 4]] 2]
+    list [dict get $plan nets] [dict get $plan sides] [dict get $plan tracks] \
+        [dict get $plan ports] [dict get $plan grounded]
+} -result {x {x left} {vss x vss} {x inout vss inout} 1}
+
+test capground-1.2 {grounded capacitors close no loop of nets} -body {
+    dict get [plan [list [cap a b 4] [cap a vss 2] [cap b vss 2]] 2] sides
+} -result {a left b right}
+
+test capground-1.3 {a grounded capacitor under its own dummy net name} -body {
+    set plan [prim::capacitor_array::plan {unit {8 8} rows 2 dummy_net gnd caps {{top x bottom gnd units 4}}}]
+    list [dict get $plan ports] [dict get $plan names]
+} -result {{x inout gnd inout} {D {gnd gnd} A {x gnd}}}
+
+set refused [list \
+    top-on-rail     {unit {8 8} rows 2 caps {{top vss bottom x units 4}}}                dummy_net "*capacitor 1 has a top plate on vss*" \
+    both-on-rail    {unit {8 8} rows 2 caps {{top a bottom b units 4} {top x bottom vss units 4 both 1}}} dummy_net "*capacitor 2 has a top plate on vss*" \
+    renamed-rail    {unit {8 8} rows 2 dummy_net gnd caps {{top gnd bottom x units 4}}}  dummy_net "*top plate on gnd*" \
+    garbled-rail    {unit {8 8} rows 2 dummy_net Vss caps {{top x bottom y units 4}}}    dummy_net "*'Vss' is not a net name" \
+]
+
+foreach {id params key detail} $refused {
+    test capground-bad-$id "a request with $id fails naming $key" \
+        -body [list failure [list prim::capacitor_array::plan $params]] \
+        -match glob -result [list [list PRIM PARAM $key] "$key: $detail"]
+}
 
 # -----------------------------------------------------------------------------
 # Unit names
@@ -345,7 +520,9 @@ test caplimit-1.5 {eight capacitors are accepted, nine are not} -body {
 set cases [list \
     two-odd           [dict create caps [list [cap a b 1] [cap c d 3]] rows 1 dummy unit]             caps  "*A, B have odd counts*" \
     both-odd-units    [dict create caps [list [cap a b 7 1]] rows 1 dummy unit]                       caps  "*needs an even unit count, not 7" \
-    both-odd-halves   [dict create caps [list [cap a b 6 1]] rows 1 dummy unit]                       caps  "*A, a have odd counts*" \
+    odd-unmatched     [dict create caps [list [cap a z 9] [cap b z 7]] rows 2 dummy unit]            caps  "*A, B have odd counts that no other name matches*" \
+    pair-and-two      [dict create caps [list [cap a z 9] [cap b z 9] [cap c z 7] [cap e z 5]] rows 3 dummy unit] caps "*C, E have odd counts*" \
+    pair-single-even  [dict create caps [list [cap a z 9] [cap b z 9] [cap c z 1]] rows 2 dummy unit] rows "*odd count of C needs a centre cell*" \
     odd-even-rows     [dict create caps [list [cap t1 c 1] [cap t2 c 2] [cap t4 c 4]] rows 2 dummy unit] rows "*needs a centre cell*" \
     rows-zero         [dict create caps [list [cap a b 4]] rows 0 dummy unit]                         rows  "*not an integer from 1 to 4" \
     rows-negative     [dict create caps [list [cap a b 4]] rows -1 dummy unit]                        rows  "*not an integer*" \

@@ -60,7 +60,48 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# Capacitor cells of the sweep with their capacitor and both-way counts
+proc grounded {params cap} {
+    set rail [expr {[dict exists $params dummy_net] ? [dict get $params dummy_net] : "vss"}]
+    expr {[dict get $cap bottom] eq $rail}
+}
+
+# Printed figures in deck order, as {name cell capacitor} triples: a ratio
+# error for every capacitor after the first of its kind, floating or
+# grounded, and the grounded errors after the array's capacitors when it
+# holds a floating one
+proc labels {} {
+    set result {}
+    foreach {cell generator params} $::sweep {
+        if {$generator ne "capacitor_array"} {
+            continue
+        }
+        set k 0
+        set seen {}
+        set later {}
+        foreach cap [dict get $params caps] {
+            incr k
+            set kind [grounded $params $cap]
+            lappend result [list capacitance $cell $k]
+            if {$kind in $seen} {
+                lappend result [list ratio_error $cell $k]
+            }
+            lappend seen $kind
+            if {$kind} {
+                lappend later [list grounded_error $cell $k]
+            }
+            if {[dict exists $cap both] && [dict get $cap both]} {
+                lappend result [list plate_imbalance $cell $k]
+            }
+        }
+        if {0 in $seen} {
+            lappend result {*}$later
+        }
+    }
+    return $result
+}
+
+# Capacitor cells of the sweep with their capacitor, both-way and figure
+# counts
 set arrays {}
 set capacitors 0
 set turned 0
@@ -76,28 +117,8 @@ foreach {cell generator params} $sweep {
         }
     }
 }
-
-# Printed figures in deck order, as {name cell capacitor} triples
-proc labels {} {
-    set result {}
-    foreach {cell generator params} $::sweep {
-        if {$generator ne "capacitor_array"} {
-            continue
-        }
-        set k 0
-        foreach cap [dict get $params caps] {
-            incr k
-            lappend result [list capacitance $cell $k]
-            if {$k > 1} {
-                lappend result [list ratio_error $cell $k]
-            }
-            if {[dict exists $cap both] && [dict get $cap both]} {
-                lappend result [list plate_imbalance $cell $k]
-            }
-        }
-    }
-    return $result
-}
+set ratios [llength [lsearch -all -index 0 [labels] ratio_error]]
+set groundeds [llength [lsearch -all -index 0 [labels] grounded_error]]
 
 # The value printed for one capacitor of one cell
 proc figure {values name cell k} {
@@ -190,8 +211,7 @@ test capbench-1.1 {one copy and one figure per capacitor, one more copy per capa
         [regexp {\nac lin 1 1e6 1e6\n} $text]
 } -cleanup {
     removeDirectory bench
-} -result [list 0 [expr {$capacitors + $turned}] $capacitors \
-    [expr {$capacitors - [llength $arrays]}] $turned * 1]
+} -result [list 0 [expr {$capacitors + $turned}] $capacitors $ratios $turned * 1]
 
 test capbench-1.2 {every cell of the sweep is instantiated by name} -setup {
     set deck [file join [makeDirectory bench] capacitor.spice]
@@ -257,6 +277,21 @@ test capbench-1.5 {the plate imbalance copy drives the bottom net, and both copi
     removeDirectory bench
 } -result {1 1}
 
+test capbench-1.10 {node A's grounded capacitors read vss, compare with each other and with the floating unit} -setup {
+    set deck [file join [makeDirectory bench] capacitor.spice]
+} -body {
+    writer $root $deck
+    set text [read_text $deck]
+    set index [expr {[lsearch $arrays cap_node_a] + 1}]
+    set tag c${index}k
+    list [regexp "\nlet capacitance = abs\\(imag\\(i\\(V${tag}2_vss\\)\\)\\) / 6\\.2831853072e\\+06\n" $text] \
+         [regexp "\nlet ratio_error = abs\\(\\(c${tag}3 / c${tag}2\\) / \\(9 / 9\\) - 1\\)\n" $text] \
+         [regexp "\nlet grounded_error = c${tag}2 / \\(9 \\* c${tag}1 / 64\\) - 1\nprint grounded_error\nlet grounded_error = c${tag}3 / \\(9 \\* c${tag}1 / 64\\) - 1\n" $text] \
+         [llength [regexp -all -inline {print grounded_error} $text]]
+} -cleanup {
+    removeDirectory bench
+} -result [list 1 1 1 $groundeds]
+
 test capbench-1.6 {a sweep without capacitor arrays writes no deck} -setup {
     set deck [file join [makeDirectory bench] capacitor.spice]
 } -body {
@@ -298,6 +333,12 @@ set plant_ratio {
     "XC      t4 com sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5"
 }
 
+# 10 fF from node A's ap to vss, beside its first grounded capacitor
+set plant_ground {
+    "XB      ap vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=9"
+    "XB      ap vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=9\nXPLANT  ap vss sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086 m=1"
+}
+
 # 10 fF from the floating array's an to its dummy net
 set plant_plate {
     "XB      bp bn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=4"
@@ -325,14 +366,16 @@ test capbench-sim-1.1 {each capacitance is the unit count times the kit's unit} 
     list [llength [dict get $values capacitance]] $faults
 } -result [list $capacitors {}]
 
-test capbench-sim-1.2 {without wiring every ratio error and plate imbalance is nil} -body {
+test capbench-sim-1.2 {without wiring every ratio error, plate imbalance and grounded error is nil} -body {
     set values [once plain {}]
     list [llength [dict get $values ratio_error]] [llength [dict get $values plate_imbalance]] \
-        [lmap value [concat [dict get $values ratio_error] [dict get $values plate_imbalance]] {
+        [llength [dict get $values grounded_error]] \
+        [lmap value [concat [dict get $values ratio_error] [dict get $values plate_imbalance] \
+                [dict get $values grounded_error]] {
             if {abs($value) < 1e-6} continue
             set value
         }]
-} -result [list [expr {$capacitors - [llength $arrays]}] $turned {}]
+} -result [list $ratios $turned $groundeds {}]
 
 test capbench-sim-1.3 {five units where four are drawn read as a ratio error of 0.25} -body {
     set values [once planted [concat $plant_ratio $plant_plate]]
@@ -349,5 +392,16 @@ test capbench-sim-1.4 {10 fF from one plate to the dummy net reads as its share 
          [expr {[figure $values plate_imbalance cap_ab_8u 2] < 1e-6}] \
          [near $expected 0.00941 0.01]
 } -result {1 1 1}
+
+# Hand result: 10.0 fF over the 9 units of 132.845 fF of capacitor B, so
+# 0.00837; the ratio error of C over B reads 1 / 1.00837 - 1.
+test capbench-sim-1.5 {10 fF from a grounded capacitor's top net to vss reads as its grounded error} -body {
+    set values [once grounded $plant_ground]
+    set expected [expr {[unit_capacitance 2.086 2.086] / (9 * [unit_capacitance 8 8])}]
+    list [near [figure $values grounded_error cap_node_a 2] $expected 1e-3] \
+         [expr {abs([figure $values grounded_error cap_node_a 3]) < 1e-6}] \
+         [near [figure $values ratio_error cap_node_a 3] [expr {1 - 1 / (1 + $expected)}] 1e-3] \
+         [near $expected 0.00837 0.01]
+} -result {1 1 1 1}
 
 cleanupTests

@@ -124,6 +124,37 @@ test datasheet-1.6 {a cell without its companion mismatch row says so} -body {
 # Bad inputs
 # -----------------------------------------------------------------------------
 
+test datasheet-1.8 {an array's worst error comes from either current and any weight} -body {
+    lassign [write_tables] status text
+    list [row $text arr_a] [row $text arr_b]
+} -result {{2:4 0.006 0.007 0.0018 0.04} {3:5:7 0.009 0.008 0.002 not run}}
+
+test datasheet-1.9 {an array's worst error is kept when the other array's is larger} -body {
+    lassign [write_tables {run/spec/array/ff/run.log {
+        replace_line $path "array_error = 1.8000e-03" "array_error = 2.5000e-03"
+    }}] status text
+    list [row $text arr_a] [row $text arr_b]
+} -result {{2:4 0.006 0.007 0.0025 0.04} {3:5:7 0.009 0.008 0.002 not run}}
+
+test datasheet-2.8 {a missing array log stops the writer} -body {
+    lassign [write_tables {run/spec/array/ss/run.log {file delete $path}}] status text
+    list $status [string match "*array/ss/run.log is missing*" $text]
+} -result {1 1}
+
+test datasheet-2.9 {an array log with a value too few stops the writer} -body {
+    lassign [write_tables {run/spec/array/tt/run.log {
+        replace_line $path "array_error = 9.0000e-03\n" ""
+    }}] status text
+    list $status [string match "*array_error at tt has 9 values, not 10*" $text]
+} -result {1 1}
+
+test datasheet-2.10 {a garbled array value stops the writer} -body {
+    lassign [write_tables {run/spec/array/ff/run.log {
+        replace_line $path "array_error = 1.5000e-03" "array_error = nan"
+    }}] status text
+    list $status [string match "*is not a number*" $text]
+} -result {1 1}
+
 test datasheet-2.1 {a missing bench log stops the writer} -body {
     lassign [write_tables {run/spec/pair/ff/run.log {file delete $path}}] status text
     list $status [string match "*run.log is missing*" $text]

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set library [file join $root layout primitives]
-set parts   {params pattern generators ring capacitor netlist}
+set parts   {params pattern weights generators ring capacitor array netlist}
 
 foreach part $parts {
     source [file join $library $part.tcl]
@@ -82,10 +82,43 @@ proc placed_units {params} {
     return [sorted $units]
 }
 
+# Fingers of a current array from the stripe nets of its plan: a finger
+# between a source and a drain is a unit, one between two stripes of one net
+# a dummy; each weight adds its switch.
+proc placed_array {params} {
+    set plan [prim::mirror_array::plan $params]
+    set device [dict get $plan device]
+    set switch [dict get $plan switch]
+    set model [dict get $device model]
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set fingers [dict create]
+    foreach row [dict get $plan grid] {
+        set nets [prim::mirror_array::stripes $row [dict get $plan ends]]
+        foreach a [lrange $nets 0 end-1] b [lrange $nets 1 end] {
+            if {$a eq $b} {
+                set key [list $a gate $a vss $model $w $l]
+            } elseif {$a eq "vss" || $b eq "vss"} {
+                set key [list [expr {$a eq "vss" ? $b : $a}] gate vss vss $model $w $l]
+            } else {
+                error "a finger joins two drains, $a and $b"
+            }
+            dict incr fingers $key
+        }
+    }
+    for {set k 0} {$k < [llength [dict get $plan weights]]} {incr k} {
+        dict incr fingers [list out f$k d$k vss [dict get $switch model] [dict get $switch w] [dict get $switch l]]
+    }
+    return [sorted $fingers]
+}
+
 # Fingers per device in the placement, from the generator's own plan
 proc placed_fingers {generator params} {
     if {$generator eq "capacitor_array"} {
         return [placed_units $params]
+    }
+    if {$generator eq "mirror_array"} {
+        return [placed_array $params]
     }
     if {$generator in {ring_substrate ring_nwell}} {
         set kind [expr {$generator eq "ring_substrate" ? "p" : "n"}]
@@ -341,6 +374,37 @@ XSTRIPY vss vss sky130_fd_pr__cap_mim_m3_1 w=1 l=9 m=4
 .ends cap_rect
 }
 
+set node_a {unit {8 8} rows 6 dummy strip caps {
+    {top ap bottom an units 64 both 1} {top ap bottom vss units 9} {top an bottom vss units 9}}}
+
+test capnet-2.1 {grounded capacitors sit on the dummy net, which is a port once} -body {
+    prim::netlist::spice capacitor_array cap_node_a $node_a
+} -result {* cap_node_a    written by layout/primitives/netlist.tcl from its parameters
+.subckt cap_node_a ap an vss
+XA      ap an sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=32
+XA_T    an ap sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=32
+XB      ap vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=9
+XC      an vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=9
+XSTRIPX vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=1 m=28
+XSTRIPY vss vss sky130_fd_pr__cap_mim_m3_1 w=1 l=8 m=12
+XDUMMY  vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=2
+.ends cap_node_a
+}
+
+test capnet-2.2 {two odd counts of nine pair off and leave ten columns even} -body {
+    multipliers [prim::netlist::spice capacitor_array cap {unit {8 8} rows 2 caps {
+        {top a bottom vss units 9} {top b bottom vss units 9}}}]
+} -result {A 9 B 9 DUMMY 26}
+
+test capnet-2.3 {a pair and an odd count left over widen eight columns to nine} -body {
+    multipliers [prim::netlist::spice capacitor_array cap {unit {8 8} rows 3 caps {
+        {top a bottom vss units 9} {top b bottom vss units 9} {top c bottom vss units 5}}}]
+} -result {A 9 B 9 C 5 DUMMY 32}
+
+test capnet-2.4 {the placement of node A's array holds the netlist's units} -body {
+    expr {[netlist_fingers capacitor_array $node_a] eq [placed_fingers capacitor_array $node_a]}
+} -result 1
+
 # -----------------------------------------------------------------------------
 # Bad inputs
 # -----------------------------------------------------------------------------
@@ -369,7 +433,9 @@ set cases {
     cap-no-unit         capacitor_array        {rows 1 caps {{top a bottom b units 2}}}                unit
     cap-two-odd         capacitor_array        {unit {8 8} rows 1 caps {{top a bottom b units 1} {top c bottom d units 3}}} caps
     cap-garbled         capacitor_array        {unit {8 8} rows}                                       params
-    cap-rail-net        capacitor_array        {unit {8 8} rows 1 caps {{top a bottom vss units 2}}}   dummy_net
+    cap-rail-top        capacitor_array        {unit {8 8} rows 1 caps {{top vss bottom a units 2}}}   dummy_net
+    cap-rail-both       capacitor_array        {unit {8 8} rows 1 caps {{top a bottom vss units 2 both 1}}} dummy_net
+    cap-odd-unmatched   capacitor_array        {unit {8 8} rows 2 caps {{top a bottom vss units 9} {top b bottom vss units 7}}} caps
 }
 
 foreach {id generator params key} $cases {

@@ -71,6 +71,7 @@ set status [catch {
         ring_substrate         ok_ring_sub  {inner {1 1} width 0.41 net vss}                      {vss}
         ring_nwell             ok_ring_nw   {inner {1 1} width 0.41 net vdd probe {type plvt w 0.42 l 0.35 nf 1}}  {d g s vdd}
         capacitor_array        ok_cap       {unit {2 2} rows 2 caps {{top a bottom b units 2} {top c bottom b units 2}}}  {a b c vss}
+        mirror_array           ok_arr       {type nlvt w 0.42 l 0.5 weights {1 2} rows 2}        {out gate vss f1 f0}
     }
 
     foreach {generator cell params ports} $valid {
@@ -172,11 +173,25 @@ set status [catch {
         cap-rows-centre         capacitor_array        {unit {7 7} rows 2 caps {{top a bottom b units 1} {top c bottom b units 2}}} rows "*centre cell*"
         cap-rows-many           capacitor_array        {unit {7 7} rows 3 caps {{top a bottom b units 2}}}         rows        "*from 1 to 2"
         cap-dummy               capacitor_array        {unit {7 7} rows 1 dummy ring caps {{top a bottom b units 2}}} dummy    "*not unit or strip"
-        cap-dummy-net           capacitor_array        {unit {7 7} rows 1 caps {{top a bottom vss units 2}}}       dummy_net   "*also a capacitor net"
+        cap-dummy-net           capacitor_array        {unit {7 7} rows 1 caps {{top vss bottom a units 2}}}       dummy_net   "*top plate on vss*"
         cap-odd-loop            capacitor_array        {unit {7 7} rows 2 caps {{top a bottom b units 2} {top b bottom c units 2} {top c bottom a units 2}}} caps "*odd number of nets*"
         cap-thin-ring           capacitor_array        {unit {7 7} rows 1 ring_width 0.4 caps {{top a bottom b units 2}}} ring_width "*out of range*"
         cap-garbled             capacitor_array        {unit {7 7} rows}                                           params      "not a dictionary"
         cap-garbled-caps        capacitor_array        {unit {7 7} rows 1 caps {top "a}}                           caps        "*not a list of capacitors"
+        arr-plvt                mirror_array           {type plvt w 1.5 l 1 weights {2 4} rows 2}                 type        "*nlvt only*"
+        arr-short               mirror_array           {type nlvt w 1.5 l 0.3 weights {2 4} rows 2}               l           "*out of range*"
+        arr-no-weights          mirror_array           {type nlvt w 1.5 l 1 rows 2}                               weights     missing
+        arr-no-rows             mirror_array           {type nlvt w 1.5 l 1 weights {2 4}}                        rows        missing
+        arr-rows-odd            mirror_array           {type nlvt w 1.5 l 1 weights {2 4} rows 3}                 rows        "*even row count*"
+        arr-weight-zero         mirror_array           {type nlvt w 1.5 l 1 weights {0 4} rows 2}                 weights     "*unit count*"
+        arr-weights-garbled     mirror_array           {type nlvt w 1.5 l 1 weights "\{2 4" rows 2}               weights     "*"
+        arr-odd-ends            mirror_array           {type nlvt w 1.5 l 1 weights {1 1 1 1 1} rows 2}           weights     "*row ends"
+        arr-switch-one          mirror_array           {type nlvt w 1.5 l 1 weights {2 4} rows 2 switch 0.42}     switch      "expected {w l}*"
+        arr-switch-short        mirror_array           {type nlvt w 1.5 l 1 weights {2 4} rows 2 switch {0.42 0.3}} switch    "l: *out of range*"
+        arr-dummies-zero        mirror_array           {type nlvt w 1.5 l 1 weights {2 4} rows 2 dummies 0}       dummies     "*out of range*"
+        arr-dummies-many        mirror_array           {type nlvt w 1.5 l 1 weights {2 4} rows 2 dummies 5}       dummies     "*out of range*"
+        arr-thin-ring           mirror_array           {type nlvt w 1.5 l 1 weights {2 4} rows 2 ring_width 0.4}  ring_width  "*out of range*"
+        arr-garbled             mirror_array           {type nlvt w}                                              params      "not a dictionary"
     }
 
     foreach {id generator params key detail} $cases {

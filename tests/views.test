@@ -76,8 +76,11 @@ test config-1.1 {committed configuration equals the written one} -body {
     expr {$status == 0 && "$text\n" eq [read_text [file join $root signoff primitives.toml]]}
 } -result 1
 
-test config-1.2 {every sweep cell is in the configuration once} -body {
+test config-1.2 {every sweep cell is in the library list once} -body {
     set text [read_text [file join $root signoff primitives.toml]]
+    if {![regexp {\n\[library\]\ncells +(= \[[^]]*\])} $text -> text]} {
+        error "the configuration has no library list"
+    }
     set missing {}
     foreach {cell generator params} $sweep {
         if {[regexp -all "\"$cell\"" $text] != 1} {
@@ -120,6 +123,47 @@ test config-1.6 {every fault patch has its entry and says that it is a test bug}
              [string match "Deliberate test bug:*" [read_text $path]]
     }
 } -result [lrepeat [llength [glob -directory [file join $root tests faults] *.patch]] {1 1}]
+
+test config-1.7 {every merged cell has its variable and its own extracted netlist} -body {
+    set text [read_text [file join $root signoff primitives.toml]]
+    list [lmap cell $merged {
+        list [regexp -line "^merged_$cell +\\= \"build/merged/$cell.spice\"\$" $text] \
+             [expr {[string first "\[\[cell\]\]\nname      = \"$cell\"\nextracted = \"\$merged_$cell\"\n" $text] >= 0}]
+    }] [count_lines $text {^\[\[cell\]\]$}] [count_lines $text {^extracted}] [count_lines $text {^\[vars\]$}]
+} -result [list [lrepeat [llength $merged] {1 1}] [llength $merged] [llength $merged] \
+    [expr {[llength $merged] > 0}]]
+
+test config-1.8 {every primitive fault build makes the merged netlists again} -body {
+    set text [read_text [file join $root signoff primitives.toml]]
+    set faults [count_lines $text {^\[\[fault\]\]$}]
+    list [expr {$faults > 0}] \
+        [expr {[count_lines $text {^build = "make -B layout bench merged"$}] == $faults}] \
+        [expr {[count_lines $text {^build = }] == $faults}]
+} -result {1 1 1}
+
+test config-1.9 {a merged cell that is not in the sweep stops the writer} -body {
+    lassign [writer [file join $cases sweep_bad_merged] {layout config.tcl}] status text
+    list [expr {$status != 0}] [string match "*config: merged cell 'mcc_nlvt_1to8'*" $text]
+} -result {1 1}
+
+test config-1.10 {a sweep with no merged list stops the writer} -body {
+    lassign [writer [file join $cases sweep_no_merged] {layout config.tcl}] status text
+    list [expr {$status != 0}] [string match "*config: *no merged list*" $text]
+} -result {1 1}
+
+test config-1.11 {make merged extracts and merges every merged cell} -body {
+    set here [pwd]
+    cd $root
+    try {
+        set plan [exec make -n -B merged 2>@1]
+    } finally {
+        cd $here
+    }
+    list [lmap cell $merged {
+        list [count_lines $plan "^signoff extract signoff/primitives.toml $cell -D merged_$cell= "] \
+             [count_lines $plan "^tclsh layout/merge.tcl build/extracted/$cell.spice build/merged/$cell.spice\$"]
+    }] [count_lines $plan {^signoff extract }]
+} -result [list [lrepeat [llength $merged] {1 1}] [llength $merged]]
 
 # -----------------------------------------------------------------------------
 # Mirror bench

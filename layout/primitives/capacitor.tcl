@@ -15,7 +15,7 @@ namespace eval prim::capacitor_array {
     variable plate_gap    1.2
     variable clearance    1.2
     variable track_width  0.4
-    variable track_space  0.4
+    variable track_space  0.3
     variable stub_width   0.4
     variable stub_overlap 0.2
     variable via3_size    0.32
@@ -61,14 +61,15 @@ proc prim::capacitor_array::check_unit {params} {
     return [lmap value $unit {expr {round($value * 100.0) / 100.0}}]
 }
 
-# Nets in order of first appearance, top plate before bottom
-proc prim::capacitor_array::nets_of {records} {
+# Nets in order of first appearance, top plate before bottom, the dummy net
+# left out
+proc prim::capacitor_array::nets_of {records rail} {
     set nets {}
     foreach record $records {
         lassign $record name count top bottom
         if {[string is upper $name]} {
             foreach net [list $top $bottom] {
-                if {$net ni $nets} {
+                if {$net ne $rail && $net ni $nets} {
                     lappend nets $net
                 }
             }
@@ -79,7 +80,14 @@ proc prim::capacitor_array::nets_of {records} {
 
 # Bus side of every net, with the two plates of each capacitor on opposite
 # sides, so that no track of one plate passes under the bus of the other.
-proc prim::capacitor_array::sides {records nets} {
+# A grounded plate has no bus, as the dummy net's tracks end on the ring.
+proc prim::capacitor_array::sides {records nets rail} {
+    set floating {}
+    foreach record $records {
+        if {$rail ni [lrange $record 2 3]} {
+            lappend floating $record
+        }
+    }
     set side [dict create]
     foreach seed $nets {
         if {[dict exists $side $seed]} {
@@ -87,7 +95,7 @@ proc prim::capacitor_array::sides {records nets} {
         }
         dict set side $seed left
         for {set pass 0} {$pass < [llength $nets]} {incr pass} {
-            foreach record $records {
+            foreach record $floating {
                 lassign $record name count top bottom
                 foreach {known other} [list $top $bottom $bottom $top] {
                     if {[dict exists $side $known] && ![dict exists $side $other]} {
@@ -97,7 +105,7 @@ proc prim::capacitor_array::sides {records nets} {
             }
         }
     }
-    foreach record $records {
+    foreach record $floating {
         lassign $record name count top bottom
         if {[dict get $side $top] eq [dict get $side $bottom]} {
             prim::params::fail caps "the capacitors close a loop of an odd number of nets, so $top and $bottom cannot be wired from opposite sides"
@@ -106,12 +114,15 @@ proc prim::capacitor_array::sides {records nets} {
     return $side
 }
 
-# Nets that more than one capacitor uses
-proc prim::capacitor_array::shared {records} {
+# Nets other than the dummy net that more than one capacitor uses
+proc prim::capacitor_array::shared {records rail} {
     set users [dict create]
     foreach record $records {
         lassign $record name count top bottom capacitor
         foreach net [list $top $bottom] {
+            if {$net eq $rail} {
+                continue
+            }
             if {![dict exists $users $net] || $capacitor ni [dict get $users $net]} {
                 dict lappend users $net $capacitor
             }
@@ -120,18 +131,21 @@ proc prim::capacitor_array::shared {records} {
     return [dict keys [dict filter $users script {net list} {expr {[llength $list] > 1}}]]
 }
 
-# Track order in every channel: the nets of one bus side, a rail track, the
-# nets of the other side, with rail tracks at both edges. The two plates of
-# every capacitor then have like neighbours, the rail on one side and the
-# other capacitors' plates of their own side on the other. The side holding
-# shared nets comes first, shared nets at its start.
+# Track order in every channel, bottom up: rail, shared nets, rail, the
+# other nets of one bus side, rail, those of the other side, rail, shared
+# nets in reverse, rail. A channel serves the row below and the row above,
+# and a shared net has a track at each edge, so that its stubs from either
+# row stop on the first track of their net and cross no other capacitor's
+# track. The other stubs cross the whole channel. The two plates of every
+# capacitor then have like neighbours, the rail on one side and the other
+# capacitors' plates of their own side on the other. The side holding
+# shared nets comes first.
 proc prim::capacitor_array::track_order {records nets sides rail} {
-    set common [shared $records]
+    set common [shared $records $rail]
     set groups [dict create left {} right {}]
-    foreach net [concat $common $nets] {
-        set side [dict get $sides $net]
-        if {$net ni [dict get $groups $side]} {
-            dict lappend groups $side $net
+    foreach net $nets {
+        if {$net ni $common} {
+            dict lappend groups [dict get $sides $net] $net
         }
     }
     set first left
@@ -139,7 +153,15 @@ proc prim::capacitor_array::track_order {records nets sides rail} {
         set first [dict get $sides [lindex $common 0]]
     }
     set second [expr {$first eq "left" ? "right" : "left"}]
-    return [concat [list $rail] [dict get $groups $first] [list $rail] [dict get $groups $second] [list $rail]]
+    set order [concat [list $rail] $common [list $rail] [dict get $groups $first] [list $rail] \
+        [dict get $groups $second] [list $rail] [lreverse $common] [list $rail]]
+    set tracks {}
+    foreach net $order {
+        if {$net ne $rail || [lindex $tracks end] ne $rail} {
+            lappend tracks $net
+        }
+    }
+    return $tracks
 }
 
 # Every check runs here, before any cell is loaded.
@@ -155,39 +177,50 @@ proc prim::capacitor_array::plan {params} {
     set grid [prim::pattern::capacitor_map [dict create caps [dict get $params caps] \
         rows [dict get $params rows] dummy [dict get $params dummy]]]
     set records [prim::pattern::capacitor_names $params]
-    set nets [nets_of $records]
 
+    # A grounded capacitor has its bottom plate on the dummy net. A top plate
+    # there is refused, as it would leave the signal on the bottom plate,
+    # which faces the substrate.
     set rail [dict get $params dummy_net]
     if {![regexp {^[a-z][a-z0-9_]*$} $rail]} {
         prim::params::fail dummy_net "'$rail' is not a net name"
     }
-    if {$rail in $nets} {
-        prim::params::fail dummy_net "$rail is also a capacitor net"
+    foreach record $records {
+        lassign $record name count top bottom capacitor
+        if {$top eq $rail} {
+            prim::params::fail dummy_net "capacitor $capacitor has a top plate on $rail, where only a bottom plate may sit"
+        }
     }
+    set nets [nets_of $records $rail]
     prim::check_ring_width $params
 
     set names [dict create D [list $rail $rail]]
+    set grounded {}
     foreach record $records {
-        lassign $record name count top bottom
+        lassign $record name count top bottom capacitor
         dict set names $name [list $top $bottom]
+        if {$bottom eq $rail && $capacitor ni $grounded} {
+            lappend grounded $capacitor
+        }
     }
-    set sides [sides $records $nets]
+    set sides [sides $records $nets $rail]
     set ports {}
     foreach net [concat $nets [list $rail]] {
         lappend ports $net inout
     }
     return [dict create \
-        params $params \
-        unit   $unit \
-        grid   $grid \
-        names  $names \
-        nets   $nets \
-        sides  $sides \
-        tracks [track_order $records $nets $sides $rail] \
-        shared [shared $records] \
-        dummy  [dict get $params dummy] \
-        rail   $rail \
-        ports  $ports]
+        params   $params \
+        unit     $unit \
+        grid     $grid \
+        names    $names \
+        nets     $nets \
+        sides    $sides \
+        tracks   [track_order $records $nets $sides $rail] \
+        shared   [shared $records $rail] \
+        grounded $grounded \
+        dummy    [dict get $params dummy] \
+        rail     $rail \
+        ports    $ports]
 }
 
 # -----------------------------------------------------------------------------
@@ -251,8 +284,8 @@ proc prim::capacitor_array::via {layer x y} {
 }
 
 # A dummy strip with both plates tied together through a via beyond one end:
-# the right end (x), the left end (-x) or the top end (y). Returns the centre
-# of the tie.
+# the right end (x), the left end (-x), the top end (y) or the bottom end
+# (-y). Returns the centre of the tie.
 proc prim::capacitor_array::strip {x1 y1 x2 y2 along} {
     variable strip_margin
     variable tie_offset
@@ -274,11 +307,16 @@ proc prim::capacitor_array::strip {x1 y1 x2 y2 along} {
         set ty [expr {($y1 + $y2) / 2.0}]
         prim::draw::rect metal3 [expr {$x1 - $tie_end}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
         prim::draw::rect metal4 [expr {$tx - $half}] [expr {$ty - $half}] [expr {$x1 + $m}] [expr {$ty + $half}]
-    } else {
+    } elseif {$along eq "y"} {
         set tx [expr {($x1 + $x2) / 2.0}]
         set ty [expr {$y2 + $tie_offset}]
         prim::draw::rect metal3 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $tie_end}]
         prim::draw::rect metal4 [expr {$tx - $half}] [expr {$y2 - $m}] [expr {$tx + $half}] [expr {$ty + $half}]
+    } else {
+        set tx [expr {($x1 + $x2) / 2.0}]
+        set ty [expr {$y1 - $tie_offset}]
+        prim::draw::rect metal3 [expr {$x1 - $m}] [expr {$y1 - $tie_end}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+        prim::draw::rect metal4 [expr {$tx - $half}] [expr {$ty - $half}] [expr {$tx + $half}] [expr {$y1 + $m}]
     }
     via via3 $tx $ty
     return [list $tx $ty]
@@ -288,26 +326,97 @@ proc prim::capacitor_array::strip {x1 y1 x2 y2 along} {
 # Array
 # -----------------------------------------------------------------------------
 
-# Rows are stacked bottom up, each with a channel of metal3 tracks above it.
-# Every unit sends two metal4 stubs up across the whole channel, one from
-# its top plate and one from its bottom plate contact, and drops a via onto
-# its own net's track. Each stub thus crosses every track once, whatever its
-# net, so the wiring capacitance of a net grows with its unit count. A net
-# that several capacitors share is the exception: its track comes first and
-# its stubs stop there, because crossing the other capacitors' tracks would
-# add to their capacitance on every unit of the array. Tracks end on metal4
-# buses, the two plates of a capacitor on opposite sides, and rail tracks
-# end on the tap ring.
-#
-# Odd columns are mirrored, so that bottom plate contacts face each other
-# and top plates face each other across every column gap. A top plate never
-# faces a neighbour's bottom plate contact, whose coupling would depend on
-# the neighbour.
-proc prim::capacitor_array::draw {cell plan} {
+# Vertical stack, by level from the bottom: level b holds grid row
+# rows - 1 - b, and a channel is keyed by the level of its lower row. Every
+# channel lists its tracks bottom up as {net y}; lines lists every metal3
+# line of the array, the rail lines along the strips included.
+proc prim::capacitor_array::stack {plan plate_h} {
     variable plate_gap
     variable clearance
     variable track_width
     variable track_space
+    variable strip_width
+    variable strip_margin
+
+    set grid   [dict get $plan grid]
+    set rail   [dict get $plan rail]
+    set tracks [dict get $plan tracks]
+    set strips [expr {[dict get $plan dummy] eq "strip"}]
+    set rows   [llength $grid]
+    set strip_h [expr {$strip_width + 2 * $strip_margin}]
+    set track_pitch [expr {$track_width + $track_space}]
+
+    set lines  {}
+    set row_y  [dict create]
+    set channel [dict create]
+    set bottom_strip 0.0
+    set y 0.0
+    if {$strips} {
+        lappend lines [list $rail [expr {$track_width / 2.0}]]
+        set bottom_strip $track_width
+        set y [expr {$bottom_strip + $strip_h + $plate_gap}]
+    }
+    for {set b 0} {$b < $rows} {incr b 2} {
+        dict set row_y $b $y
+        set used 0
+        foreach level [list $b [expr {$b + 1}]] {
+            if {$level < $rows && [llength [lsearch -all -not -exact [lindex $grid [expr {$rows - 1 - $level}]] D]]} {
+                set used 1
+            }
+        }
+        set ty [expr {$y + $plate_h + $clearance + $track_width / 2.0}]
+        set list {}
+        foreach net [expr {$used ? $tracks : [list $rail]}] {
+            lappend list [list $net $ty]
+            lappend lines [list $net $ty]
+            set ty [expr {$ty + $track_pitch}]
+        }
+        dict set channel $b $list
+        set y [expr {$ty - $track_pitch + $track_width / 2.0 + $clearance}]
+        if {$b + 1 < $rows} {
+            dict set row_y [expr {$b + 1}] $y
+            set y [expr {$y + $plate_h + $plate_gap}]
+        }
+    }
+    set top_strip $y
+    set top_line {}
+    if {$rows % 2} {
+        set top_line [lindex [dict get $channel [expr {$rows - 1}]] end 1]
+        set top [expr {$strips ? $y + $strip_h : $y}]
+    } elseif {$strips} {
+        set top_line [expr {$y + $strip_h + $track_width / 2.0}]
+        lappend lines [list $rail $top_line]
+        set top [expr {$y + $strip_h + $track_width}]
+    } else {
+        set top [expr {$y - $plate_gap}]
+    }
+    return [dict create lines $lines row_y $row_y channel $channel bottom_strip $bottom_strip \
+        top_strip $top_strip top_line $top_line top $top]
+}
+
+# Rows are stacked bottom up in pairs around a channel of metal3 tracks:
+# the lower row of a pair sends its stubs up into the channel and the upper
+# row sends them down. A row left over at the top has a channel of its own.
+# Every unit has two metal4 stubs, one from its top plate and one from its
+# bottom plate contact, and drops a via onto its own net's track. Each stub
+# crosses the whole channel, whatever its net, so the wiring capacitance of
+# a net grows with its unit count. Stubs of a shared net or of the dummy net
+# are the exception and stop on their net's track at the edge of their own
+# row, because crossing the other capacitors' tracks would add to their
+# capacitance on every unit of the array. Tracks end on metal4 buses, the
+# two plates of a floating capacitor on opposite sides, and rail tracks end
+# on the tap ring.
+#
+# Alternate columns are mirrored, so that bottom plate contacts face each
+# other and top plates face each other across every column gap. A top plate
+# never faces a neighbour's bottom contact, whose coupling would depend on
+# the neighbour. The two rows of a pair are mirrored the other way round, and
+# top plate stubs leave from the middle of the plate, so that the stubs of
+# the two rows keep 1.46 um apart in the channel down to 2 um units. Rows
+# facing each other across the gap between pairs are mirrored alike.
+proc prim::capacitor_array::draw {cell plan} {
+    variable plate_gap
+    variable track_width
     variable stub_width
     variable stub_overlap
     variable bus_width
@@ -330,7 +439,6 @@ proc prim::capacitor_array::draw {cell plan} {
     set grid   [dict get $plan grid]
     set names  [dict get $plan names]
     set rail   [dict get $plan rail]
-    set tracks [dict get $plan tracks]
     set sides  [dict get $plan sides]
     set common [dict get $plan shared]
     set strips [expr {[dict get $plan dummy] eq "strip"}]
@@ -339,36 +447,11 @@ proc prim::capacitor_array::draw {cell plan} {
     set pitch_x [expr {$plate_w + $plate_gap}]
     set right   [expr {($cols - 1) * $pitch_x + $plate_w}]
     set strip_h [expr {$strip_width + 2 * $strip_margin}]
-    set track_pitch [expr {$track_width + $track_space}]
 
-    # Vertical stack
-    set lines  {}
-    set row_y  [dict create]
-    set channel [dict create]
-    set y 0.0
-    if {$strips} {
-        lappend lines [list $rail [expr {$track_width / 2.0}]]
-        set bottom_strip [expr {$track_width + $clearance}]
-        set y [expr {$bottom_strip + $strip_h + $plate_gap}]
+    set stack [stack $plan $plate_h]
+    foreach key {lines row_y channel bottom_strip top_strip top_line top} {
+        set $key [dict get $stack $key]
     }
-    for {set i [expr {$rows - 1}]} {$i >= 0} {incr i -1} {
-        dict set row_y $i $y
-        set used [expr {[llength [lsearch -all -not -exact [lindex $grid $i] D]] > 0}]
-        set ty [expr {$y + $plate_h + $clearance + $track_width / 2.0}]
-        set list {}
-        foreach net [expr {$used ? $tracks : [list $rail]}] {
-            lappend list [list $net $ty]
-            lappend lines [list $net $ty]
-            set ty [expr {$ty + $track_pitch}]
-        }
-        dict set channel $i $list
-        set y [expr {$ty - $track_pitch + $track_width / 2.0 + $clearance}]
-    }
-    set top_strip $y
-    if {$strips} {
-        set y [expr {$y + $strip_h}]
-    }
-    set top $y
 
     # Horizontal extent and buses
     set edge_left 0.0
@@ -397,17 +480,23 @@ proc prim::capacitor_array::draw {cell plan} {
     load $cell -silent
 
     # Units and stubs
-    for {set i 0} {$i < $rows} {incr i} {
-        set y0 [dict get $row_y $i]
-        set list [dict get $channel $i]
-        set stub_top [expr {[lindex $list end 1] + $track_width / 2.0}]
+    for {set b 0} {$b < $rows} {incr b} {
+        set i [expr {$rows - 1 - $b}]
+        set y0 [dict get $row_y $b]
+        set up [expr {$b % 2 == 0}]
+        set list [dict get $channel [expr {$b - $b % 2}]]
         set nets [lmap track $list {lindex $track 0}]
+        if {$up} {
+            set far [expr {[lindex $list end 1] + $track_width / 2.0}]
+        } else {
+            set far [expr {[lindex $list 0 1] - $track_width / 2.0}]
+        }
         for {set j 0} {$j < $cols} {incr j} {
             set x0 [expr {$j * $pitch_x}]
-            set top_x [expr {$tx2 - $stub_width / 2.0}]
+            set top_x [expr {($tx1 + $tx2) / 2.0}]
             set bottom_x $contact_x
             box 0 0 0 0
-            if {$j % 2} {
+            if {($j + ($b + 1) / 2) % 2} {
                 getcell [dict get $unit name] h child 0 0 parent \
                     [prim::draw::um [expr {$x0 + $ox + $plate_w}]] [prim::draw::um [expr {$y0 - $oy}]]
                 set top_x [expr {$plate_w - $top_x}]
@@ -418,11 +507,20 @@ proc prim::capacitor_array::draw {cell plan} {
             }
 
             lassign [dict get $names [lindex $grid $i $j]] top_net bottom_net
-            foreach x [list [expr {$x0 + $top_x}] [expr {$x0 + $bottom_x}]] base [list $ty2 $cy2] \
-                    net [list $top_net $bottom_net] {
-                set y [lindex $list [lsearch -exact $nets $net] 1]
-                set end [expr {$net in $common ? $y + $track_width / 2.0 : $stub_top}]
-                prim::draw::rect metal4 [expr {$x - $stub_width / 2.0}] [expr {$y0 + $base - $stub_overlap}] \
+            foreach x [list [expr {$x0 + $top_x}] [expr {$x0 + $bottom_x}]] \
+                    near [list $ty2 $cy2] low [list $ty1 $cy1] net [list $top_net $bottom_net] {
+                set found [lsearch -all -exact $nets $net]
+                set stops [expr {$net eq $rail || $net in $common}]
+                if {$up} {
+                    set y [lindex $list [lindex $found 0] 1]
+                    set start [expr {$y0 + $near - $stub_overlap}]
+                    set end [expr {$stops ? $y + $track_width / 2.0 : $far}]
+                } else {
+                    set y [lindex $list [lindex $found end] 1]
+                    set start [expr {$y0 + $low + $stub_overlap}]
+                    set end [expr {$stops ? $y - $track_width / 2.0 : $far}]
+                }
+                prim::draw::rect metal4 [expr {$x - $stub_width / 2.0}] $start \
                                         [expr {$x + $stub_width / 2.0}] $end
                 via via3 $x $y
             }
@@ -432,27 +530,31 @@ proc prim::capacitor_array::draw {cell plan} {
     # Dummy strips, tied to the nearest rail track
     if {$strips} {
         set bottom_line [lindex $lines 0 1]
-        set top_line [lindex [dict get $channel 0] end 1]
+        set top_level [expr {$rows - 1}]
         for {set j 0} {$j < $cols} {incr j} {
             set x0 [expr {$j * $pitch_x}]
-            set along [expr {$j % 2 ? "-x" : "x"}]
-            set x1 [expr {$j % 2 ? $plate_w - $mx2 : $mx1}]
-            set x2 [expr {$j % 2 ? $plate_w - $mx1 : $mx2}]
             foreach base [list [expr {$bottom_strip + $strip_margin}] [expr {$top_strip + $strip_margin}]] \
-                    line [list $bottom_line $top_line] {
+                    line [list $bottom_line $top_line] level [list 0 $top_level] {
+                set mirrored [expr {($j + ($level + 1) / 2) % 2}]
+                set x1 [expr {$mirrored ? $plate_w - $mx2 : $mx1}]
+                set x2 [expr {$mirrored ? $plate_w - $mx1 : $mx2}]
                 lassign [strip [expr {$x0 + $x1}] $base [expr {$x0 + $x2}] \
-                    [expr {$base + $strip_width}] $along] tie_x tie_y
+                    [expr {$base + $strip_width}] [expr {$mirrored ? "-x" : "x"}]] tie_x tie_y
                 prim::draw::rect metal3 [expr {$tie_x - $track_width / 2.0}] $line \
                                         [expr {$tie_x + $track_width / 2.0}] $tie_y
             }
         }
-        for {set i 0} {$i < $rows} {incr i} {
-            set y0 [dict get $row_y $i]
-            set line [lindex [dict get $channel $i] 0 1]
+        for {set b 0} {$b < $rows} {incr b} {
+            set y0 [dict get $row_y $b]
+            if {$b % 2} {
+                set line [lindex [dict get $channel [expr {$b - 1}]] end 1]
+            } else {
+                set line [lindex [dict get $channel $b] 0 1]
+            }
             foreach base [list [expr {-$plate_gap - $strip_margin - $strip_width}] \
                                [expr {$right + $plate_gap + $strip_margin}]] {
                 lassign [strip $base [expr {$y0 + $my1}] [expr {$base + $strip_width}] \
-                    [expr {$y0 + $my2}] y] tie_x tie_y
+                    [expr {$y0 + $my2}] [expr {$b % 2 ? "-y" : "y"}]] tie_x tie_y
                 prim::draw::rect metal3 [expr {$tie_x - $track_width / 2.0}] $tie_y \
                                         [expr {$tie_x + $track_width / 2.0}] $line
             }

@@ -24,7 +24,7 @@ proc prim::netlist::rail {device} {
 # The generator's own checks run first, so that no deck is written for a
 # request the generator refuses; only the counts below are worked out here.
 proc prim::netlist::devices {generator params} {
-    if {$generator in {device mirror_interdigitated mirror_centroid pair capacitor_array}} {
+    if {$generator in {device mirror_interdigitated mirror_centroid pair capacitor_array mirror_array}} {
         prim::${generator}::plan $params
     }
     set params [prim::with_defaults $generator $params]
@@ -80,14 +80,14 @@ proc prim::netlist::devices {generator params} {
             set ports {}
             set lines {}
             set total 0
-            set odd 0
+            set odd [dict create]
             set letters {A B C E F G H J}
             foreach cap [dict get $params caps] letter [lrange $letters 0 [llength [dict get $params caps]]-1] {
                 set top [dict get $cap top]
                 set bottom [dict get $cap bottom]
                 set units [dict get $cap units]
                 foreach net [list $top $bottom] {
-                    if {$net ni $ports} {
+                    if {$net ni $ports && $net ne $rail} {
                         lappend ports $net
                     }
                 }
@@ -95,19 +95,24 @@ proc prim::netlist::devices {generator params} {
                     set half [expr {$units / 2}]
                     lappend lines [capacitor $letter $top $bottom $model $w $l $half] \
                         [capacitor ${letter}_T $bottom $top $model $w $l $half]
-                    incr odd [expr {$half % 2}]
+                    dict incr odd $half 2
                 } else {
                     lappend lines [capacitor $letter $top $bottom $model $w $l $units]
-                    incr odd [expr {$units % 2}]
+                    dict incr odd $units
                 }
                 incr total $units
             }
 
-            # Dummy units fill the last row and, as a ring, the edge; strips
-            # of 1 um line the edge instead of the ring.
+            # Odd counts of the same size pair off, and one left over needs a
+            # centre cell. Dummy units fill the last row and, as a ring, the
+            # edge; strips of 1 um line the edge instead of the ring.
+            set single 0
+            dict for {units names} $odd {
+                incr single [expr {$units % 2 && $names % 2}]
+            }
             set rows [dict get $params rows]
             set columns [expr {($total + $rows - 1) / $rows}]
-            if {$odd && $columns % 2 == 0} {
+            if {$single && $columns % 2 == 0} {
                 incr columns
             }
             set spare [expr {$rows * $columns - $total}]
@@ -121,6 +126,39 @@ proc prim::netlist::devices {generator params} {
                 lappend lines [capacitor DUMMY $rail $rail $model $w $l $spare]
             }
             lappend ports $rail
+            return [list $ports $lines]
+        }
+        mirror_array {
+            # Every row ends in dummy fingers on the gate line with both
+            # sides on vss, or on the drain of a weight whose odd unit sits
+            # at that end; spare slots are two more such fingers on vss.
+            set device [prim::params::device [dict merge $params {nf 1}]]
+            lassign [dict get $params switch] switch_w switch_l
+            set switch [prim::params::device [dict create type nlvt w $switch_w l $switch_l nf 1]]
+            set weights [dict get $params weights]
+            set rows [dict get $params rows]
+            set dummies [dict get $params dummies]
+            set slots 0
+            set odd 0
+            foreach units $weights {
+                incr slots [expr {$units / 2}]
+                incr odd [expr {$units % 2}]
+            }
+            set columns [expr {max(1, ($slots + $rows - 1) / $rows)}]
+            set spare [expr {$rows * $columns - $slots}]
+            set ends [expr {$dummies + ($odd > 0)}]
+            set ports {out gate vss}
+            set lines {}
+            for {set k [expr {[llength $weights] - 1}]} {$k >= 0} {incr k -1} {
+                lappend ports f$k
+                lappend lines [line MT$k d$k gate vss vss $device [lindex $weights $k]] \
+                    [line MS$k out f$k d$k vss $switch 1]
+                if {[lindex $weights $k] % 2} {
+                    lappend lines [line DUMMY$k d$k gate d$k vss $device $dummies]
+                }
+            }
+            lappend lines [line DUMMY vss gate vss vss $device \
+                [expr {(2 * $rows - $odd) * $ends + 2 * $spare}]]
             return [list $ports $lines]
         }
         ring_substrate - ring_nwell {

@@ -486,14 +486,54 @@ proc prim::pattern::edge_imbalance {flat rows cols turned} {
     return $total
 }
 
+# Odd-count names paired with a later name of the same count, and the
+# names left without a partner
+proc prim::pattern::odd_pairs {records} {
+    set pairs {}
+    set single {}
+    foreach record $records {
+        lassign $record name count
+        if {$count % 2 == 0} {
+            continue
+        }
+        set partner [lsearch -exact -index 1 $single $count]
+        if {$partner >= 0} {
+            lappend pairs [list [lindex $single $partner 0] $name]
+            set single [lreplace $single $partner $partner]
+        } else {
+            lappend single [list $name $count]
+        }
+    }
+    return [list $pairs [lmap entry $single {lindex $entry 0}]]
+}
+
+# First-half cells of the mirror pairs nearest the centre, the centre cell
+# itself left out
+proc prim::pattern::central_pairs {rows cols number} {
+    set middle_x [expr {($cols - 1) / 2.0}]
+    set middle_y [expr {($rows - 1) / 2.0}]
+    set cells [expr {$rows * $cols}]
+    set ranked {}
+    for {set k 0} {$k < $cells / 2} {incr k} {
+        set dx [expr {$k % $cols - $middle_x}]
+        set dy [expr {$k / $cols - $middle_y}]
+        lappend ranked [list $k [expr {$dx * $dx + $dy * $dy}]]
+    }
+    set ranked [lsort -real -index 1 [lsort -integer -index 0 $ranked]]
+    return [lmap entry [lrange $ranked 0 [expr {$number - 1}]] {lindex $entry 0}]
+}
+
 # Point-symmetric placement of capacitor units
 # Each cell of the first half and its mirror image take one name, so every
-# centroid lies at the centre. Names are dealt out in proportion along the
-# first half, each pick avoiding like side neighbours, and then swapped
-# pairwise while that lowers the weighted count of like side and corner
-# neighbours plus the edge imbalance. The deal ignores corners, because a
-# corner next to an odd centre would otherwise push the other names into
-# the corners.
+# centroid lies at the centre. Two names of the same odd count are the
+# exception: their odd units take a mirror pair of cells next to the centre,
+# one each, so that their centroids lie on either side of it, point-mirrored
+# into each other. A name left with an odd count takes the centre cell.
+# Names are dealt out in proportion along the first half, each pick avoiding
+# like side neighbours, and then swapped pairwise while that lowers the
+# weighted count of like side and corner neighbours plus the edge imbalance.
+# The deal ignores corners, because a corner next to an odd centre would
+# otherwise push the other names into the corners.
 proc prim::pattern::capacitor_map {params} {
     variable cell_limit
     variable row_limit
@@ -506,18 +546,14 @@ proc prim::pattern::capacitor_map {params} {
         fail dummy "'$dummy' is not unit or strip"
     }
 
-    # Counts and the centre cell
+    # Counts, odd pairs and the centre cell
     set total 0
-    set odd {}
     foreach record $records {
-        lassign $record name count
-        incr total $count
-        if {$count % 2} {
-            lappend odd $name
-        }
+        incr total [lindex $record 1]
     }
+    lassign [odd_pairs $records] pairs odd
     if {[llength $odd] > 1} {
-        fail caps "unit names [join $odd {, }] have odd counts, and only one can take the centre"
+        fail caps "unit names [join $odd {, }] have odd counts that no other name matches, and only one can take the centre"
     }
     if {$total > $cell_limit} {
         fail caps "$total units, more than $cell_limit"
@@ -552,6 +588,13 @@ proc prim::pattern::capacitor_map {params} {
     if {$cells % 2} {
         lset flat $half [expr {[llength $odd] ? [lindex $odd 0] : "D"}]
     }
+    set pinned [dict create]
+    foreach k [central_pairs $rows $cols [llength $pairs]] pair $pairs {
+        lassign $pair first second
+        lset flat $k $first
+        lset flat [expr {$cells - 1 - $k}] $second
+        dict set pinned $k 1
+    }
 
     set weights [affinity $records]
     set around  [neighbours $rows $cols]
@@ -562,6 +605,9 @@ proc prim::pattern::capacitor_map {params} {
         dict set placed $name 0
     }
     for {set k 0} {$k < $half} {incr k} {
+        if {[dict exists $pinned $k]} {
+            continue
+        }
         set mirror [expr {$cells - 1 - $k}]
         set best {}
         foreach {name count} $pool {
@@ -606,7 +652,7 @@ proc prim::pattern::capacitor_map {params} {
             for {set j [expr {$i + 1}]} {$j < $half} {incr j} {
                 set a [lindex $flat $i]
                 set b [lindex $flat $j]
-                if {$a eq $b} {
+                if {$a eq $b || [dict exists $pinned $i] || [dict exists $pinned $j]} {
                     continue
                 }
                 set touched [list $i $j [expr {$cells - 1 - $i}] [expr {$cells - 1 - $j}]]

@@ -3,7 +3,7 @@
 # =============================================================================
 
 set prim_folder [file dirname [file normalize [info script]]]
-foreach part {params pattern draw ring generators capacitor netlist} {
+foreach part {params pattern weights draw ring generators capacitor array netlist} {
     source [file join $prim_folder $part.tcl]
 }
 unset prim_folder part

@@ -1,0 +1,7 @@
+* =============================================================================
+* garbled_missing.spice    A transistor with no ps
+* =============================================================================
+
+.subckt garbled d g s b
+X0 d g s b sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.29 w=2 l=2
+.ends garbled

@@ -1,0 +1,7 @@
+* =============================================================================
+* garbled_parameter.spice    A parameter with no value
+* =============================================================================
+
+.subckt garbled d g s b
+X0 d g s b sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.29 ps=2.29 w= l=2
+.ends garbled
