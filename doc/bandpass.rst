@@ -414,11 +414,11 @@ figure comes from, beside the plan's budget for the region.
      - Derivation
      - Tiles and run
    * - capacitor arrays of A and B
-     - 27676 um2
+     - 26583 um2
      - 14000 um2
-     - 82 units of 8 by 8 um on node A and 76 on node B, at 175.2 um2 a
-       unit (14363 um2 over the tile's 82 units)
-     - ``cap_node_a``, make area on a working tree
+     - 82 units of 8 by 8 um on node A and 76 on node B, at 168.3 um2 a
+       unit (13796 um2 over the tile's 82 units)
+     - ``cap_node_a``, make area on commit dfe6143
    * - tail arrays, gate-line diodes and switches
      - 20561 um2
      - 9000 um2
@@ -426,36 +426,36 @@ figure comes from, beside the plan's budget for the region.
        units), and 1611 other units of 1/2 um (two loop tails, loss, input
        and negative pair's tails, gate-line diodes, follower tails) at
        7.48 um2 a unit (2318 um2 over 310 units)
-     - ``arr_cm_tail``, ``arr_loop_tail``, make area on a working tree
+     - ``arr_cm_tail``, ``arr_loop_tail``, make area on commit dfe6143
    * - reference and its resistors
      - 8765 um2
      - 5000 um2
      - 2605 um2 of gate at 34.5% gate density (7560 um2), and R1 and R2 of
        399.9 and 677.5 um drawn in 22 and 29 segments (438 and 767 um2)
-     - ``dev_plvt_large``, res_xhigh_po_0p35 drawn, make area on a working
-       tree
+     - ``dev_plvt_large``, res_xhigh_po_0p35 drawn, make area on commit
+       dfe6143
    * - pairs, loads, common-mode amplifiers and followers
      - 3933 um2
      - 5000 um2
      - 553 um2 of NMOS gate at 25.4% (2177 um2), and 205 um2 of PMOS load
        and amplifier diode gate at 11.7% (1756 um2)
-     - ``pair_plvt_large``, ``mid_plvt_2to3``, make area on a working tree
+     - ``pair_plvt_large``, ``mid_plvt_2to3``, make area on commit dfe6143
    * - guard rings, wiring and spacing
-     - 17671 um2
+     - 17354 um2
      - 9500 um2
-     - 29% of the 60934 um2 of the four regions above
-     - no tile, make area on a working tree
+     - 29% of the 59842 um2 of the four regions above
+     - no tile, make area on commit dfe6143
    * - total
-     - 78605 um2
+     - 77196 um2
      - 42500 um2
      -
      -
 
-The budget is over. Its total of 78605 um2 is 36105 um2 above the target of
-42500 um2 and 28605 um2 above the limit of 50000 um2. The capacitor arrays
-and the tail arrays take 48237 um2 between them, against the 23000 um2 that
+The budget is over. Its total of 77196 um2 is 34696 um2 above the target of
+42500 um2 and 27196 um2 above the limit of 50000 um2. The capacitor arrays
+and the tail arrays take 47144 um2 between them, against the 23000 um2 that
 the plan gives them, and the common-mode tails alone take 8515 um2. The
 target does not change. The design change of the plan's levers closes the
 gap in a later step, before the block is drawn. Drawn at the 57% plate
 density of the 20 um tile ``cap_dense_20u``, the same plate area would take
-17612 um2 instead of 27676 um2.
+17612 um2 instead of 26583 um2.

@@ -1,4 +1,4 @@
-.. Written by doc/bandpass_datasheet.tcl from the run: signoff run signoff/bandpass.toml on commit 680ac2d.
+.. Written by doc/bandpass_datasheet.tcl from the run: signoff run signoff/bandpass.toml on commit dfe6143.
 .. Run 'make datasheet' after 'make' to write it again.
 
 The verdict of the run was ``SIGNOFF OPEN``.

@@ -314,9 +314,8 @@ shortest simulation that would show it once the block exists.
 The five findings below were raised against the plan's block layout (its
 section 5) before the layout work of step 4 began. Step 4 follows the order
 of the plan's section 5.6. Its first part (tiles and budget, with the dense
-arrays, the merged extraction of the loop tail tile and the sizes file
-driving the layout) covers L4 and L5 in part, and the rest waits for the
-block layout.
+arrays and the merged extraction of the tail tiles) covers L1, L4 and L5 in
+part, and the rest waits for the block layout.
 
 .. list-table::
    :header-rows: 1
@@ -351,9 +350,12 @@ block layout.
        the merge, the layout takes every count from the sizes file, the two
        loop tails get rows of their own there, and the four rebuilds are
        counted in the CI time.
-     - Step 4, first part: the sizes file drives the tail arrays' layout.
-       Step 4, block layout: the faults check of the first sign-off after
-       extraction and the CI time on two cores.
+     - Step 4, block layout: the layout script reading every count from the
+       sizes file, the faults check of the first sign-off after extraction
+       and the CI time on two cores. In the first part the tiles' counts
+       are still written into the sweep list, and each primitive fault's
+       build makes the merged netlist again, which the faults check of
+       ``signoff run signoff/primitives.toml`` needs.
    * - L3
      - Sign-off refuses a command bench that never reads $SIGNOFF_NETLIST,
        and no locked pending row covers a rings row before the top cell
@@ -373,7 +375,7 @@ block layout.
        least damping are run again over 300 samples before the layout uses
        the change.
      - Step 4, first part: ``make area`` gives the budget from drawn tiles,
-       78605 um2 against the target of 42500 um2 (band-pass datasheet,
+       77196 um2 against the target of 42500 um2 (band-pass datasheet,
        section 12), so the design change is needed. The change, its
        300-sample match run, and f0_sigma_1k and stable_mc in CI follow in
        step 4 before the block layout.

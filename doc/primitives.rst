@@ -197,9 +197,9 @@ then the dummy net.
 The plate density is the drawn MIM area of the capacitor units, dummies not
 counted, over the cell's bounding box with the tap ring. The table below
 takes each box from the figure CELL.area_um2 of ``signoff run
-signoff/primitives.toml`` on the working tree of this change. The figures
-before the change are from the area table of section 6, made by the same
-run on the earlier routing with one channel a row.
+signoff/primitives.toml`` in the CI run of commit dfe6143. The figures
+before the change are from the area table of the sign-off run of commit
+680ac2d, on the routing with one channel a row.
 
 ============== ============ ============ ============ ===========
 Cell           Units (um2)  Area (um2)   Density      Before
@@ -243,6 +243,21 @@ ring. Each drain stripe drops a via onto a metal2 track of its own row, laid
 over the row's diffusion and away from the gate line, and the tracks end on
 metal1 buses at the left. Each drain bus runs down to its switch below the
 array, and the switches' drains join on the ``out`` track.
+
+The block's two tail tiles reach the gate density below, taken from the
+figure CELL.area_um2 of ``signoff run signoff/primitives.toml`` in the CI run
+of commit dfe6143. The area includes the switches, the buses and the ring.
+
+============== ====== ============ ============ ============
+Cell           Units  Gate (um2)   Area (um2)   Per unit
+============== ====== ============ ============ ============
+arr_loop_tail  310    620          2316.8       7.47 um2 (26.8% gate)
+arr_cm_tail    279    558          2127.7       7.63 um2 (26.2% gate)
+============== ====== ============ ============ ============
+
+Each row carries up to five drain tracks, so the space between pairs of rows
+grows with the weights a row holds. Rows of fewer weights would be denser
+and have not been tried.
 
 The slots are placed in pairs mirrored through the array's centre and dealt
 out in proportion along the rows, so a weight with an even slot count has its
@@ -388,8 +403,8 @@ loop tail goes from 345 devices to 16.
 
 The merged netlist was compared once with Magic's own extraction of the same
 cell, with ``signoff sim signoff/primitives.toml BENCH --corner tt --samples
-30`` and the same command with ``-D merged_CELL=`` on the working tree of
-this change. On ``arr_loop_tail`` the array bench gave every nominal output
+30`` and the same command with ``-D merged_CELL=`` on a working tree of
+this change before commit dfe6143, with only the loop tail merged. On ``arr_loop_tail`` the array bench gave every nominal output
 error and ratio within 5.5e-8 of the unmerged run, and a sigma over mean of
 the least weight of 0.153 against 0.151 over 30 samples, while the 31 runs
 took 2 min 48 s against 6 min 07 s. On ``mcc_nlvt_1to3`` merged as a trial,
@@ -435,6 +450,18 @@ took 234 s of it, and the three planted faults 26 s.
 7. Limits
 =========
 
+The least weight of each current array, over the 16-unit diode of the array
+bench, reads a sigma over mean of 4.84% for ``arr_loop_tail`` (10 units) and
+5.21% for ``arr_cm_tail`` (9 units) over 30 samples in the CI run of commit
+dfe6143. Both follow one unit sigma of about 12% for a 1 by 2 um unit at
+0.3 nA, times the square root of 1/10 + 1/16 and of 1/9 + 1/16 (12.0% and
+12.8%). The test cell ``arr_odd_min`` reads 0.73% to 0.80% of output error at
+its single-unit weight at 0.3 nA a unit, against the 1% of array_ratio, about
+2 pA too much current. On its schematic at tt the error fell only from 0.76%
+to 0.67% with the two switches that are off driven to -0.3 V, so their
+subthreshold leakage is not the main part, and the cause was not found. The
+block's weights hold 9 units or more and read below 0.11%.
+
 Without mismatch every unit of a mirror or pair is identical and sees the
 same voltages, so mirror_ratio and pair_balance show only systematic errors,
 such as the planted fault, and read near the solver's tolerance otherwise.
@@ -463,7 +490,7 @@ the unit count, and no sweep cell covers that case.
 
 In cap_node_a each grounded capacitor reads 16% above nine floating units
 at tt (14% at ss, 18% at ff, ``grounded_error`` of ``signoff run
-signoff/primitives.toml`` on the working tree of this change). The excess,
+signoff/primitives.toml`` in the CI run of commit dfe6143). The excess,
 about 200 fF, is the parasitic of ap or an to the substrate, mostly from the
 bottom plates of the 32 turned units on that net, and it loads node A in the
 band-pass as well. The two grounded capacitors match within 0.03% at every

@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.tcl from the run: signoff run signoff/primitives.toml on commit 680ac2d.
+.. Written by doc/datasheet.tcl from the run: signoff run signoff/primitives.toml on commit dfe6143.
 .. Run 'make datasheet' after 'make' to write it again.
 
 The verdict of the run was ``SIGNOFF PASS``.
@@ -18,6 +18,17 @@ mcc_nlvt_1to3 2:6   1.43e-11 2.62e-11 2.73e-12 0.0451
 mcc_plvt_1to8 1:8   1.33e-13 1.11e-12 7.07e-12 0.0667
 ============= ===== ======== ======== ======== ==========
 
+The current array table gives each array's worst output error of the
+two currents per corner and the sigma over mean of its least weight at tt.
+
+============= =============== ======== ======== ======== ==========
+Cell          Weights         tt       ss       ff       Sigma/mean
+============= =============== ======== ======== ======== ==========
+arr_loop_tail 10:20:40:80:160 0.000518 0.00044  0.000797 0.0484
+arr_cm_tail   9:18:36:72:144  0.000773 0.000705 0.00106  0.0521
+arr_odd_min   1:2:3           0.00733  0.00764  0.00795  0.369
+============= =============== ======== ======== ======== ==========
+
 The pair table gives each cell's balance per corner and the sigma of
 its input offset at tt, in mV.
 
@@ -33,15 +44,17 @@ The capacitor table gives each array's worst ratio error per corner,
 the extracted capacitance of its first capacitor at tt in pF, and the
 worst plate imbalance at tt of the capacitors drawn both ways.
 
-============ ===== ======== ======== ======== ======= ===============
-Cell         Units tt       ss       ff       C1 (pF) Plate imbalance
-============ ===== ======== ======== ======== ======= ===============
-cap_ab_8u    8:8   1.62e-05 1.43e-05 1.85e-05 1.117   4.89e-05
-cap_124_10u  1:2:4 0.000308 0.000272 0.00035  0.216   one way
-cap_min_2u   8:8   0.000505 0.000423 0.000607 0.082   0.000134
-cap_max_30u  1:2   2.53e-05 2.26e-05 2.84e-05 1.897   one way
-cap_rect_7x9 2:6   0.000192 0.000169 0.00022  0.275   one way
-============ ===== ======== ======== ======== ======= ===============
+============= ====== ======== ======== ======== ======= ===============
+Cell          Units  tt       ss       ff       C1 (pF) Plate imbalance
+============= ====== ======== ======== ======== ======= ===============
+cap_ab_8u     8:8    7.48e-5  6.59e-5  8.55e-5  1.115   0.00141
+cap_124_10u   1:2:4  0.000324 0.000287 0.000369 0.216   one way
+cap_min_2u    8:8    0.0013   0.00109  0.00157  0.081   0.00148
+cap_max_30u   1:2    2.69e-5  2.41e-5  3.02e-5  1.897   one way
+cap_rect_7x9  2:6    5.52e-5  4.86e-5  6.31e-5  0.275   one way
+cap_node_a    64:9:9 0.000271 0.000243 0.000303 9.061   4.41e-05
+cap_dense_20u 8:8    1.18e-5  1.05e-5  1.33e-5  6.785   0.000531
+============= ====== ======== ======== ======== ======= ===============
 
 The area table gives each cell's bounding box as signoff reports it.
 
@@ -59,6 +72,9 @@ mid_nlvt_1to3    mirror_interdigitated 125.3
 mcc_nlvt_2x2     mirror_centroid       241.7
 mcc_nlvt_1to3    mirror_centroid       867.7
 mcc_plvt_1to8    mirror_centroid       721.3
+arr_loop_tail    mirror_array          2316.8
+arr_cm_tail      mirror_array          2127.7
+arr_odd_min      mirror_array          119.1
 pair_nlvt_min    pair                  122.6
 pair_nlvt_tail   pair                  415.4
 pair_plvt_large  pair                  2834.8
@@ -68,9 +84,11 @@ ring_sub_tall    ring_substrate        244.4
 ring_nw_small    ring_nwell            32.3
 ring_nw_wide     ring_nwell            231.6
 ring_nw_tall     ring_nwell            217.3
-cap_ab_8u        capacitor_array       4159.0
-cap_124_10u      capacitor_array       6102.3
-cap_min_2u       capacitor_array       2039.2
-cap_max_30u      capacitor_array       5122.1
-cap_rect_7x9     capacitor_array       2157.0
+cap_ab_8u        capacitor_array       3314.1
+cap_124_10u      capacitor_array       5635.4
+cap_min_2u       capacitor_array       1560.3
+cap_max_30u      capacitor_array       5088.8
+cap_rect_7x9     capacitor_array       1869.4
+cap_node_a       capacitor_array       13793.8
+cap_dense_20u    capacitor_array       11144.8
 ================ ===================== ==========

@@ -40,13 +40,14 @@ failed is on the list of open rows in `signoff/pending`, which CI prints.
 
 | Configuration            | Contents                                    |
 |--------------------------|---------------------------------------------|
-| `signoff/primitives.toml`| the primitive sweep cells and their benches |
+| `signoff/primitives.toml`| the primitive sweep cells, among them the band-pass tiles, their mirror, pair, capacitor and array benches and planted faults |
 | `signoff/bandpass.toml`  | the band-pass filter, its tune, supply, ringdown, thd, noise, match and cmloop benches and its planted faults |
 | `signoff/crossings.toml` | the band-pass corner crossings, used by `make crossings` with `signoff sim` only |
 
 `signoff/*.limits.toml` are locked copies of the specification and never
 change here. `signoff/primitives.toml` is written by `make config` from the
-sweep in `layout/sweep.tcl`.
+sweep in `layout/sweep.tcl`. The tiles that `layout/sweep.tcl` lists under
+`merged` are signed off on their merged extraction from `make merged`.
 
 The band-pass filter has no layout yet, so its rows are held on the schematic
 and stand in `signoff/pending` for their extracted items (doc/bandpass.rst).
@@ -83,7 +84,7 @@ The folders are listed below.
 | Folder              | Contents                                                |
 |---------------------|---------------------------------------------------------|
 | layout/primitives/  | the Magic Tcl primitive library                         |
-| layout/             | the sweep list, its Magic build and the configuration writer |
+| layout/             | the sweep list, its Magic build, the configuration writer, the merge of extracted netlists and the area budget |
 | xschem/             | band-pass schematics, symbols and testbenches           |
 | benches/            | testbench writers and ngspice control scripts           |
 | sizing/             | the gm/ID tables, width queries, block sizes and the sizes check |
