@@ -371,7 +371,12 @@ match sample about 12 s and a cmloop run about 8 s.
      - 2475 s
 
 The two-core run stays below the 45 minutes that the plan allows, with
-about 4 minutes to spare. An earlier two-core run of commit 680ac2d, whose
+about 4 minutes to spare. On commit 0aa4704, which adds the primitive tiles
+and leaves the band-pass unchanged, the whole CI run under ``taskset -c 0,1``
+on an otherwise idle machine took 2385 s, with 1169 s for the band-pass spec
+and 466 s for its faults. A run of the same commit on cores 0 and 1 while
+another CI run used the other six cores took 3003 s (1550 s and 643 s), and
+that other run took 1622 s on six cores (664 s and 345 s). An earlier two-core run of commit 680ac2d, whose
 benches are the same, took 2108 s (985 s for the spec and 473 s for the
 faults), so the two-core time varies by about 15% from run to run. The thd,
 noise and supply benches each repeat the tune bench's search for the

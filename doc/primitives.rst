@@ -442,10 +442,13 @@ reference's gate area lies between 0.13 and 0.21 um for every mirror cell in
 this run, from 0.29 um2 (mid_nlvt_1to3) to 16 um2 (mid_plvt_2to3 and
 mcc_nlvt_1to3), so mismatch follows the area law.
 
-The whole CI run (``bash .ci/run`` on a clean clone with an empty HOME,
-under ``taskset -c 0,1``) took 6 min 27 s on commit a23b25f. The spec group,
-with 30 mismatch samples for each of the seven mirror and three pair cells,
-took 234 s of it, and the three planted faults 26 s.
+Under ``taskset -c 0,1`` on an otherwise idle machine, ``signoff run
+signoff/primitives.toml`` took 270 s on commit 0aa4704 (30 cells, spec group
+230 s, four faults 38 s) and 247 s on commit 4c152f1 (25 cells, 217 s and
+28 s), so the five new cells and the array bench add about 23 s. In the whole
+CI run of commit 0aa4704 on the same two cores (``bash .ci/run`` on a clean
+clone with an empty HOME, 2385 s in all) the primitives' spec group took
+286 s and its faults 53 s.
 
 7. Limits
 =========
