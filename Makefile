@@ -100,7 +100,7 @@ build/bench/%.spice: xschem/%_tb.sch benches/%.ctl $(SCHEMATICS) xschem/xschemrc
 	    || { cat build/bench/$*.out; echo "xschem wrote no complete testbench $*"; exit 1; }
 	@echo "$@"
 
-build/bench/supply.spice build/bench/thd.spice build/bench/noise.spice: benches/tune.ctl
+build/bench/supply.spice build/bench/thd.spice build/bench/noise.spice: benches/settings.ctl
 
 build/bench/bias.spice: xschem/bias_tb.sch benches/bias.ctl $(SCHEMATICS) xschem/xschemrc
 	@mkdir -p build/bench

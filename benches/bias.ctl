@@ -10,7 +10,7 @@ set noaskquit
 op
 
 let copies = 30
-let units = 310
+let units = 155
 let currents = vector(copies) * 0
 
 * Unit current of each copy. A copy whose source is missing, or whose

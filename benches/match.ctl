@@ -5,40 +5,26 @@
 * The codes are fixed, so that every sample is read at the same setting.
 * They are the 1 kHz and 8 kHz settings and the Q of 5 code that the tune
 * bench found at tt on the schematic.
+*
+* The bias of the outputs is checked in an operating point at the first
+* job, the 1 kHz setting. At f0 code 0 every tail is off and the lines
+* float on leakage, so a sound sample can fail there.
 
 .control
 set noaskquit
 
 * Fixed codes
-set code_1k = 1
+set code_1k = 2
 set code_8k = 18
 set code_q5 = 12
 
-* Operating point at code 0
-op
-let supply = v(vdd)
-set rail = "$&supply"
-
-* A line that no device drives settles at 0 V in the operating point. The
-* flag is a variable, so that it also stands when the operating point
-* failed and left no vectors.
-set biased = 0
-let out_low = v(outp)
-if v(outn) < out_low
-  let out_low = v(outn)
-end
-if out_low >= 0.1 & abs(v(outp) - v(outn)) <= 0.05
-  set biased = 1
-end
-if $biased = 0
-  echo "error: the outputs outp and outn are not both biased near the common mode"
-end
-
-* Store of the results
+* Store of the results. The rail is read from the supply source, because
+* no operating point is run before the first job.
 setplot new
 set store = $curplot
-let rail = $rail
-let biased = $biased
+let rail = @vsupply[dc]
+set biased = 0
+let biased = 0
 let code_1k = $code_1k
 let code_8k = $code_8k
 let code_q5 = $code_q5
@@ -84,6 +70,26 @@ repeat 33
   alter vq2 dc = bit2
   alter vq1 dc = bit1
   alter vq0 dc = bit0
+
+* Bias at the first job. A line that no device drives settles at 0 V, and
+* one that floats on leakage drifts from the other. The flag is a variable,
+* so that it also stands when the operating point failed and left no
+* vectors.
+  if job = 0
+    op
+    let out_low = v(outp)
+    if v(outn) < out_low
+      let out_low = v(outn)
+    end
+    if out_low >= 0.1 & abs(v(outp) - v(outn)) <= 0.05
+      set biased = 1
+    end
+    setplot $store
+    let biased = $biased
+    if $biased = 0
+      echo "error: the outputs outp and outn are not both biased near the common mode at f0 code $code_1k and Q code $code_q5"
+    end
+  end
 
 * f0 from the -3 dB points of the output, as in the tune bench
   if job < 2

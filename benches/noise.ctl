@@ -2,8 +2,9 @@
 * noise.ctl    Input-referred noise over the -3 dB band
 * =============================================================================
 
-* Runs after tune.ctl in the same session and takes the 1 kHz and 8 kHz
-* settings and the Q of 5 code from the plot that tune.ctl left in $store.
+* Runs after settings.ctl in the same session and takes the 1 kHz and 8 kHz
+* settings and the Q of 5 code from the plot that settings.ctl left in
+* $store.
 * At each setting the output noise density of outp - outn is divided by
 * the differential gain at the same frequencies and integrated over the
 * -3 dB band. The figures are in V rms.
@@ -22,11 +23,11 @@ repeat 2
   let code_q = code_q5
   let ready = 1
   if code_f = 0
-    echo "noise: tune found no $name setting, so vin_$name is not measured"
+    echo "noise: the settings search found no $name setting, so vin_$name is not measured"
     let ready = 0
   end
   if code_q < 0
-    echo "noise: tune found no Q of 5 code, so vin_$name is not measured"
+    echo "noise: the settings search found no Q of 5 code, so vin_$name is not measured"
     let ready = 0
   end
 

@@ -8,25 +8,20 @@
 * the differential output in each cycle after the pulse. cm_shift is the
 * output common mode's move from the step to the end, which shows that the
 * step was applied.
+*
+* The bias of the outputs is checked in an operating point at the first
+* code, f0 code 1 and Q code 15. At f0 code 0 every tail is off and the
+* lines float on leakage, so a sound filter can fail there.
 
 .control
 set noaskquit
-op
-let supply = v(vdd)
-set rail = "$&supply"
 
-* A line that no device drives settles at 0 V in the operating point
-let out_low = v(outp)
-if v(outn) < out_low
-  let out_low = v(outn)
-end
-if out_low < 0.1 | abs(v(outp) - v(outn)) > 0.05
-  echo "error: the outputs outp and outn are not both biased near the common mode"
-end
-
+* The rail is read from the supply source, because no operating point is
+* run before the first code.
 setplot new
 set store = $curplot
-let rail = $rail
+let rail = @vsupply[dc]
+set biased = 0
 let codes = vector(6)
 let codes[0] = 1
 let codes[1] = 2
@@ -62,6 +57,24 @@ repeat 6
   alter @vinp[pwl] = [ 0 0 1 0 ]
   alter @vinn[pwl] = [ 0 0 1 0 ]
   alter @vdd[pwl] = [ 0 0 1 0 ]
+
+* Bias at the first code. A line that no device drives settles at 0 V, and
+* one that floats on leakage drifts from the other. The flag is a variable,
+* so that it also stands when the operating point failed.
+  if run = 0
+    op
+    let out_low = v(outp)
+    if v(outn) < out_low
+      let out_low = v(outn)
+    end
+    if out_low >= 0.1 & abs(v(outp) - v(outn)) <= 0.05
+      set biased = 1
+    end
+    setplot $store
+    if $biased = 0
+      echo "error: the outputs outp and outn are not both biased near the common mode at f0 code 1 and Q code 15"
+    end
+  end
 
 * f0 from the -3 dB points
   ac dec 100 50 100k

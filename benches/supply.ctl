@@ -2,9 +2,9 @@
 * supply.ctl    Supply current and tail headroom at the 8 kHz setting
 * =============================================================================
 
-* Runs after tune.ctl in the same session and takes its settings from the
-* plot that tune.ctl left in $store. The testbench gives the temperature on
-* the node temperature, in Celsius.
+* Runs after settings.ctl in the same session and takes its settings from
+* the plot that settings.ctl left in $store. The testbench gives the
+* temperature on the node temperature, in Celsius.
 
 .control
 setplot $store
@@ -70,5 +70,7 @@ if code_f > 0 & code_q >= 0
   let cm_offset_a = (v(x1.ap) + v(x1.an)) / 2 - v(vcm)
   let cm_offset_b = (v(x1.bp) + v(x1.bn)) / 2 - v(vcm)
   print idd_8k tail_vds tail_headroom cm_offset_a cm_offset_b
+else
+  echo "supply: the settings search found no 8k setting or no Q of 5 code, so idd_8k and tail_headroom are not measured"
 end
 .endc

@@ -2,10 +2,10 @@
 * thd.ctl    Distortion and compression at f0 over the input amplitude
 * =============================================================================
 
-* Runs after tune.ctl in the same session and takes the 1 kHz and 8 kHz
-* settings, the Q of 5 code and f0 from the plot that tune.ctl left in
-* $store. f0 is taken from tune.ctl's table, not measured again, because
-* tune.ctl read it from the -3 dB points at the same codes.
+* Runs after settings.ctl in the same session and takes the 1 kHz and 8 kHz
+* settings, the Q of 5 code and f0 from the plot that settings.ctl left in
+* $store. f0 is taken from that plot's table, not measured again, because
+* the search read it from the -3 dB points at the same codes.
 *
 * At each setting a sine at f0 of 10, 32, 100 and 320 mV differential peak
 * runs for 14 cycles. The transient keeps a maximum step of 1/200 of a
@@ -40,17 +40,17 @@ repeat 2
   let code_q = code_q5
   let ready = 1
   if code_f = 0
-    echo "thd: tune found no $name setting, so level_$name and compression_$name are not measured"
+    echo "thd: the settings search found no $name setting, so level_$name and compression_$name are not measured"
     let ready = 0
   end
   if code_q < 0
-    echo "thd: tune found no Q of 5 code, so level_$name and compression_$name are not measured"
+    echo "thd: the settings search found no Q of 5 code, so level_$name and compression_$name are not measured"
     let ready = 0
   end
   if ready = 1
     let f0 = f0_table[16 * code_f + code_q]
     if f0 <= 0
-      echo "thd: tune measured no f0 at the $name setting, so level_$name and compression_$name are not measured"
+      echo "thd: the settings search measured no f0 at the $name setting, so level_$name and compression_$name are not measured"
       let ready = 0
     end
   end

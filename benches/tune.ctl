@@ -5,25 +5,20 @@
 * The testbench drives the codes with the sources vf4..vf0 and vq3..vq0 and
 * reads the differential output outp - outn for an input of 1 V. Results
 * are kept in two tables indexed by 16 f0 code + Q code.
+*
+* The bias of the outputs is checked in an operating point at the first
+* job, f0 code 1 and Q code 15. At f0 code 0 every tail is off and the
+* lines float on leakage, so a sound filter can fail there.
 
 .control
 set noaskquit
-op
-let supply = v(vdd)
-set rail = "$&supply"
 
-* A line that no device drives settles at 0 V in the operating point
-let out_low = v(outp)
-if v(outn) < out_low
-  let out_low = v(outn)
-end
-if out_low < 0.1 | abs(v(outp) - v(outn)) > 0.05
-  echo "error: the outputs outp and outn are not both biased near the common mode"
-end
-
+* The rail is read from the supply source, because no operating point is
+* run before the first job.
 setplot new
 set store = $curplot
-let rail = $rail
+let rail = @vsupply[dc]
+set biased = 0
 let f0_table = vector(512) * 0
 let q_table = vector(512) * 0
 let code_1k = 0
@@ -102,6 +97,24 @@ repeat 5
     alter vq2 dc = bit2
     alter vq1 dc = bit1
     alter vq0 dc = bit0
+
+* Bias at the first job. A line that no device drives settles at 0 V, and
+* one that floats on leakage drifts from the other. The flag is a variable,
+* so that it also stands when the operating point failed.
+    if stage = 1 & job = 0
+      op
+      let out_low = v(outp)
+      if v(outn) < out_low
+        let out_low = v(outn)
+      end
+      if out_low >= 0.1 & abs(v(outp) - v(outn)) <= 0.05
+        set biased = 1
+      end
+      setplot $store
+      if $biased = 0
+        echo "error: the outputs outp and outn are not both biased near the common mode at f0 code 1 and Q code 15"
+      end
+    end
 
 * A coarse sweep finds the band, and a fine one over a factor of 2 each
 * side of its centre reads the peak and the -3 dB points.
@@ -202,6 +215,13 @@ end
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
+
+* Every Q code was run at the settings of stage 2 or 4. Settings that moved
+* in stage 5 were never run at every Q code, so their Q figures would read
+* empty entries of the table.
+if code_1k + code_8k > 0 & (code_1k <> last_1k | code_8k <> last_8k)
+  echo "error: the settings moved in the last stage, so Q was not run at every Q code there"
+end
 
 let f_code_first = 1
 let f_code_last = 31

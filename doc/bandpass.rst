@@ -19,48 +19,91 @@ With C the differential capacitance of a node,
 
     f0 = sqrt(Gm1 Gm2) / (2 pi C)        Q = sqrt(Gm1 Gm2) / (Gl - Gx + Go)
 
-where Go is the drain conductance of both nodes. Every tail is a copy of one
-unit current, so Q and the centre gain do not follow the f0 code. Loop, loss
-and negative pairs use L = 4 um, which keeps Go near 0.02 Gm.
+where Go is the drain conductance of both nodes. Every tail is a copy of the
+reference current, so Q and the centre gain do not follow the f0 code.
+Loop, loss and negative pairs use L = 4 um, which keeps Go near 0.02 Gm.
+
+Each node holds 8 floating units of 15 by 15 um, 4 turned each way, and 2
+grounded units on each line. The sizing script puts C at 4.15 pF a node, and
+both nodes carry the same capacitance. Before the change of the plan's
+section 5.2 a node held 64 floating units of 8 um and 9 (node A) or 6
+(node B) grounded units a line, about 9.1 pF.
 
 The bias comes from a constant-gm reference in weak inversion: an
-nfet_01v8_lvt diode and a K = 8 device over a res_xhigh_po_0p35 resistor,
-with a PMOS mirror and a start-up injector. The mirror devices are 38/8 um,
-four times the area of the 19/4 um NMOS diode, because the mismatch between
-the mirror and its copy to the gate line passes into every tail and f0 in
-full (section 7). The injector's gate is pulled low
-by a short device's leakage while the reference is off and pulled to vdd by a
-small mirror copy once it runs. A copy of Iref feeds the gate-line diode,
-which sits under a replica of a loop device and a replica switch, so that its
-VDS equals the tails' drain voltage. A second copy feeds the diode of the
-negative pair's gate line, which sits in the same kind of stack. With that
-diode at its own VGS instead, the negative tails lost current against the
-loss tail at -40 C and Q at Q code 15 fell to 7.8 there, against 10.7 at tt
-(signoff run signoff/bandpass.toml on commit a7e4769).
+nfet_01v8_lvt diode of 9.5/4 um and a K = 8 device over a res_xhigh_po_0p35
+resistor R1, with a PMOS mirror and a start-up injector. The mirror devices
+are 38/8 um, eight times the area of the NMOS diode, because the mismatch
+between the mirror and its copies to the gate lines passes into every tail
+and f0 in full (section 7). The injector's gate is pulled low by a short
+device's leakage while the reference is off and pulled to vdd by a small
+mirror copy once it runs.
 
-Every tail array and its diode are copies of one unit device (W = 1 um,
-L = 2 um), because the kit's model picks its bin by the total width and would
-otherwise move the ratios. The f0 code switches binary weights of 10 units
-(loop pairs), 6 (loss pair), 2 (input pair) and 9 (each half of each
-common-mode amplifier) through one NMOS switch a weight. The negative pair's
-tail holds one weight of 2^(i+j) units for every f0 bit i and Q bit j, behind
-two series switches, so it is the product of both codes and is off at f0
-code 0. Its units are 0.88/15 of a loss unit, which places Gx at 0.88 Gl at
-Q code 15.
+Three copies of the mirror feed three gate lines. Each line's diode sits
+under a cascode and a replica switch, so that its VDS equals the drain
+voltage of the tails that it drives. The cascodes MC and MCX are sized to the
+current density of a loop device at f0 code 31 and MCC to that of a
+common-mode amplifier device. The lines are listed below.
+
+========= ============= ======= ======================== ======================
+Line      Copy          Current Diode                    Tails
+========= ============= ======= ======================== ======================
+``gate``  MP3, 38/8 um  Iref    MD, 54 units of 2/2 um   loop, loss, input
+``gatex`` MP5, 19/8 um  Iref/2  MDX, 165 units of 1/1 um negative pair
+``gatec`` MP6, 9.5/8 um Iref/4  MDC, 3 units of 1/1 um   common mode, followers
+========= ============= ======= ======================== ======================
+
+The main diode is rounded to a multiple of 18 units, so that the common-mode
+diode holds whole units, and R1 (479.4 um) sets Iref to the main diode's
+current, 16.7 nA by the sizing script (17.0 nA in the operating point of
+section 4). With the negative pair's diode at its own VGS instead of under a
+cascode, the negative tails lost current against the loss tail at -40 C and Q
+at Q code 15 fell to 7.8 there, against 10.7 at tt (signoff run
+signoff/bandpass.toml on commit a7e4769).
+
+Every tail array and its diode are copies of one unit device of their line,
+because the kit's model picks its bin by the total width and would otherwise
+move the ratios. The f0 code switches binary weights of 5 main units
+(each loop pair), 3 (loss pair) and 1 (input pair) through one NMOS switch a
+weight. The two loop tails are cells of their own, ``bp_tail_loop1`` (Gm1)
+and ``bp_tail_loop2`` (Gm2), each with its own rows in the sizes file, so
+that a fault can change one of them alone. The loss tail's weights of f0
+bits 0 and 1 are drawn as stacks of two units in series (MT over MU), twice
+as many, which carry the same current with four times the gate area, and so
+are the product tail's weights of f0 bit 0. These weights set the spread of
+the damping at the lowest f0 codes over mismatch (section 7). A common-mode unit
+carries 4.5 main units, so each half of each common-mode amplifier's tail
+(weights of 1 to 16 units) carries 0.9 of a loop code, as before the change.
+These tails set only the common-mode loop's crossover and second pole, so
+short units serve there.
+
+The negative pair's tail holds one weight of 2^(i+j) units for every f0 bit i
+and Q bit j, 465 units in all, behind two series switches, so it is the
+product of both codes and is off at f0 code 0. Each unit carries 0.82/15 of
+the loss tail's least weight, which places Gx at 0.82 Gl at Q code 15 (0.88
+before the change). The lower ratio was chosen for the stability margin over
+mismatch (section 7), and it costs Q at the top code. Q at Q code 15 is 9.07
+(cold) to 12.8 (hot) in signoff run signoff/bandpass.toml on a working tree
+after commit 7721ca2, schematic, against 11.9 to 13.9 before the change.
+q_high keeps its limit of 5 with a margin of 1.8 times, but the stretch row
+q_top (at least 10) is missed at ss (9.36) and cold (9.07).
 
 Each node's lines are loaded by long PMOS devices (W/L of 0.79 on A and 0.26
-on B) whose gates come from the node's common-mode amplifier. The amplifier
-is two NMOS pairs that compare each line with Vcm and share one
+on B) whose gates come from the node's common-mode amplifier. Node A's load
+is 5 units of 1.26/8 um a line and node B's 5 units of 0.42/8 um. The
+amplifier is two NMOS pairs that compare each line with Vcm and share one
 diode-connected PMOS load, with tails switched by the f0 code. The loop's
 second pole sits on the load gates, so the diode carries a large share of the
-load current (12 units against 15 on A, 9 against 5 on B), and each line of
-A carries 9 grounded MIM units against 6 on B. Both keep the phase margin
-above 60 degrees (section 9). Node A's larger capacitance raises Q by the
-factor sqrt(CA/CB), about 1.01. Vcm is the VGS
-of a replica of a loop device plus the drop of 40 nA on a res_xhigh_po_0p35
-resistor (about 0.2 V, proportional to temperature). The lines of A are
-buffered to ``outp`` and ``outn`` by nfet_03v3_nvt source followers with
-NMOS tails.
+load current (4 units of 1.26/8 um against 5 on A, 9 units of 0.42/8 um
+against 5 on B), and each line carries 0.92 pF of grounded MIM. Both keep
+the phase margin above 60 degrees (section 9).
+
+Vcm is the VGS of a replica of a loop device (MR) plus the drop on a second
+res_xhigh_po_0p35 resistor R2, and the drop rises with temperature. MP4
+(38/4 um) is sized for twice Iref and R2 (812.2 um) for a drop of 0.2 V at
+that current. In the operating point of section 4 MP4 carries 42.6 nA, 2.5
+times Iref, so the drop is 0.25 V and Vcm is 0.60 V. The lines of A are
+buffered to ``outp`` and ``outn`` by nfet_03v3_nvt source followers, each
+with a tail of 6 common-mode units.
 
 The device sizes are written by ``sizing/bandpass.tcl`` into
 ``sizing/bandpass.sizes``, from the gm/ID tables of ``sizing/gmid.tcl`` and
@@ -92,21 +135,23 @@ q[3:0]       input     Q code, rail-to-rail levels
 
 The codes below set the tails. Code 0 of ``f[4:0]`` is the off state.
 
-============ ===================================================================
+============ ===================================================================================
 Code         Effect
-============ ===================================================================
+============ ===================================================================================
 f[4:0] = 0   every tail is off, the negative pair's included
-f[4:0] = k   loop, input, loss and common-mode tails at k units, f0 near 0.43k kHz at tt
-q[3:0] = 0   negative pair off, Q near 1.66
-q[3:0] = j   Gx = 0.88 (j/15) Gl at every f0 code
-============ ===================================================================
+f[4:0] = k   loop, input, loss and common-mode tails at k least weights, f0 near 0.44k kHz at tt
+q[3:0] = 0   negative pair off, Q near 1.68
+q[3:0] = j   Gx = 0.82 (j/15) Gl at every f0 code
+============ ===================================================================================
 
 4. Sizes
 ========
 
 The main devices are listed below. The whole list is
 ``sizing/bandpass.sizes``. The currents and capacitances are from an
-operating point of the schematic netlist at tt, f0 code 18 and Q code 12.
+operating point of the schematic netlist at tt, f0 code 18 and Q code 12, on
+a working tree after commit 7721ca2. C is read from the kit's model
+instances of the MIM units.
 
 .. list-table::
    :header-rows: 1
@@ -117,29 +162,37 @@ operating point of the schematic netlist at tt, f0 code 18 and Q code 12.
      - Current at the 8 kHz setting, tt
    * - loop pairs Gm1, Gm2
      - 16/4 um
-     - 32 nA a side
+     - 14.6 nA a side
    * - loss and negative pairs
      - 8/4 um
-     - 19 nA and 14 nA a side
+     - 8.7 nA and 5.9 nA a side
    * - input pair
      - 4/4 um
-     - 6.4 nA a side
+     - 2.9 nA a side
    * - loads of A and B
-     - 15 and 5 units of 0.42/8 um
-     - 71 nA and 32 nA a line
-   * - tail unit
-     - 1/2 um, 10 units a loop code
-     - 0.36 nA a unit
+     - 5 units of 1.26/8 um (A), 5 units of 0.42/8 um (B)
+     - 32 nA and 15 nA a line
+   * - common-mode amplifier diodes
+     - 4 units of 1.26/8 um (A), 9 units of 0.42/8 um (B)
+     - 26 nA each
+   * - main-line tail unit
+     - 2/2 um, 5 units a loop code, 54 in the diode
+     - 0.32 nA a unit
+   * - common-mode line unit
+     - 1/1 um, 1 unit a code in each tail half, 3 in the diode
+     - 1.39 nA a unit
+   * - negative pair's line unit
+     - 1/1 um, 465 in the product array, 165 in the diode
+     - 0.051 nA a unit
    * - reference
-     - NMOS 19/4 um, K = 8, PMOS mirror 38/8 um, R of 2.95 MOhm
-     - 20 nA
+     - NMOS 9.5/4 um, K = 8, PMOS mirror 38/8 um, R1 of 3.54 MOhm
+     - 17.0 nA
    * - capacitors
-     - 64 floating units of 8 by 8 um a node, 9 (A) and 6 (B) grounded
-       units a line
-     - 9.10 pF (A), 8.90 pF (B)
+     - 8 floating units of 15 by 15 um a node, 2 grounded units a line
+     - 4.13 pF a node
    * - followers
-     - nfet_03v3_nvt 5/0.9 um
-     - 13 nA
+     - nfet_03v3_nvt 5/0.9 um, tail of 6 common-mode units
+     - 10.5 nA
 
 5. Results on the Schematic
 ===========================
@@ -155,33 +208,46 @@ the schematic, and so are the stretch rows q_top, noise_1k and noise_8k.
 6. Linearity
 ============
 
-The thd testbench finds the 1 kHz and 8 kHz settings and the Q of 5 code as
-the tune testbench does, then drives each setting at its f0 with a
-differential sine of 10, 32, 100 and 320 mV peak. Each transient runs 14
-cycles, and THD (harmonics 2 to 9) and the gain at f0 are read from a DFT of
-the last 4. The level for 1% THD is interpolated in log amplitude and log
-THD between the two amplitudes that bracket 1%, and 320 mV would be printed
-as a lower bound. The 1 dB compression level is the amplitude at which the
-gain at f0 has fallen 1 dB below its value at 10 mV.
+The thd testbench finds the 1 kHz and 8 kHz settings and the Q of 5 code by
+the tune testbench's rules through a short search (``benches/settings.ctl``),
+then drives each setting at its f0 with a differential sine of 10, 32, 100
+and 320 mV peak. Each transient runs 14 cycles, and THD (harmonics 2 to 9)
+and the gain at f0 are read from a DFT of the last 4. The level for 1% THD
+is interpolated in log amplitude and log THD between the two amplitudes that
+bracket 1%, and 320 mV would be printed as a lower bound. The 1 dB
+compression level is the amplitude at which the gain at f0 has fallen 1 dB
+below its value at 10 mV.
 
-At tt the 1% level is 82 mV at the 1 kHz setting and 91 mV at the 8 kHz
-setting, against a limit of 10 mV, and it is lowest at -40 C (69 and 77 mV).
-The gain at f0 is 1 dB down at about 29 and 31 mV, because the input pair
-compresses long before the resonator's harmonics reach 1%. The tables of
-section 5 give every corner. These figures are from the sign-off run that
-section 5 names.
+The figures of sections 6 to 9 are from signoff run signoff/bandpass.toml
+on a working tree after commit 7721ca2, schematic. In that run the thd,
+noise and supply benches still repeated the tune search. The short search
+finds the same settings and the same idd_8k at all five corners
+(``signoff sim signoff/bandpass.toml supply --schematic`` at each corner on
+the same tree), so the figures stand for the benches as they are.
+
+At tt the 1% level is 83 mV at the 1 kHz setting and 91 mV at the 8 kHz
+setting, against a limit of 10 mV, and it is lowest at -40 C (63 and 71 mV,
+against 69 and 77 mV before the change). The gain at f0 is 1 dB down at
+about 31 and 33 mV, because the input pair compresses long before the
+resonator's harmonics reach 1%. The tables of section 5 give every corner.
 
 7. Matching
 ===========
 
 The match testbench runs once for each of 30 mismatch samples at tt. It
 reads f0 at the 1 kHz and 8 kHz codes that the tune testbench chose at tt
-(f0 codes 1 and 18, Q code 12, written into ``benches/match.ctl``), and
+(f0 codes 2 and 18, Q code 12, written into ``benches/match.ctl``), and
 requires the phase of node A's response to fall through f0 at Q code 15 at
 every f0 code from 1 to 31. Each code's test is one AC sweep of 20 points a
 decade, from which the peak and its two neighbours give f0 and the signed
 damping of the resonance. A sample prints ``stable = 1`` only when the
-damping is positive at all 31 codes.
+damping is positive at all 31 codes. The bias of the outputs is checked in
+an operating point at the 1 kHz setting, because at f0 code 0 every tail is
+off and the lines float on leakage.
+
+With the change the 1 kHz setting at tt moved from f0 code 1 to code 2,
+where f0 is 997 Hz. There the loop tails hold 10 main units each, twice the
+gate area of the 10 units of 1/2 um at the former code 1.
 
 Sigma of f0 has a common term, the error of the reference and its gate-line
 diode, which moves every tail together, and an independent term from the two
@@ -192,33 +258,73 @@ mean of the unit current with the kit's mismatch models at tt. It gave 4.5%
 on the sizes of commit 1b4d13b, where the reference's PMOS mirror was 19/4 um,
 and 3.0% with the mirror at 38/8 um. The mismatch between the mirror and its
 copy to the gate line dominated, because the pfet_01v8_lvt mismatch
-coefficient is twice the nfet's.
+coefficient is twice the nfet's. The changed design keeps that mirror, and
+the testbench gives 3.0% again, with a mean unit current of 0.312 nA
+(``make bias`` on a working tree after commit 7721ca2).
 
-Over the 30 samples sigma over mean of f0 is 4.1% at the 1 kHz code and 2.3%
-at the 8 kHz code, against a limit of 5%. Every sample is stable at every
-code. The least damping over all samples is 0.028 (Q near 36, at f0 code 2),
-against about 0.077 without mismatch. Note that a sigma from 30 samples is
-uncertain by about 13%, so the common term of the bias testbench and the
-total at the 8 kHz code, which were drawn from different samples, cannot be
-subtracted reliably.
+Over the 30 samples sigma over mean of f0 is 3.4% at the 1 kHz code and 2.6%
+at the 8 kHz code, against a limit of 5%. Before the change it was 4.1% at
+f0 code 1 and 2.3% at code 18. Note that a sigma from 30 samples is
+uncertain by about 13%, so the rise at the 8 kHz code is within the spread,
+and the common term of the bias testbench and the total at the 8 kHz code,
+which were drawn from different samples, cannot be subtracted reliably.
+
+Every sample is stable at every code. The least damping of a sample has a
+mean of 0.079 and a sigma of 0.0156 over the 30 samples, and the least of
+all is 0.046 (sample 29, f0 code 2), against 0.028 before the change. The
+least damped code lies between f0 codes 1 and 16 and differs from sample to
+sample. Without mismatch the damping at Q code 15 is about 0.092 at tt (Q of
+10.8 at f0 code 1 in the ringdown bench). Note that the match bench runs at
+tt only. At hot Q at Q code 15 rises toward the low f0 codes, to 16.4 at f0
+code 1 against 12.8 at code 31, so the damping without mismatch is least
+there, at 0.061.
+
+The stability margin and f0_sigma over 300 mismatch samples at tt, with the
+least damping of all samples and its code, come from
+``signoff sim signoff/bandpass.toml match --schematic --samples 300``.
+On the changed design (a working tree after commit 7721ca2) every one of the
+300 samples is stable at every f0 code. The least damping of a sample has a
+mean of 0.0838 and a sigma of 0.0167, so the loop lies 5.0 sigma from
+oscillation, against 3.1 sigma before the change (mean 0.059, sigma 0.019).
+The least of all samples is 0.028 (sample 208, f0 code 1). The least damped
+code is f0 code 4 in 89 samples, 2 in 84, 8 in 60, 1 in 37 and 16 in 30.
+Over the same samples sigma over mean of f0 is 3.5% at the 1 kHz setting and
+2.9% at the 8 kHz setting.
+
+The plan aims at 4.5 sigma. The first trial of the changed design, with
+only the loss tail's least weight stacked, gave 3.8 sigma over the same 300
+samples (mean 0.0754, sigma 0.0199), with f0 codes 1 and 2 least damped in
+192 of them. Stacking the loss tail's weights of f0 bits 0 and 1 and the
+product tail's of f0 bit 0 cost 18 more units of 2/2 um and 45 of 1/1 um, and reached the aim.
+Stacking the product tail's f0 bit 1 as well would leave f0 code 4 as the
+least damped code, so it was left out.
 
 8. Noise and Dynamic Range
 ==========================
 
-The noise testbench finds the settings as the tune testbench does, reads the
--3 dB band of the differential gain H, runs a noise analysis of ``outp`` -
-``outn`` over that band and integrates the output noise density over |H|^2.
-At tt the input-referred noise is 83 uV rms at both settings, and 69 to
-91 uV over the corners, against the stretch limit of 300 uV. The nfet pairs
-at node A and the loop pairs carry most of it. The kit's nfet_01v8_lvt model
-gives about 2.2 times the 2qI shot-noise power at these currents, and the
-PMOS load units about 0.55 times.
+The noise testbench finds the settings by the tune testbench's rules through
+the same short search, reads the -3 dB band of the differential gain H, runs
+a noise analysis of ``outp`` - ``outn`` over that band and integrates the
+output noise density over the squared magnitude of H. At tt the
+input-referred noise is 125 uV rms at the 1 kHz setting and 124 uV rms at the
+8 kHz setting, and 99 to 134 uV over the corners, against the stretch limit
+of 300 uV. Before the change it was 83 uV at tt and 69 to 91 uV over the
+corners. The rise by a factor of 1.5 follows the node capacitance, which fell
+from 9.1 to 4.13 pF (sqrt(9.1/4.13) = 1.48), and the stretch rows keep a
+margin of 2.2 times. The nfet pairs at node A and the loop pairs carry most
+of the noise. At the currents before the change the kit's nfet_01v8_lvt model
+gave about 2.2 times the 2qI shot-noise power, and the PMOS load units about
+0.55 times.
 
 The dynamic range is the 1% THD level as an rms sine over the integrated
 noise, DR = 20 log10(level / (sqrt(2) vin)). The figure of merit at the 8 kHz
 setting is FOM = P / (N f0 DR), with P the supply power (idd_8k times vdd),
-N = 2 and DR as a power ratio. At tt DR is 56.8 dB at the 1 kHz setting and
-57.9 dB at the 8 kHz setting, and FOM is 0.058 fJ. Section 5 gives every
+N = 2 and DR as a power ratio. At tt DR is 53.4 dB at the 1 kHz setting and
+54.3 dB at the 8 kHz setting, 3.4 and 3.6 dB below the figures before the
+change (56.8 and 57.9 dB), because the noise rose and the 1% level did not.
+The plan's section 5.2 expected about 2.6 dB. The supply power at tt fell
+by a factor of 1.8, from 576 to 322 nW, while DR fell by a factor of 2.3 as
+a power ratio, so FOM rose from 0.058 to 0.074 fJ. Section 5 gives every
 corner.
 
 9. Common-Mode Loops
@@ -234,16 +340,37 @@ a shunt current source beside it. Two AC runs give the voltage and current
 return ratios, which combine into the loop gain T by Middlebrook's double
 injection. Injection by voltage alone reads wrong here, because the loads'
 gate capacitance outweighs the capacitance on the amplifier's output. The
-margin is 180 degrees plus the phase of T where |T| falls through 1.
+margin is 180 degrees plus the phase of T where the magnitude of T falls
+through 1.
 
 The bench runs f0 codes 1 and 31 at Q codes 15 and 0, because the margin is
 least at Q code 0, where the negative pair is off and the amplifier runs
-unbalanced. The least margin is 67.3 degrees at ff (node A, f0 code 31, Q
-code 0, crossover near 170 kHz), and 70.5 degrees at tt. A sign-off run
-with the first amplifier sizes (3 units in each half of the amplifier's
-tail, a diode of 4 units on node A and 6 grounded MIM units a line, on
-commit 1b4d13b with the reference mirror already at 38/8 um) gave 40.2 to
-48.2 degrees from the same bench, and the row failed at every corner.
+unbalanced. The least margin is 70.3 degrees at ff (node A, f0 code 31, Q
+code 0, crossover near 107 kHz), and 72.9 degrees at tt. Before the change
+it was 67.3 degrees at ff and 70.5 degrees at tt, so the row gained 3.0
+degrees at its worst corner. The change kept the ratio of each amplifier's
+diode to its loads and the ratio of the amplifier's tail to the loop tails,
+and each line carries 0.92 pF of grounded MIM. A sign-off run with the first
+amplifier sizes (3 units in each half of the amplifier's tail, a diode of 4
+units on node A and 6 grounded MIM units a line, on commit 1b4d13b with the
+reference mirror already at 38/8 um) gave 40.2 to 48.2 degrees from the same
+bench, and the row failed at every corner.
+
+An off PMOS load leaks into its line, and at ff and 85 C the leakage must
+stay below the least line current, at f0 code 1, or the lines rise to vdd
+(case R7 of the design review table). The changed design carries less
+current a line at the same load W/L, so the leakage takes a larger share of
+the line current than before. The line common mode and the least load VSD
+at f0 code 1, ff and 85 C are read by the lines testbench at the crossing
+of ff, 85 C, 0.95 V and low passives (``make crossings`` on a working tree
+after commit 7721ca2, doc/crossings.rst). There the common mode of node A's
+lines sits 18.0 mV above vcm at f0 code 1 and Q code 0, against 19.5 mV
+before the change, and the least load VSD is 320 mV against 373 mV, so the
+lines stay held and the loads keep 53 mV less headroom. At that crossing
+the ringdown growth at Q code 15 is 0.483 against the limit of 0.5 (0.293
+before the change), because Q at Q code 15 rises to 16.9 there (14.5
+before), more with temperature than before the change. The crossing is
+outside the sign-off corners, and its margin is the thinnest of the study.
 
 10. Checks Against Hand Results
 ===============================
@@ -419,48 +546,75 @@ figure comes from, beside the plan's budget for the region.
      - Derivation
      - Tiles and run
    * - capacitor arrays of A and B
-     - 26583 um2
+     - 11264 um2
      - 14000 um2
-     - 82 units of 8 by 8 um on node A and 76 on node B, at 168.3 um2 a
-       unit (13796 um2 over the tile's 82 units)
-     - ``cap_node_a``, make area on commit dfe6143
+     - 12 units of 15 by 15 um on each node (8 floating, 4 grounded), at
+       469.3 um2 a unit (5632 um2 over the tile's 12 units)
+     - ``cap_node``, make area on commit COMMIT
    * - tail arrays, gate-line diodes and switches
-     - 20561 um2
+     - 10317 um2
      - 9000 um2
-     - 1116 common-mode tail units at 7.63 um2 a unit (2129 um2 over 279
-       units), and 1611 other units of 1/2 um (two loop tails, loss, input
-       and negative pair's tails, gate-line diodes, follower tails) at
-       7.48 um2 a unit (2318 um2 over 310 units)
-     - ``arr_cm_tail``, ``arr_loop_tail``, make area on commit dfe6143
+     - 515 units of 2/2 um (two loop tails, loss and input tails, main
+       gate-line diode) at 10.60 um2 a unit (1642 um2 over 155 units), 139
+       units of 1/1 um on the common-mode line (common-mode and follower
+       tails, their diode) at 11.06 um2 a unit (343 um2 over 31 units), and
+       675 units of 1/1 um on the negative pair's line (product tail and its
+       diode) at 4.92 um2 a unit (1250 um2 over 254 units)
+     - ``arr_loop_tail``, ``arr_cm_tail``, ``arr_negative_tail``, make area
+       on commit COMMIT
    * - reference and its resistors
-     - 8765 um2
+     - 5835 um2
      - 5000 um2
-     - 2605 um2 of gate at 34.5% gate density (7560 um2), and R1 and R2 of
-       399.9 and 677.5 um drawn in 22 and 29 segments (438 and 767 um2)
-     - ``dev_plvt_large``, res_xhigh_po_0p35 drawn, make area on commit
-       dfe6143
+     - 1294 um2 of PMOS gate at 40.9% (3168 um2), 503 um2 of NMOS gate at
+       39.9% (1260 um2), and R1 and R2 of 479.4 and 812.2 um drawn in 24 and
+       31 segments (513 and 894 um2)
+     - ``mid_plvt_2to4``, ``mid_nlvt_1to8``, res_xhigh_po_0p35 drawn, make
+       area on commit COMMIT
    * - pairs, loads, common-mode amplifiers and followers
-     - 3933 um2
+     - 4753 um2
      - 5000 um2
-     - 553 um2 of NMOS gate at 25.4% (2177 um2), and 205 um2 of PMOS load
-       and amplifier diode gate at 11.7% (1756 um2)
-     - ``pair_plvt_large``, ``mid_plvt_2to3``, make area on commit dfe6143
+     - loads and amplifier diode of A, 141 um2 of gate at 11.9% (1189 um2),
+       of B, 64 um2 at 4.6% (1387 um2), and 553 um2 of NMOS pair gate at
+       25.4% (2177 um2)
+     - ``mid_plvt_load_a``, ``mid_plvt_load_b``, ``pair_plvt_large``, make
+       area on commit COMMIT
    * - guard rings, wiring and spacing
-     - 17354 um2
+     - 9329 um2
      - 9500 um2
-     - 29% of the 59842 um2 of the four regions above
-     - no tile, make area on commit dfe6143
+     - 29% of the 32168 um2 of the four regions above
+     - no tile, make area on commit COMMIT
    * - total
-     - 77196 um2
+     - 41497 um2
      - 42500 um2
      -
      -
 
-The budget is over. Its total of 77196 um2 is 34696 um2 above the target of
-42500 um2 and 27196 um2 above the limit of 50000 um2. The capacitor arrays
-and the tail arrays take 47144 um2 between them, against the 23000 um2 that
-the plan gives them, and the common-mode tails alone take 8515 um2. The
-target does not change. The design change of the plan's levers closes the
-gap in a later step, before the block is drawn. Drawn at the 57% plate
-density of the 20 um tile ``cap_dense_20u``, the same plate area would take
-17612 um2 instead of 26583 um2.
+The total of 41497 um2 is 1003 um2 below the target of 42500 um2. The
+schematic before the design change took 77196 um2 on the tiles of its own
+units (make area on commit dfe6143): 26583 um2 of capacitor arrays, 20561
+um2 of tails, 8765 um2 of reference and 3933 um2 of pairs and loads, with
+17354 um2 of rings and wiring. The change used every lever of the plan's
+section 5.2. The dense arrays and capacitor tiles come first. The node
+capacitance fell from 9.1 to 4.15 pF with the same unit counts, by a larger
+gate-line diode and a unit of twice the width (W = 2 um, L = 2 um), which
+halved the count of every main-line array. The common-mode and follower
+tails moved to a gate line of their own with short units that each carry
+4.5 main units, which took them from 8515 to 1538 um2. The product tail
+kept its 465 units of current, on 1/1 um units. The weights that set the
+stability margin over mismatch at the lowest f0 codes (section 7) are drawn
+as stacked units of four times the gate area: f0 bits 0 and 1 of the loss
+tail (18 units more) and f0 bit 0 of the product tail (45 units more).
+
+The budget has these known gaps, each of which makes it low. The loss and
+input tails and the main diode are costed at the loop tail's unit area,
+while arrays of their own sizes drew at 12.0 and 17.9 um2 a unit (about
+470 um2 more). The product tile ``arr_negative_tail`` holds 7 weights with
+one switch each, because the generator draws at most 8 outputs, while the
+block's product tail has 20 cells behind two switches each (a trial with a
+1-unit weight was 10% less dense). The follower tails and the common-mode
+diode are costed at the common-mode tile's density. The pairs are costed at
+the density of a PMOS pair tile with its tail, ``pair_plvt_large``. The
+rings and wiring are the plan's proportion, not a placement. Together the
+known gaps could exceed the 1003 um2 left below the target. Drawn at the
+57% plate density of the 20 um tile ``cap_dense_20u``, the plate area would
+take 9405 um2 instead of 11264 um2.

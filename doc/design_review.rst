@@ -311,11 +311,13 @@ shortest simulation that would show it once the block exists.
 6. Review of the Layout Plan
 ============================
 
-The five findings below were raised against the plan's block layout (its
-section 5) before the layout work of step 4 began. Step 4 follows the order
-of the plan's section 5.6. Its first part (tiles and budget, with the dense
-arrays and the merged extraction of the tail tiles) covers L1, L4 and L5 in
-part, and the rest waits for the block layout.
+The findings L1 to L5 below were raised against the plan's block layout
+(its section 5) before the layout work of step 4 began, and L6 was raised by
+the area budget of the first part. Step 4 follows the order of the plan's
+section 5.6. Its first part (tiles and budget, with the dense arrays and the
+merged extraction of the tail tiles) and its second part (the design change
+that fits the budget, signed off again on the schematic) cover L4 and L6,
+and L1, L2 and L5 in part. The rest waits for the block layout.
 
 .. list-table::
    :header-rows: 1
@@ -355,7 +357,11 @@ part, and the rest waits for the block layout.
        and the CI time on two cores. In the first part the tiles' counts
        are still written into the sweep list, and each primitive fault's
        build makes the merged netlist again, which the faults check of
-       ``signoff run signoff/primitives.toml`` needs.
+       ``signoff run signoff/primitives.toml`` needs. In the second part the
+       two loop tails became the cells ``bp_tail_loop1`` and
+       ``bp_tail_loop2`` with rows of their own in the sizes file, and
+       loop_mirror_halved is a patch of the sizes file alone, caught on the
+       schematic with f0 at code 31 at 6.84 kHz at ss.
    * - L3
      - Sign-off refuses a command bench that never reads $SIGNOFF_NETLIST,
        and no locked pending row covers a rings row before the top cell
@@ -376,9 +382,11 @@ part, and the rest waits for the block layout.
        the change.
      - Step 4, first part: ``make area`` gives the budget from drawn tiles,
        77196 um2 against the target of 42500 um2 (band-pass datasheet,
-       section 12), so the design change is needed. The change, its
-       300-sample match run, and f0_sigma_1k and stable_mc in CI follow in
-       step 4 before the block layout.
+       section 12), so the design change is needed. Second part: the unit
+       counts of the loop, loss and input tails stayed, and f0_sigma_1k is
+       3.4% at the 1 kHz setting over 30 samples in CI. The 300-sample match
+       run gives the least damping at Q code 15 as S300 (band-pass
+       datasheet, section 7).
    * - L5
      - The mirror generators draw a diode-connected reference, while the
        gate-line diode sits under its cascode in the reference cell, so an
@@ -392,3 +400,21 @@ part, and the rest waits for the block layout.
        reference device, and the merged extraction joins transistors only.
        Step 4, block layout: LVS of each subcell and the bias testbench on
        the extracted reference and loop tail.
+   * - L6
+     - The schematic of step 3 (2727 tail and diode units of 1/2 um, 158 MIM
+       units of 8 um) needed 77196 um2 on the drawn tiles, two to three times
+       what the area row allows and 34696 um2 over the budget target.
+     - breaks area
+     - The plan's levers of its section 5.2 in order: dense arrays and
+       capacitor tiles, node capacitance from 9.1 to 4.15 pF with the unit
+       counts kept and a larger gate-line diode, W = 2 um units on the main
+       gate line, the common-mode and follower tails on their own gate line
+       of short units, the product tail on 1/1 um units, and a smaller
+       reference NMOS pair. The loss tail's least weight is drawn as stacks
+       of two units, and r at Q code 15 fell from 0.88 to 0.82, to keep the
+       stability margin over mismatch.
+     - ``make area`` gives 40965 um2 against the target of 42500 um2 (band-pass
+       datasheet, section 12). Every row and project row is met on the
+       schematic at the five corners and over 30 samples, and the three
+       band-pass faults are caught (CI on commit COMMIT). The least damping
+       over 300 samples is S300. The stretch row q_top falls to 9.07 at cold.

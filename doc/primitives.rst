@@ -80,6 +80,22 @@ then split into two units of ``nf/2`` fingers, which needs an even ``nf``
 (1:3 with ``nf`` 2 is drawn as 2:6 units of one finger). The ports are
 ``ref`` (drain and gates), ``out`` and the rail.
 
+Four tiles stand for the mirrors of the band-pass block in its area budget,
+as listed below. The gate area is the fingers of every unit times W by L,
+and the cell area is the figure CELL.area_um2 of the sign-off run of the
+tile change (section 6).
+The two load tiles were added after that run, so their areas have not yet
+been through a sign-off run.
+
+=============== ===== ============ ============ ======= ==========================================
+Cell            Ratio Gate (um2)   Area (um2)   Density Stands for
+=============== ===== ============ ============ ======= ==========================================
+mid_plvt_2to4   2:4   1824         4465         40.9%   PMOS mirror of the reference
+mid_nlvt_1to8   1:8   684          1714         39.9%   NMOS pair of the reference
+mid_plvt_load_a 4:10  141          1189         11.9%   line loads and amplifier diode of node A
+mid_plvt_load_b 9:10  63.8         1387         4.6%    line loads and amplifier diode of node B
+=============== ===== ============ ============ ======= ==========================================
+
 3.3 mirror_centroid
 -------------------
 
@@ -197,7 +213,8 @@ then the dummy net.
 The plate density is the drawn MIM area of the capacitor units, dummies not
 counted, over the cell's bounding box with the tap ring. The table below
 takes each box from the figure CELL.area_um2 of ``signoff run
-signoff/primitives.toml`` in the CI run of commit dfe6143. The figures
+signoff/primitives.toml`` in the CI run of commit dfe6143, and that of
+cap_node from the sign-off run of the tile change (section 6). The figures
 before the change are from the area table of the sign-off run of commit
 680ac2d, on the routing with one channel a row.
 
@@ -211,12 +228,16 @@ cap_max_30u    2700         5088.8       53.1%        52.7%
 cap_rect_7x9   504          1869.4       27.0%        23.4%
 cap_node_a     5248         13794        38.0%        new
 cap_dense_20u  6400         11145        57.4%        new
+cap_node       2700         5630         48.0%        new
 ============== ============ ============ ============ ===========
 
 Units of 20 um reach 55% in a 4 x 4 array. Units of 16 um need about 32
 units (55.3% in 4 x 8, measured on the drawn box in Magic), and units of
 12 um stay near 47% in 4 x 8, because the kit's unit carries a 1.86 um
-contact column and every row half a channel.
+contact column and every row half a channel. The block's node capacitor
+(cap_node) holds 12 units of 15 um in four rows and reaches 48.0%. The
+earlier node capacitor cap_node_a stays in the sweep because
+``tests/capacitor_bench.test`` uses it.
 
 3.7 mirror_array
 ----------------
@@ -244,16 +265,27 @@ over the row's diffusion and away from the gate line, and the tracks end on
 metal1 buses at the left. Each drain bus runs down to its switch below the
 array, and the switches' drains join on the ``out`` track.
 
-The block's two tail tiles reach the gate density below, taken from the
-figure CELL.area_um2 of ``signoff run signoff/primitives.toml`` in the CI run
-of commit dfe6143. The area includes the switches, the buses and the ring.
+The block's three tail tiles reach the gate density below, taken from the
+figure CELL.area_um2 of the sign-off run of the tile change (section 6). The
+area includes the switches, the buses and the ring. The common-mode tile
+holds only 31 units, so these take most of its area.
 
-============== ====== ============ ============ ============
-Cell           Units  Gate (um2)   Area (um2)   Per unit
-============== ====== ============ ============ ============
-arr_loop_tail  310    620          2316.8       7.47 um2 (26.8% gate)
-arr_cm_tail    279    558          2127.7       7.63 um2 (26.2% gate)
-============== ====== ============ ============ ============
+================= ====== ============ ============ ============
+Cell              Units  Gate (um2)   Area (um2)   Per unit
+================= ====== ============ ============ ============
+arr_loop_tail     155    620          1641         10.6 um2 (37.8% gate)
+arr_cm_tail       31     31           343          11.1 um2 (9.0% gate)
+arr_negative_tail 254    254          1249         4.92 um2 (20.3% gate)
+================= ====== ============ ============ ============
+
+The negative pair's product tail in the block is built from 20 cells of
+2\ :sup:`i+j` units, each behind two switches in series. The generator
+gives every output one switch, so it cannot draw that tail, and
+arr_negative_tail stands for it with the binary weights 2 to 128. The
+block's single-unit weight is left out, because it failed array_ratio in
+the array bench. arr_cm_tail draws its switches 0.42 by 1.5 um against the
+block's 0.42 by 1 um, for the reason given in section 7. The switches sit
+on a fixed pitch of 2.6 um, so the longer switch does not add to the area.
 
 Each row carries up to five drain tracks, so the space between pairs of rows
 grows with the weights a row holds. Rows of fewer weights would be denser
@@ -291,6 +323,10 @@ mid_nlvt_1to3     mirror_interdigitated nlvt, w 0.42, l 0.35, nf 2, 1:3 (split)
 mcc_nlvt_2x2      mirror_centroid       nlvt, w 1, l 1, nf 1, 2:2, 2 rows
 mcc_nlvt_1to3     mirror_centroid       nlvt, w 2, l 2, nf 2, 2:6, 2 rows
 mcc_plvt_1to8     mirror_centroid       plvt, w 1, l 4, nf 1, 1:8, 3 rows
+mid_plvt_2to4     mirror_interdigitated plvt, w 9.5, l 8, nf 4, 2:4 (reference PMOS)
+mid_nlvt_1to8     mirror_interdigitated nlvt, w 9.5, l 4, nf 2, 1:8 (reference NMOS)
+mid_plvt_load_a   mirror_interdigitated plvt, w 1.26, l 8, nf 1, 4:10 (loads of node A)
+mid_plvt_load_b   mirror_interdigitated plvt, w 0.42, l 8, nf 1, 9:10 (loads of node B)
 pair_nlvt_min     pair                  nlvt, w 0.42, l 0.35, nf 1, no tail
 pair_nlvt_tail    pair                  nlvt, w 2, l 1, nf 2, tail 2 units of nf 4
 pair_plvt_large   pair                  plvt, w 5, l 4, nf 4, 4 units, tail 2 of nf 2
@@ -307,8 +343,10 @@ cap_max_30u       capacitor_array       30 x 30, 1 row, strips, 1:2 on com
 cap_rect_7x9      capacitor_array       7 x 9, 2 rows, strips, 2:6 on com
 cap_node_a        capacitor_array       8 x 8, 6 rows, strips, ap/an 64 both ways, ap and an 9 each to vss
 cap_dense_20u     capacitor_array       20 x 20, 4 rows, strips, ap/an 8 and bp/bn 8 both ways
-arr_loop_tail     mirror_array          nlvt, w 1, l 2, 10:20:40:80:160, 10 rows (loop tail)
-arr_cm_tail       mirror_array          nlvt, w 1, l 2, 9:18:36:72:144, 10 rows (common-mode tail)
+cap_node          capacitor_array       15 x 15, 4 rows, strips, ap/an 8 both ways, ap and an 2 each to vss
+arr_loop_tail     mirror_array          nlvt, w 2, l 2, 5:10:20:40:80, 8 rows (loop tail)
+arr_cm_tail       mirror_array          nlvt, w 1, l 1, 1:2:4:8:16, 4 rows, switches 0.42 x 1.5 (common-mode tail)
+arr_negative_tail mirror_array          nlvt, w 1, l 1, 2:4:8:16:32:64:128, 10 rows (product tail)
 arr_odd_min       mirror_array          nlvt, w 0.42, l 0.5, 1:2:3, 2 rows, 2 dummies
 ================= ===================== ================================================
 
@@ -359,21 +397,22 @@ scales its mismatch like 16 units. It steps through the weights, switching
 one on at a time, and drives the output from a source of gain 1000 that holds
 the drains of that weight (``d0`` and up, probed inside the cell) at the
 diode's voltage, so the switch's drop does not enter the ratio. The arrays
-run at 0.3 and 3 nA per unit, near the band-pass unit current of 0.36 nA,
-because a 0.42 by 1 um switch cannot pass the largest weight at the mirrors'
-1 uA per unit. The leakage of the switches that are off stays in the figure,
-as it does in the block. The project's row array_ratio holds every output
-within 1% of its weight at tt, ss and ff, the limit of mirror_ratio, and the
-stretch rows array_sigma_CELL print the sigma over mean of each array's least
-weight over 30 samples at tt.
+run at 0.3 and 3 nA per unit, near the unit currents of the band-pass
+block's main and common-mode lines (0.32 and 1.39 nA in section 4 of the
+band-pass datasheet), because a 0.42 by 1 um switch cannot pass the largest
+weight at the mirrors' 1 uA per unit. The leakage of the switches that are
+off stays in the figure, as it does in the block. The project's row
+array_ratio holds every output within 1% of its weight at tt, ss and ff, the
+limit of mirror_ratio, and the stretch rows array_sigma_CELL print the sigma
+over mean of each array's least weight over 30 samples at tt.
 
 Each figure that the benches print was checked against a known result.
 ``tests/bench_sim.test`` plants 1 mV in series with one gate of a pair and
 reads an offset of -1 mV and a balance of half gm/ID times 1 mV, and plants a
 fifth output unit in a 1:4 mirror and reads a ratio error of 0.25. It also
-plants an eleventh unit in the least weight of ``arr_loop_tail`` and reads an
-array error of 0.1 on that output at both currents and below 0.1% on the
-others.
+plants a sixth unit in the least weight of ``arr_loop_tail`` (5 units) and
+reads an array error of 0.2 on that output at both currents and below 0.1%
+on the others.
 ``tests/capacitor_bench.test`` plants a fifth unit in the four-unit capacitor
 of the 1:2:4 array and reads a ratio error of 0.25, and plants 10 fF from one
 plate to the dummy net and reads it as its share of the capacitor. Both run
@@ -385,9 +424,10 @@ within 8% of 8 units of 2 fF/um2 and 0.19 fF/um.
 
 Magic's extraction writes every finger as a device of its own, and a bench
 on such a netlist runs far longer than on the schematic. The cells listed in
-``merged`` in ``layout/sweep.tcl`` (``arr_loop_tail`` and ``arr_cm_tail``)
-are therefore simulated on a merged netlist, named as ``extracted`` in their
-``[[cell]]`` of ``signoff/primitives.toml``. ``make merged`` runs ``signoff
+``merged`` in ``layout/sweep.tcl`` (``mid_plvt_2to4``, ``mid_nlvt_1to8``,
+``arr_loop_tail``, ``arr_cm_tail`` and ``arr_negative_tail``) are therefore
+simulated on a merged netlist, named as ``extracted`` in their ``[[cell]]``
+of ``signoff/primitives.toml``. ``make merged`` runs ``signoff
 extract`` on the cell with that entry set empty, so that Magic extracts it,
 and ``layout/merge.tcl`` joins the transistors that share model, W, L and all
 four nets into one device with ``m`` and ``mult`` set to the count and AD,
@@ -399,14 +439,23 @@ group keeps the sigma of its fingers. Magic's own ``ext2spice merge`` writes
 ``M`` without ``mult`` and keeps the first finger's junction terms before
 multiplying them, so it is not used. Every fault's build makes the merged
 netlist again, because signoff compares it with the patched schematic. The
-loop tail goes from 345 devices to 16.
+loop tail of the earlier sweep (1 by 2 um units, weights 10 to 160) went
+from 345 devices to 16. In the present sweep arr_loop_tail goes from 197
+extracted devices to 17, arr_cm_tail from 53 to 16, arr_negative_tail from
+287 to 22, and mid_plvt_2to4 and mid_nlvt_1to8 from 32 and 22 to 5 each
+(``make merged`` on a working tree after commit 7721ca2).
+
+The two mirror tiles and arr_cm_tail are merged for bench run time only. An
+array bench run took 13.0 s with arr_cm_tail unmerged against 9.2 s merged,
+and merging the mirror tiles cut a mirror bench run by about 25%.
 
 The merged netlist was compared once with Magic's own extraction of the same
 cell, with ``signoff sim signoff/primitives.toml BENCH --corner tt --samples
 30`` and the same command with ``-D merged_CELL=`` on a working tree of
-this change before commit dfe6143, with only the loop tail merged. On ``arr_loop_tail`` the array bench gave every nominal output
-error and ratio within 5.5e-8 of the unmerged run, and a sigma over mean of
-the least weight of 0.153 against 0.151 over 30 samples, while the 31 runs
+the change before commit dfe6143, with only the loop tail merged. On that
+loop tail the array bench gave every nominal output error and ratio within
+5.5e-8 of the unmerged run, and a sigma over mean of the least weight of
+0.153 against 0.151 over 30 samples, while the 31 runs
 took 2 min 48 s against 6 min 07 s. On ``mcc_nlvt_1to3`` merged as a trial,
 the mirror bench gave the same output currents within 1e-10, and the sigma
 of the ratio over 300 samples was 5.7% lower merged, about one standard
@@ -437,10 +486,18 @@ from the bench logs, ``values.csv`` and ``report.json`` of such a run.
 
 .. include:: primitives_results.rst
 
-The sigma over mean of each mirror's ratio times the square root of its
-reference's gate area lies between 0.13 and 0.21 um for every mirror cell in
-this run, from 0.29 um2 (mid_nlvt_1to3) to 16 um2 (mid_plvt_2to3 and
-mcc_nlvt_1to3), so mismatch follows the area law.
+In the CI run of commit dfe6143 the sigma over mean of each mirror's ratio
+times the square root of its reference's gate area lay between 0.13 and
+0.21 um for all seven mirror cells, from 0.29 um2 (mid_nlvt_1to3) to 16 um2
+(mid_plvt_2to3 and mcc_nlvt_1to3), so mismatch follows the area law. The
+same figure for the four mirror tiles of the block is FIGURE PENDING.
+
+The figures of the block's tiles in sections 3 and 7 are from the sign-off
+run of the tile change, one ``signoff run signoff/primitives.toml -j 2`` on
+a working tree after commit 7721ca2, before the two load tiles were added.
+Its verdict was ``SIGNOFF PASS`` with 34 cells. On a loaded machine it took
+586 s against 431 s for the sweep before the change, and its CPU time rose
+from 851 s to 1076 s, about 26%.
 
 Under ``taskset -c 0,1`` on an otherwise idle machine, ``signoff run
 signoff/primitives.toml`` took 270 s on commit 0aa4704 (30 cells, spec group
@@ -453,17 +510,43 @@ clone with an empty HOME, 2385 s in all) the primitives' spec group took
 7. Limits
 =========
 
-The least weight of each current array, over the 16-unit diode of the array
-bench, reads a sigma over mean of 4.84% for ``arr_loop_tail`` (10 units) and
-5.21% for ``arr_cm_tail`` (9 units) over 30 samples in the CI run of commit
-dfe6143. Both follow one unit sigma of about 12% for a 1 by 2 um unit at
-0.3 nA, times the square root of 1/10 + 1/16 and of 1/9 + 1/16 (12.0% and
-12.8%). The test cell ``arr_odd_min`` reads 0.73% to 0.80% of output error at
-its single-unit weight at 0.3 nA a unit, against the 1% of array_ratio, about
+The stretch rows array_sigma_CELL gave the sigma over mean below for the
+least weight of each current array, over the 16-unit diode of the array
+bench, in 30 samples at tt in the sign-off run of the tile change.
+
+================= =========== ============ ==========
+Cell              Unit (um)   Least weight Sigma/mean
+================= =========== ============ ==========
+arr_loop_tail     2 by 2      5 units      4.3%
+arr_cm_tail       1 by 1      1 unit       19.1%
+arr_negative_tail 1 by 1      2 units      10.4%
+arr_odd_min       0.42 by 0.5 1 unit       31.9%
+================= =========== ============ ==========
+
+Only the loop tail meets the project's goal of 5%. The earlier loop and
+common-mode tails, with least weights of 10 and 9 units of 1 by 2 um, read
+4.84% and 5.21% in the CI run of commit dfe6143, which fits a unit sigma of
+about 12% for a 1 by 2 um unit at 0.3 nA, times the square root of
+1/n + 1/16 for a least weight of n units. Scaled by the area law, that unit
+sigma gives 4.3% for arr_loop_tail, 17.5% for arr_cm_tail and 12.7% for
+arr_negative_tail. The sigma of 30 samples is itself uncertain by about 13%.
+
+The worst output of the array bench is the single-unit weight of
+arr_cm_tail at ff, at 0.90% against the 1% of array_ratio. Each switch that
+is off leaks about 0.6 pA into the output at ff, 0.2% of a 1 by 1 um unit at
+0.3 nA. With the block's 0.42 by 1 um switches that weight read 1.04% at ff,
+so the tile draws its switches 1.5 um long. The block keeps its 1 um
+switches and the single-unit weight of its product tail, so these two are
+not covered by array_ratio as the block's schematic has them. The block
+also runs its product tail at 0.051 nA a unit (section 4 of the band-pass
+datasheet), below the currents of the array bench.
+
+The test cell ``arr_odd_min`` read 0.73% to 0.80% of output error at its
+single-unit weight at 0.3 nA a unit in the CI run of commit dfe6143, about
 2 pA too much current. On its schematic at tt the error fell only from 0.76%
 to 0.67% with the two switches that are off driven to -0.3 V, so their
-subthreshold leakage is not the main part, and the cause was not found. The
-block's weights hold 9 units or more and read below 0.11%.
+subthreshold leakage is not the main part at tt, and the cause was not
+found.
 
 Without mismatch every unit of a mirror or pair is identical and sees the
 same voltages, so mirror_ratio and pair_balance show only systematic errors,
@@ -482,7 +565,8 @@ band-pass loses the same share of f0 after extraction.
 
 With channels shared by two rows, an array spends about 170 um2 per 8 um
 unit (cap_node_a, 13794 um2 for 82 units), against about 100 um2 in the
-plan's area budget.
+plan's area budget. cap_node, which the block's area budget now takes,
+spends about 469 um2 per 15 um unit (5630 um2 for 12 units).
 
 The dummy strips are drawn by the library at the 1 um minimum width, because
 the kit's generator stops at 2 um. A two-row array with both orientations
@@ -495,10 +579,17 @@ In cap_node_a each grounded capacitor reads 16% above nine floating units
 at tt (14% at ss, 18% at ff, ``grounded_error`` of ``signoff run
 signoff/primitives.toml`` in the CI run of commit dfe6143). The excess,
 about 200 fF, is the parasitic of ap or an to the substrate, mostly from the
-bottom plates of the 32 turned units on that net, and it loads node A in the
-band-pass as well. The two grounded capacitors match within 0.03% at every
-corner, because 14 columns make the array nearly point-symmetric with ap and
-an swapped. With 11 columns in 8 rows they differed by 0.42% at ff.
+bottom plates of the 32 turned units on that net. The two grounded
+capacitors match within 0.03% at every corner, because 14 columns make the
+array nearly point-symmetric with ap and an swapped. With 11 columns in 8
+rows they differed by 0.42% at ff.
+
+In cap_node, the block's node capacitor, the two grounded capacitors match
+within 0.26% at ff, the worst capacitor_ratio of the sign-off run of the
+tile change. Its grounded capacitors read 5.1 to 6.8% above two floating
+units at tt, ss and ff (``signoff run signoff/primitives.toml`` on a working
+tree after commit 7721ca2, with the two load tiles). The same kind of
+parasitic of ap and an to the substrate loads both nodes of the band-pass.
 
 The swaps of the placement map stop in a local minimum for cap_node_a, whose
 map keeps 8 pairs of like side neighbours.

@@ -272,13 +272,51 @@ tighten it to 1e-6.
 ``sizing/bandpass.tcl`` writes ``sizing/bandpass.sizes`` (``make sizes``).
 It takes the loop tail current at f0 code 31 from the target f0 of 13.4 kHz,
 the node capacitance and the tt table's gm/ID of a 16/4 um loop device at
-that current, found in a few fixed-point steps. The tail arrays and their
-gate-line diodes are then counted in copies of one 1/2 um unit, because the
-threshold moves with the total width across the model bins, as section 8
-describes. A 1/2 um unit and a 57-unit diode carry the same current to 1%,
-while a 3.3/4 um device under a 19/4 um diode carried 26% less than the
-width ratio. R is set from UT ln(K)/R times 1.147, the ratio that the
-reference gave on the schematic at tt (doc/bandpass.rst, section 6).
+that current, found in a few fixed-point steps. The node capacitance of
+4.15 pF is worked out from the kit's area and perimeter coefficients for 8
+floating MIM units of 15 by 15 um and 2 grounded units on each line. The
+loop tail then carries 47.9 nA at code 31, or 1.545 nA a code, which is 5
+units of 0.309 nA.
+
+The tail arrays and their gate-line diodes are counted in copies of one unit
+device for each gate line, because the threshold moves with the total width
+across the model bins, as section 8 describes. The units are listed below.
+Before the change every line used one unit of 1/2 um, and a 1/2 um unit and
+a 57-unit diode carried the same current to 1%, while a 3.3/4 um device
+under a 19/4 um diode carried 26% less than the width ratio.
+
+=========== ====== ========================== =================
+Gate line   Unit   Tails                      Diode
+=========== ====== ========================== =================
+main        2/2 um loop, loss and input pairs 54 units, Iref
+negative    1/1 um negative pair, 465 units   165 units, Iref/2
+common mode 1/1 um amplifiers and followers   3 units, Iref/4
+=========== ====== ========================== =================
+
+A common-mode unit carries 4.5 main units. Its line is fed by a quarter of
+Iref, so its diode takes 3 units at the design point's Iref of 18 nA. The
+main diode is then rounded to 18 units for each common-mode unit, 54 units,
+so that the common-mode diode holds whole units, and Iref becomes the main
+diode's current, 16.7 nA. The negative pair's line is fed by half of Iref,
+and its units carry 0.82/15 of the loss tail's least weight, so its diode
+takes 165 units. The line currents of the two nodes with Gx at 0.75 Gl set
+the common-mode amplifiers' diodes, 4 units of 1.26/8 um on node A against
+5 load units and 9 units of 0.42/8 um on node B against 5. The loss tail's
+least weight is written as 6 units MT0 over 6 units MU0, each pair in series.
+
+R1 is set from UT ln(K)/R times 1.098, the ratio that the reference gave on
+the schematic at tt with its earlier 19/4 um NMOS devices, and comes out at
+479.4 um (3.54 MOhm). With the 9.5/4 um devices the reference carries
+17.0 nA at tt, 2% above the script's 16.7 nA, and f0 at code 31 is
+13.64 kHz at tt (signoff run signoff/bandpass.toml on a working tree after
+commit 7721ca2, schematic), against the target of 13.4 kHz and inside the
+window of 12.8 to 14.0 kHz. R2 (812.2 um) is set for a drop of 0.2 V at
+twice Iref, the current for which the replica's mirror copy MP4 (38/4 um) is
+sized. MP4 carries 2.5 times Iref at tt, so the drop is 0.25 V. These
+currents are from the operating point of the band-pass datasheet, section 4.
+In the bias testbench the loop tail at f0 code 31 carries 0.312 nA a unit at
+tt, 1.0% above the script's 0.309 nA (``make bias`` on a working tree after
+commit 7721ca2).
 
 ``sizing/sizes.tcl`` holds the xschem netlist to the sizes file. Every
 device of either side must be in the other, with the same model, W and L

@@ -28,27 +28,30 @@ namespace eval area {
     }
 
     # Every device of the sizes file falls under the first rule whose
-    # pattern matches cell/device. units: count times the tile's area a
-    # unit. switch: inside the unit area of its array tile. gate: gate area
-    # over the tile's gate density. resistor: drawn by area_measure.tcl.
+    # pattern matches cell/device and whose model pattern matches its model.
+    # units: count times the tile's area a unit. switch: inside the unit area
+    # of its array tile. gate: gate area over the tile's gate density.
+    # resistor: drawn by area_measure.tcl.
     variable rules {
-        capacitors  {bp_core/CA*}                        units     cap_node_a       {node A}
-        capacitors  {bp_core/CB*}                        units     cap_node_a       {node B}
-        tails       {bp_tail_loop/MT*}                   units     arr_loop_tail    {loop tails}
-        tails       {bp_tail_cm/MT*}                     units     arr_cm_tail      {common-mode tails}
-        tails       {bp_tail_loss/MT*}                   units     arr_loop_tail    {loss tail}
-        tails       {bp_tail_input/MT*}                  units     arr_loop_tail    {input tail}
-        tails       {bp_tail_negative/MT*}               units     arr_loop_tail    {negative pair's tail}
-        tails       {bp_reference/MD bp_reference/MDX}   units     arr_loop_tail    {gate-line diodes}
-        tails       {bp_follower/MT}                     units     arr_loop_tail    {follower tails}
-        tails       {bp_tail_*/MS* bp_tail_negative/M[FQ]*}
-                                                         switch    -                {switches}
-        reference   {bp_reference/R*}                    resistor  -                {resistors}
-        reference   {bp_reference/M*}                    gate      dev_plvt_large   {reference devices}
-        pairs       {bp_core/MA* bp_core/MB* bp_cmfb_*/MP}
-                                                         gate      mid_plvt_2to3    {PMOS loads and amplifier diodes}
-        pairs       {bp_core/M* bp_cmfb_*/M* bp_follower/MF}
-                                                         gate      pair_plvt_large  {pairs, amplifiers and followers}
+        capacitors  {bp_core/CA*}                            *       units     cap_node            {node A}
+        capacitors  {bp_core/CB*}                            *       units     cap_node            {node B}
+        tails       {bp_tail_loop1/MT* bp_tail_loop2/MT*}    *       units     arr_loop_tail       {loop tails}
+        tails       {bp_tail_loss/MT* bp_tail_loss/MU*}      *       units     arr_loop_tail       {loss tail}
+        tails       {bp_tail_input/MT*}                      *       units     arr_loop_tail       {input tail}
+        tails       {bp_reference/MD}                        *       units     arr_loop_tail       {main gate-line diode}
+        tails       {bp_tail_cm/MT*}                         *       units     arr_cm_tail         {common-mode tails}
+        tails       {bp_follower/MT}                         *       units     arr_cm_tail         {follower tails}
+        tails       {bp_reference/MDC}                       *       units     arr_cm_tail         {common-mode gate-line diode}
+        tails       {bp_tail_negative/MT* bp_tail_negative/MU*}
+                                                             *       units     arr_negative_tail   {negative pair's product tail}
+        tails       {bp_reference/MDX}                       *       units     arr_negative_tail   {product gate-line diode}
+        tails       {bp_tail_*/MS* bp_tail_negative/M[FQ]*}  *       switch    -                   {switches}
+        reference   {bp_reference/R*}                        *       resistor  -                   {resistors}
+        reference   {bp_reference/M*}                        pfet_*  gate      mid_plvt_2to4       {reference PMOS}
+        reference   {bp_reference/M*}                        nfet_*  gate      mid_nlvt_1to8       {reference NMOS}
+        pairs       {bp_core/MA* bp_cmfb_a/MP}               *       gate      mid_plvt_load_a     {loads and amplifier diode of A}
+        pairs       {bp_core/MB* bp_cmfb_b/MP}               *       gate      mid_plvt_load_b     {loads and amplifier diode of B}
+        pairs       {bp_core/M* bp_cmfb_*/M* bp_follower/MF} *       gate      pair_plvt_large     {pairs, amplifiers and followers}
     }
 
     # Dense capacitor tile of the first lever, reported beside the budget
@@ -81,7 +84,7 @@ proc area::tiles {} {
     variable rules
     variable dense_tile
     set result [list $dense_tile]
-    foreach {region patterns method tile label} $rules {
+    foreach {region patterns models method tile label} $rules {
         if {$tile ne "-" && $tile ni $result} {
             lappend result $tile
         }
@@ -261,18 +264,20 @@ proc area::gate_area {devices} {
 # Budget
 # -----------------------------------------------------------------------------
 
-proc area::rule_of {key} {
+proc area::rule_of {key model} {
     variable rules
     set index 0
-    foreach {region patterns method tile label} $rules {
-        foreach pattern $patterns {
-            if {[string match $pattern $key]} {
-                return [list $index $region $method $tile $label]
+    foreach {region patterns models method tile label} $rules {
+        if {[string match $models $model]} {
+            foreach pattern $patterns {
+                if {[string match $pattern $key]} {
+                    return [list $index $region $method $tile $label]
+                }
             }
         }
         incr index
     }
-    fail RULE "$key of the sizes file falls under no region"
+    fail RULE "$key ($model) of the sizes file falls under no region"
 }
 
 # Parts of every region, each with its figure and derivation
@@ -287,7 +292,7 @@ proc area::budget {measurements sizes instances netlists} {
         if {![dict exists $instances $cell]} {
             fail INSTANCE "cell $cell of the sizes file has no instance in the schematic"
         }
-        dict lappend groups [rule_of $key] \
+        dict lappend groups [rule_of $key [dict get $device model]] \
             [dict merge $device [dict create key $key copies [dict get $instances $cell]]]
     }
 
@@ -440,7 +445,7 @@ proc area::lever {measurements sizes instances netlists parts} {
     variable dense_tile
     set plate 0.0
     dict for {key device} $sizes {
-        if {[lindex [rule_of $key] 1] eq "capacitors"} {
+        if {[lindex [rule_of $key [dict get $device model]] 1] eq "capacitors"} {
             set cell [lindex [split $key /] 0]
             set plate [expr {$plate + [dict get $device w] * [dict get $device l]
                 * [dict get $device mult] * [dict get $instances $cell]}]

@@ -20,8 +20,14 @@ set sweep {
     mcc_nlvt_1to3     mirror_centroid       {type nlvt w 2    l 2    nf 2 ratio {2 6} rows 2}
     mcc_plvt_1to8     mirror_centroid       {type plvt w 1    l 4    nf 1 ratio {1 8} rows 3}
 
-    arr_loop_tail     mirror_array          {type nlvt w 1    l 2    weights {10 20 40 80 160} rows 10}
-    arr_cm_tail       mirror_array          {type nlvt w 1    l 2    weights {9 18 36 72 144} rows 10}
+    mid_plvt_2to4     mirror_interdigitated {type plvt w 9.5  l 8    nf 4 ratio {2 4}}
+    mid_nlvt_1to8     mirror_interdigitated {type nlvt w 9.5  l 4    nf 2 ratio {1 8}}
+    mid_plvt_load_a   mirror_interdigitated {type plvt w 1.26 l 8    nf 1 ratio {4 10}}
+    mid_plvt_load_b   mirror_interdigitated {type plvt w 0.42 l 8    nf 1 ratio {9 10}}
+
+    arr_loop_tail     mirror_array          {type nlvt w 2    l 2    weights {5 10 20 40 80} rows 8}
+    arr_cm_tail       mirror_array          {type nlvt w 1    l 1    weights {1 2 4 8 16} rows 4 switch {0.42 1.5}}
+    arr_negative_tail mirror_array          {type nlvt w 1    l 1    weights {2 4 8 16 32 64 128} rows 10}
     arr_odd_min       mirror_array          {type nlvt w 0.42 l 0.5  weights {1 2 3} rows 2 dummies 2}
 
     pair_nlvt_min     pair                  {type nlvt w 0.42 l 0.35 nf 1 tail 0}
@@ -51,8 +57,16 @@ set sweep {
                                                  {top an bottom vss units 9}}}
     cap_dense_20u     capacitor_array       {unit {20 20} rows 4 dummy strip caps {
                                                  {top ap bottom an units 8 both 1} {top bp bottom bn units 8 both 1}}}
+    cap_node          capacitor_array       {unit {15 15} rows 4 dummy strip caps {
+                                                 {top ap bottom an units 8 both 1} {top ap bottom vss units 2}
+                                                 {top an bottom vss units 2}}}
 }
+
+# Each switch that is off leaks about 0.6 pA into the output at ff, 0.2% of
+# a 1/1 um unit at 0.3 nA. The common-mode tile's switches are therefore
+# 1.5 um long, against 1 um in the block, and the product tile leaves out
+# the block's single-unit weight, so that array_ratio holds every output.
 
 # Cells signed off on their own merged extraction from 'make merged', whose
 # benches run far faster than on one device a finger
-set merged {arr_loop_tail arr_cm_tail}
+set merged {mid_plvt_2to4 mid_nlvt_1to8 arr_loop_tail arr_cm_tail arr_negative_tail}

@@ -13,20 +13,28 @@ namespace eval bandpass {
     # Design point
     # -------------------------------------------------------------------------
 
-    # Currents and ratios of the signal core and bias (A, V, Hz)
+    # Currents and ratios of the signal core and bias (A, V, Hz). Tail
+    # weights are counted in main-line units, and a common-mode device
+    # carries cm_current of them. The loss and negative tails' weights of
+    # the f0 bits listed as stacked are drawn as stacked units, because the
+    # lowest f0 codes set the least damping over mismatch.
     variable design {
         f0_top          13.4e3
-        iref            20e-9
+        iref            18e-9
         k               8
-        loop_units    10
-        loss_units    6
-        input_units   2
-        cm_units      9
-        follower_units 30
-        r_top           0.88
+        loop_units      5
+        loss_units      3
+        input_units     1
+        cm_current      4.5
+        follower_units  6
+        r_top           0.82
         cm_centre       0.75
-        replica         40e-9
+        replica         2
+        feed            0.25
+        feed_negative   0.5
         shift           0.2
+        loss_stacked    {0 1}
+        negative_stacked {0}
     }
 
     # Factors measured on the schematic at tt. reference is Iref over
@@ -37,36 +45,42 @@ namespace eval bandpass {
         transconductance 1.0
     }
 
-    # Capacitors in 8 um MIM units. Each node's floating units are split in
+    # Capacitors in 15 um MIM units. Each node's floating units are split in
     # two halves turned opposite ways.
     variable capacitor {
-        unit            8
-        floating        64
-        grounded_a      9
-        grounded_b      6
+        unit            15
+        floating        8
+        grounded_a      2
+        grounded_b      2
         area            2.0e-15
         perimeter       0.19e-15
     }
 
     # Lengths and fixed widths (um)
-    # Every tail and its diode are copies of one unit, so that their ratios
-    # do not depend on the width bins of the model.
+    # Every tail and its diode are copies of one unit of their gate line, so
+    # that their ratios do not depend on the width bins of the model.
     variable fixed {
-        unit_w        1
+        unit_w          2
         tail_l          2
+        line_unit_w     1
+        line_unit_l     1
+        negative_unit_w 1
+        negative_unit_l 1
         pair_l          4
         loop_w          16
         loss_w          8
         negative_w      8
         input_w         4
         cm_w            4
-        load_unit_w   0.42
+        load_unit_w     0.42
+        load_a_unit_w   1.26
         load_l          8
-        load_a_units  15
-        load_b_units  5
-        reference_w     19
+        load_a_units    5
+        load_b_units    5
+        reference_w     9.5
         mirror_w        38
         mirror_l        8
+        replica_l       4
         switch_w        0.42
         switch_l        1
         follower_w      5
@@ -142,6 +156,17 @@ proc bandpass::copies {cell name model w l count} {
     list $cell $name $model $w $l 1 $count
 }
 
+# Rows of one tail weight of COUNT units. A stacked weight holds twice as
+# many units in pairs in series (MT over MU), which carry the same current
+# with four times the gate area.
+proc bandpass::weight {cell tag model unit count stacked} {
+    if {!$stacked} {
+        return [list [copies $cell MT$tag $model {*}$unit $count]]
+    }
+    list [copies $cell MT$tag $model {*}$unit [expr {2 * $count}]] \
+        [copies $cell MU$tag $model {*}$unit [expr {2 * $count}]]
+}
+
 # -----------------------------------------------------------------------------
 # Sizes
 # -----------------------------------------------------------------------------
@@ -157,48 +182,78 @@ proc bandpass::sizes {library} {
     set pair_current [expr {$top / 2.0}]
     set n nfet_01v8_lvt
     set p pfet_01v8_lvt
-    set unit_w [value unit_w]
-    set l [value tail_l]
+    set unit [list [value unit_w] [value tail_l]]
+    set line_unit [list [value line_unit_w] [value line_unit_l]]
+    set negative [list [value negative_unit_w] [value negative_unit_l]]
     set switch [list [value switch_w] [value switch_l] 1 1]
 
-    # Gate-line diodes. A unit on the negative pair's line carries r_top/15
-    # of a loss unit, so that code 15 sets Gx = r_top Gl.
-    set diode_units [expr {int(round([value iref] / $unit_current))}]
+    # Gate-line diodes. The common-mode and negative lines are fed by a
+    # fraction of Iref, and the main diode is rounded so that the
+    # common-mode diode holds a whole number of units; R then sets Iref to
+    # that diode's current.
+    set cm_current [expr {[value cm_current] * $unit_current}]
+    set cm_units [expr {int(round([value feed] * [value iref] / $cm_current))}]
+    set step [expr {[value cm_current] / [value feed]}]
+    if {abs($step - round($step)) > 1e-9} {
+        error "cm_current over feed ($step) is not a whole number of main units"
+    }
+    set diode_units [expr {$cm_units * int(round($step))}]
+    set iref [expr {$diode_units * $unit_current}]
+    set feed_current [expr {[value feed] * $iref}]
+    set negative_feed [expr {[value feed_negative] * $iref}]
+
+    # A unit on the negative pair's line carries r_top/15 of a loss unit, so
+    # that Q code 15 sets Gx = r_top Gl.
     set negative_unit [expr {[value r_top] / $qcodes * [value loss_units] * $unit_current}]
-    set negative_units [expr {int(round([value iref] / $negative_unit))}]
+    set negative_units [expr {int(round($negative_feed / $negative_unit))}]
 
     # Line currents of nodes A and B over the common-mode amplifier's diode,
-    # in loop units, with Gx at cm_centre of Gl
+    # in main units, with Gx at cm_centre of Gl
     set loss [value loss_units]
     set line_a [expr {([value loop_units] + $loss * (1 + [value cm_centre]) + [value input_units]) / 2.0}]
     set line_b [expr {[value loop_units] / 2.0}]
-    set diode_a [expr {int(round([value load_a_units] * [value cm_units] / $line_a))}]
-    set diode_b [expr {int(round([value load_b_units] * [value cm_units] / $line_b))}]
+    set diode_a [expr {int(round([value load_a_units] * [value cm_current] / $line_a))}]
+    set diode_b [expr {int(round([value load_b_units] * [value cm_current] / $line_b))}]
 
-    set resistance [expr {[value reference] * $ut * log([value k]) / [value iref]}]
-    set shift_resistance [expr {[value shift] / [value replica]}]
+    set replica [expr {[value replica] * $iref}]
+    set resistance [expr {[value reference] * $ut * log([value k]) / $iref}]
+    set shift_resistance [expr {[value shift] / $replica}]
 
     set rows {}
 
-    # Reference, start-up, gate lines and Vcm replica
+    # Reference and start-up
     set w [value reference_w]
     lappend rows [list bp_reference MN1 $n $w 4 1 1]
     lappend rows [list bp_reference MN2 $n $w 4 1 [value k]]
     set mirror [list [value mirror_w] [value mirror_l] 1]
+    set feed [list [round [expr {[value feed] * [value mirror_w]}]] [value mirror_l] 1]
+    set negative_feed_size [list [round [expr {[value feed_negative] * [value mirror_w]}]] [value mirror_l] 1]
     lappend rows [list bp_reference MP1 $p {*}$mirror 1]
     lappend rows [list bp_reference MP2 $p {*}$mirror 1]
     lappend rows [list bp_reference MP3 $p {*}$mirror 1]
-    lappend rows [list bp_reference MP4 $p {*}$mirror [expr {round([value replica] / [value iref])}]]
-    lappend rows [list bp_reference MP5 $p {*}$mirror 1]
+    # The Vcm replica's copy is the mirror device at half its length, which
+    # needs no precision. It carries about 2.5 Iref at tt rather than the
+    # nominal 2, so the shift is near 0.25 V and the tails gain headroom.
+    lappend rows [list bp_reference MP4 $p [value mirror_w] [value replica_l] 1 1]
+    lappend rows [list bp_reference MP5 $p {*}$negative_feed_size 1]
+    lappend rows [list bp_reference MP6 $p {*}$feed 1]
     lappend rows [list bp_reference R1 res_xhigh_po_0p35 0.35 [round [expr {$resistance / $sheet}]] 1 1]
     lappend rows [list bp_reference R2 res_xhigh_po_0p35 0.35 [round [expr {$shift_resistance / $sheet}]] 1 1]
-    lappend rows [copies bp_reference MD $n $unit_w $l $diode_units]
-    lappend rows [copies bp_reference MDX $n $unit_w $l $negative_units]
-    lappend rows [list bp_reference MC $n [round [expr {[value loop_w] * [value iref] / $pair_current}]] [value pair_l] 1 1]
+
+    # Gate lines, each diode held at its tails' drain voltage by a cascode
+    # at the current density of the pair that its tails feed
+    set cascode [expr {[value loop_w] / $pair_current}]
+    set cm_pair [expr {$codes * $cm_current / 2.0}]
+    lappend rows [copies bp_reference MD $n {*}$unit $diode_units]
+    lappend rows [list bp_reference MC $n [round [expr {$cascode * $iref}]] [value pair_l] 1 1]
     lappend rows [list bp_reference MS $n {*}$switch]
-    lappend rows [list bp_reference MCX $n [round [expr {[value loop_w] * [value iref] / $pair_current}]] [value pair_l] 1 1]
+    lappend rows [copies bp_reference MDX $n {*}$negative $negative_units]
+    lappend rows [list bp_reference MCX $n [round [expr {$cascode * $negative_feed}]] [value pair_l] 1 1]
     lappend rows [list bp_reference MSX $n {*}$switch]
-    lappend rows [list bp_reference MR $n [round [expr {[value loop_w] * [value replica] / $pair_current}]] [value pair_l] 1 1]
+    lappend rows [copies bp_reference MDC $n {*}$line_unit $cm_units]
+    lappend rows [list bp_reference MCC $n [round [expr {[value cm_w] * $feed_current / $cm_pair}]] [value pair_l] 1 1]
+    lappend rows [list bp_reference MSC $n {*}$switch]
+    lappend rows [list bp_reference MR $n [round [expr {$cascode * $replica}]] [value pair_l] 1 1]
     lappend rows [list bp_reference MS1 $p [value narrow_w] [value start_sense_l] 1 1]
     lappend rows [list bp_reference MS2 $n [value narrow_w] [value start_leak_l] 1 1]
     lappend rows [list bp_reference MS3 $p [value narrow_w] [value start_inject_l] 1 1]
@@ -217,22 +272,23 @@ proc bandpass::sizes {library} {
         lappend rows [list bp_core $name $n [value negative_w] [value pair_l] 1 1]
     }
     set load [value load_unit_w]
+    set load_a [value load_a_unit_w]
     foreach name {MA1 MA2} {
-        lappend rows [copies bp_core $name $p $load [value load_l] [value load_a_units]]
+        lappend rows [copies bp_core $name $p $load_a [value load_l] [value load_a_units]]
     }
     foreach name {MB1 MB2} {
         lappend rows [copies bp_core $name $p $load [value load_l] [value load_b_units]]
     }
-    set unit [value unit]
+    set side [value unit]
     set half [expr {[value floating] / 2}]
     foreach name {CA1 CA2 CB1 CB2} {
-        lappend rows [list bp_core $name cap_mim_m3_1 $unit $unit 1 $half]
+        lappend rows [list bp_core $name cap_mim_m3_1 $side $side 1 $half]
     }
     foreach name {CA3 CA4} {
-        lappend rows [list bp_core $name cap_mim_m3_1 $unit $unit 1 [value grounded_a]]
+        lappend rows [list bp_core $name cap_mim_m3_1 $side $side 1 [value grounded_a]]
     }
     foreach name {CB3 CB4} {
-        lappend rows [list bp_core $name cap_mim_m3_1 $unit $unit 1 [value grounded_b]]
+        lappend rows [list bp_core $name cap_mim_m3_1 $side $side 1 [value grounded_b]]
     }
 
     # Common-mode amplifiers
@@ -240,31 +296,38 @@ proc bandpass::sizes {library} {
         lappend rows [list bp_cmfb_a $name $n [value cm_w] [value pair_l] 1 1]
         lappend rows [list bp_cmfb_b $name $n [value cm_w] [value pair_l] 1 1]
     }
-    lappend rows [copies bp_cmfb_a MP $p $load [value load_l] $diode_a]
+    lappend rows [copies bp_cmfb_a MP $p $load_a [value load_l] $diode_a]
     lappend rows [copies bp_cmfb_b MP $p $load [value load_l] $diode_b]
 
-    # Tail arrays, weight k of 2^k units behind one switch
-    foreach {cell units} [list bp_tail_loop [value loop_units] bp_tail_loss $loss \
-            bp_tail_input [value input_units] bp_tail_cm [value cm_units]] {
+    # Tail arrays, weight k of 2^k units behind one switch. The two loop
+    # tails are cells of their own, so that each can be changed alone.
+    foreach {cell units} [list bp_tail_loop1 [value loop_units] bp_tail_loop2 [value loop_units] \
+            bp_tail_loss $loss bp_tail_input [value input_units]] {
         for {set bit 0} {$bit < [value bits]} {incr bit} {
-            lappend rows [copies $cell MT$bit $n $unit_w $l [expr {$units << $bit}]]
+            set stack [expr {$cell eq "bp_tail_loss" && $bit in [value loss_stacked]}]
+            lappend rows {*}[weight $cell $bit $n $unit [expr {$units << $bit}] $stack]
             lappend rows [list $cell MS$bit $n {*}$switch]
         }
     }
     for {set bit 0} {$bit < [value bits]} {incr bit} {
+        lappend rows [copies bp_tail_cm MT$bit $n {*}$line_unit [expr {1 << $bit}]]
+        lappend rows [list bp_tail_cm MS$bit $n {*}$switch]
+    }
+    for {set bit 0} {$bit < [value bits]} {incr bit} {
+        set stack [expr {$bit in [value negative_stacked]}]
         for {set qbit 0} {$qbit < [value qbits]} {incr qbit} {
-            lappend rows [copies bp_tail_negative MT$bit$qbit $n $unit_w $l [expr {1 << ($bit + $qbit)}]]
+            lappend rows {*}[weight bp_tail_negative $bit$qbit $n $negative [expr {1 << ($bit + $qbit)}] $stack]
             lappend rows [list bp_tail_negative MF$bit$qbit $n {*}$switch]
             lappend rows [list bp_tail_negative MQ$bit$qbit $n {*}$switch]
         }
     }
 
-    # Output followers
+    # Output followers, on the common-mode line
     lappend rows [list bp_follower MF nfet_03v3_nvt [value follower_w] [value follower_l] 1 1]
-    lappend rows [copies bp_follower MT $n $unit_w $l [value follower_units]]
+    lappend rows [copies bp_follower MT $n {*}$line_unit [value follower_units]]
 
     return [dict create rows $rows top $top loop_unit $loop_unit negative_unit $negative_unit \
-        capacitance [node_capacitance] resistance $resistance]
+        capacitance [node_capacitance] resistance $resistance iref $iref]
 }
 
 # -----------------------------------------------------------------------------
@@ -278,9 +341,9 @@ proc bandpass::write {result} {
     lappend lines [string repeat = 77]
     lappend lines ""
     lappend lines "Written by sizing/bandpass.tcl from the gm/ID tables; run 'make sizes'."
-    lappend lines [format "Loop tail at code 31 %.4g A, unit %.4g A, node C %.4g F, R %.4g ohm" \
+    lappend lines [format "Loop tail at code 31 %.4g A, code unit %.4g A, node C %.4g F, Iref %.4g A, R %.4g ohm" \
         [dict get $result top] [dict get $result loop_unit] [dict get $result capacitance] \
-        [dict get $result resistance]]
+        [dict get $result iref] [dict get $result resistance]]
     lappend lines ""
     lappend lines [format "%-18s %-7s %-19s %8s %8s %4s %5s" cell device model w l nf mult]
     set text [lmap line $lines {expr {$line eq "" ? "#" : "# $line"}}]

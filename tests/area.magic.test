@@ -47,11 +47,11 @@ set status [catch {
     } -match glob -result {tile arr_loop_tail: */arr_loop_tail.gds is missing, run make layout}
 
     test gds-2.2 {a GDS without the tile's cell fails} -body {
-        file copy -force [file join $here area_box.gds] [file join $here cap_node_a.gds]
-        catch {area::measure_gds [file join $here cap_node_a.gds]} message
-        file delete [file join $here cap_node_a.gds]
+        file copy -force [file join $here area_box.gds] [file join $here cap_node.gds]
+        catch {area::measure_gds [file join $here cap_node.gds]} message
+        file delete [file join $here cap_node.gds]
         set message
-    } -match glob -result {tile cap_node_a: * holds no cell cap_node_a}
+    } -match glob -result {tile cap_node: * holds no cell cap_node}
 
     test measure-1.1 {a project without its tiles fails before writing} -body {
         set code [catch {area::measure $here [file join $here tiles.txt]} message]

@@ -55,16 +55,10 @@ proc entry {args} {
     return [list 0 $output]
 }
 
-# Measurements with both tail arrays at the given height
-proc tails_at {name height} {
-    set path [edit tiles.txt $name.txt {^tile      arr_loop_tail .*$} \
+# Measurements with the loop tail tile at the given height
+proc loop_at {name height} {
+    return [edit tiles.txt $name.txt {^tile      arr_loop_tail .*$} \
         "tile      arr_loop_tail              62.000     $height"]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -line {^tile      arr_cm_tail .*$} $text \
-        "tile      arr_cm_tail                62.000     $height" text
-    return [write_text $name.txt $text]
 }
 
 # Figure of one line of the report, by its leading words
@@ -84,7 +78,7 @@ proc figure {output label} {
 test report-1.1 {the case inputs give a budget and exit 0} -body {
     lassign [entry] status output
     list $status [lindex [split $output \n] end]
-} -result {0 {area_budget_um2 = 62867}}
+} -result {0 {area_budget_um2 = 41995}}
 
 test report-1.2 {every region of the plan has a row naming its tiles and the run} -body {
     lassign [entry] status output
@@ -95,10 +89,10 @@ test report-1.2 {every region of the plan has a row naming its tiles and the run
     }
 } -result {1 1 1 1 1}
 
-test report-1.3 {the case total is over, with its margin} -body {
+test report-1.3 {the case total is within, with its margin} -body {
     lassign [entry] status output
     lindex [split $output \n] end-1
-} -result {over: the total of 62867 um2 is 20367 um2 above the budget target of 42500 um2 (limit 50000 um2)}
+} -result {within: the total of 41995 um2 is 505 um2 below the budget target of 42500 um2 (limit 50000 um2)}
 
 test report-1.4 {the regions add up to the total within rounding} -body {
     lassign [entry] status output
@@ -128,12 +122,12 @@ test target-1.3 {a total at the target is within} -body {
 } -result within
 
 test target-2.1 {drawn tiles just past the target are reported as over} -body {
-    lassign [entry -measurements [tails_at over 10.573]] status output
+    lassign [entry -measurements [loop_at over 27.008]] status output
     list $status [lrange [split $output \n] end-1 end]
 } -result {0 {{over: the total of 42501 um2 is 1 um2 above the budget target of 42500 um2 (limit 50000 um2)} {area_budget_um2 = 42501}}}
 
 test target-2.2 {drawn tiles just below the target are reported as within} -body {
-    lassign [entry -measurements [tails_at within 10.570]] status output
+    lassign [entry -measurements [loop_at within 27.000]] status output
     list $status [lrange [split $output \n] end-1 end]
 } -result {0 {{within: the total of 42499 um2 is 1 um2 below the budget target of 42500 um2 (limit 50000 um2)} {area_budget_um2 = 42499}}}
 
@@ -141,52 +135,111 @@ test target-2.2 {drawn tiles just below the target are reported as within} -body
 # Hand counts
 # -----------------------------------------------------------------------------
 
-# Two loop tails of 10 + 20 + 40 + 80 + 160 units each, at the stand-in
-# tile's 62 by 40 um over its 310 units
+# Two loop tails of 5 + 10 + 20 + 40 + 80 units each, at the stand-in
+# tile's 62 by 25 um over its 155 units
 test count-1.1 {the loop tails are their units times the tile's area a unit} -body {
     lassign [entry] status output
-    set hand [expr {2 * (10 + 20 + 40 + 80 + 160) * (62.0 * 40.0 / 310)}]
+    set hand [expr {2 * (5 + 10 + 20 + 40 + 80) * (62.0 * 25.0 / 155)}]
     expr {abs([figure $output {loop tails}] / $hand - 1) < 0.01}
 } -result 1
 
-# Loop 2 x 310, common mode 4 x 279, loss 186, input 62, negative pair
-# 31 x 15, gate-line diodes 57 + 161 and followers 2 x 30, all at 8 um2
-test count-1.2 {the tail region is every unit times 8 um2} -body {
+# Main line: loops 2 x 155, loss 93, input 31 and diode 54 at 10 um2.
+# Common-mode line: tails 4 x 31, followers 2 x 6 and diode 3 at 12 um2.
+# Product line: 31 x 15 units and diode 77 at 5 um2, the stand-in tile's
+# 50.8 by 25 um over its 254 units.
+test count-1.2 {the tail region is every line's units times its tile's area a unit} -body {
     lassign [entry] status output
-    set hand [expr {(2 * 310 + 4 * 279 + 186 + 62 + 31 * 15 + 57 + 161 + 2 * 30) * 8.0}]
+    set hand [expr {(2 * 155 + 93 + 31 + 54) * 10.0 + (4 * 31 + 2 * 6 + 3) * 12.0 + (31 * 15 + 77) * 5.0}]
     expr {abs([figure $output {tail arrays, gate-line diodes and switches}] / $hand - 1) < 0.01}
 } -result 1
 
-# 32 + 32 + 6 + 6 units of node B at 90 by 82 um over the tile's 82 units
-test count-1.3 {node B is its units times node A's area a unit} -body {
+# 4 + 4 + 2 + 2 units of node B at 80 by 75 um over the tile's 12 units
+test count-1.3 {node B is its units times the node tile's area a unit} -body {
     lassign [entry] status output
-    set hand [expr {76 * 90.0 * 82.0 / 82}]
+    set hand [expr {12 * 80.0 * 75.0 / 12}]
     expr {abs([figure $output {node B}] / $hand - 1) < 0.01}
 } -result 1
 
-# 2605 um2 of reference gate over the 80 um2 of gate in 22.51 by 10.315 um
-test count-1.4 {the reference devices are their gate area over the tile's density} -body {
+# PMOS gate over the 1824 um2 of gate in 76 by 60 um
+test count-1.4 {the reference PMOS is its gate area over the PMOS tile's density} -body {
     lassign [entry] status output
-    set gate [expr {9 * 19 * 4 + 6 * 38 * 8 + 2 * 5.85 * 4 + 11.7 * 4
-        + 2 * 0.42 * 1 + 0.42 * 4 + 0.42 * 0.35 + 0.42 * 1}]
-    set hand [expr {$gate / (80 / (22.51 * 10.315))}]
-    expr {abs([figure $output {reference devices}] / $hand - 1) < 0.01}
+    set gate [expr {3 * 38 * 8 + 38 * 4 + 2 * 9.5 * 8 + 0.42 * 4 + 0.42 * 1}]
+    set hand [expr {$gate / (1824 / (76 * 60.0))}]
+    expr {abs([figure $output {reference PMOS}] / $hand - 1) < 0.01}
 } -result 1
 
-test count-1.5 {the share of rings and wiring is 29% of the device regions} -body {
+# NMOS gate, MD, MDX and MDC left out, over the 684 um2 of gate in 45.6 by
+# 50 um
+test count-1.5 {the reference NMOS is its gate area over the NMOS tile's density} -body {
+    lassign [entry] status output
+    set gate [expr {9 * 19 * 4 + (11.15 + 2.787 + 0.7742 + 22.3) * 4 + 3 * 0.42 * 1 + 0.42 * 0.35}]
+    set hand [expr {$gate / (684 / (45.6 * 50.0))}]
+    expr {abs([figure $output {reference NMOS}] / $hand - 1) < 0.01}
+} -result 1
+
+test count-1.6 {the share of rings and wiring is 29% of the device regions} -body {
     lassign [entry] status output
     set devices [expr {[figure $output total] - [figure $output {guard rings, wiring and spacing}]}]
     expr {abs([figure $output {guard rings, wiring and spacing}] / (0.29 * $devices) - 1) < 0.01}
 } -result 1
 
-# 158 units of 8 by 8 um over the stand-in dense tile's 16 units of 20 by
+# 24 units of 16 by 16 um over the stand-in dense tile's 16 units of 20 by
 # 20 um in 100 by 100 um
-test count-1.6 {the lever line puts the plate area at the dense tile's density} -body {
+test count-1.7 {the lever line puts the plate area at the dense tile's density} -body {
     lassign [entry] status output
-    set hand [expr {158 * 64 / (16 * 400 / (100.0 * 100.0))}]
+    set hand [expr {24 * 256 / (16 * 400 / (100.0 * 100.0))}]
     regexp -line {^lever: at the 64% plate density of cap_dense_20u .* would take ([0-9]+) um2} $output -> figure
     expr {abs($figure / $hand - 1) < 0.01}
 } -result 1
+
+# Six units that stay on beside the loss tail's weights, at 10 um2 a unit
+test count-1.8 {units that stay on in the loss tail count with its weights} -body {
+    lassign [entry] - output
+    set sizes [edit bandpass.sizes always_on.sizes {^(bp_tail_loss\s+MT4\s.*)$} \
+        "\\1\nbp_tail_loss       MU0     nfet_01v8_lvt              2        2    1     6"]
+    lassign [entry -sizes $sizes] status added
+    list $status [expr {[figure $added {loss tail}] - [figure $output {loss tail}]}]
+} -result {0 60}
+
+# -----------------------------------------------------------------------------
+# Rules by model
+# -----------------------------------------------------------------------------
+
+proc reference_parts {args} {
+    lassign [entry {*}$args] status output
+    list $status [figure $output {reference PMOS}] [figure $output {reference NMOS}]
+}
+
+# MP5 has 76 um2 of gate: 190 um2 at the PMOS tile's 40%, 253 um2 at the
+# NMOS tile's 30%
+test model-1.1 {a reference pfet made an nfet moves from the PMOS to the NMOS tile} -body {
+    lassign [reference_parts] - pmos nmos
+    set sizes [edit bandpass.sizes pfet.sizes {^bp_reference\s+MP5\s.*$} \
+        "bp_reference       MP5     nfet_01v8_lvt            9.5        8    1     1"]
+    lassign [reference_parts -sizes $sizes] status moved_pmos moved_nmos
+    list $status [expr {abs($pmos - $moved_pmos - 190) <= 1}] [expr {abs($moved_nmos - $nmos - 253) <= 1}]
+} -result {0 1 1}
+
+# MN1 has 76 um2 of gate as well
+test model-1.2 {a reference nfet made a pfet moves from the NMOS to the PMOS tile} -body {
+    lassign [reference_parts] - pmos nmos
+    set sizes [edit bandpass.sizes nfet.sizes {^bp_reference\s+MN1\s.*$} \
+        "bp_reference       MN1     pfet_01v8_lvt             19        4    1     1"]
+    lassign [reference_parts -sizes $sizes] status moved_pmos moved_nmos
+    list $status [expr {abs($moved_pmos - $pmos - 190) <= 1}] [expr {abs($nmos - $moved_nmos - 253) <= 1}]
+} -result {0 1 1}
+
+test model-1.3 {a reference device of neither transistor model falls under no rule} -body {
+    lassign [entry -sizes [edit bandpass.sizes capacitor.sizes {^bp_reference\s+MS2\s.*$} \
+        "bp_reference       MS2     cap_mim_m3_1            0.42     0.35    1     1"]] status output
+    list $status [string match "*bp_reference/MS2 (cap_mim_m3_1) of the sizes file falls under no region*" $output]
+} -result {1 1}
+
+test model-1.4 {the gate-line diodes are units of their lines, not reference gate} -body {
+    lassign [entry] status output
+    list [figure $output {main gate-line diode}] [figure $output {common-mode gate-line diode}] \
+        [figure $output {product gate-line diode}]
+} -result {540 36 385}
 
 # -----------------------------------------------------------------------------
 # Missing and garbled inputs
@@ -205,12 +258,12 @@ test missing-1.2 {a missing measurements file fails and is named} -body {
 test missing-1.3 {a tile without its netlist fails and is named} -body {
     file mkdir [file join $scratch netlist]
     foreach path [glob -directory [file join $cases netlist] *.spice] {
-        if {[file tail $path] ne "cap_node_a.spice"} {
+        if {[file tail $path] ne "cap_node.spice"} {
             file copy -force $path [file join $scratch netlist]
         }
     }
     lassign [entry -netlists [file join $scratch netlist]] status output
-    list $status [string match "*tile netlist */cap_node_a.spice is missing*" $output]
+    list $status [string match "*tile netlist */cap_node.spice is missing*" $output]
 } -result {1 1}
 
 test missing-1.4 {a resistor that was not drawn fails and is named} -body {
@@ -223,42 +276,81 @@ test missing-1.5 {a sizes cell without an instance in the schematic fails} -body
     list $status [string match "*cell bp_follower of the sizes file has no instance*" $output]
 } -result {1 1}
 
+test missing-1.6 {a second loop tail without its own instance fails} -body {
+    lassign [entry -schematic [edit bandpass.sch no_loop2.sch {^C \{bp_tail_loop2\.sym\}.*\n} ""]] status output
+    list $status [string match "*cell bp_tail_loop2 of the sizes file has no instance*" $output]
+} -result {1 1}
+
 test garbled-1.1 {a garbled sizes line fails and names the line} -body {
-    lassign [entry -sizes [edit bandpass.sizes garbled.sizes {^bp_tail_loop\s+MT2\s.*$} \
-        "bp_tail_loop       MT2     nfet_01v8_lvt              1        2    1"]] status output
+    lassign [entry -sizes [edit bandpass.sizes garbled.sizes {^bp_tail_loop1\s+MT2\s.*$} \
+        "bp_tail_loop1      MT2     nfet_01v8_lvt              2        2    1"]] status output
     list $status [string match "*garbled.sizes:*: 6 fields, not 7*" $output]
 } -result {1 1}
 
 test garbled-1.2 {a garbled measurement line fails} -body {
-    lassign [entry -measurements [edit tiles.txt garbled.txt {^(tile      cap_node_a +90\.000) .*$} {\1 8.2e}]] status output
+    lassign [entry -measurements [edit tiles.txt garbled.txt {^(tile      cap_node +80\.000) .*$} {\1 8.2e}]] status output
     list $status [string match "*garbled.txt:*: 8.2e is not a positive size in um*" $output]
 } -result {1 1}
 
 test garbled-1.3 {a tile measured twice fails} -body {
-    lassign [entry -measurements [edit tiles.txt twice.txt {^(tile      cap_node_a .*)$} "\\1\n\\1"]] status output
-    list $status [string match "*cap_node_a is measured twice*" $output]
+    lassign [entry -measurements [edit tiles.txt twice.txt {^(tile      cap_node .*)$} "\\1\n\\1"]] status output
+    list $status [string match "*cap_node is measured twice*" $output]
 } -result {1 1}
 
 test garbled-2.1 {a device under no rule fails rather than dropping out} -body {
     set sizes [edit bandpass.sizes stray.sizes {^(bp_follower\s+MT\s.*)$} \
-        "\\1\nbp_follower        XT      nfet_01v8_lvt              1        2    1    30"]
+        "\\1\nbp_follower        XT      nfet_01v8_lvt              1        1    1     6"]
     lassign [entry -sizes $sizes] status output
-    list $status [string match "*bp_follower/XT of the sizes file falls under no region*" $output]
+    list $status [string match "*bp_follower/XT (nfet_01v8_lvt) of the sizes file falls under no region*" $output]
 } -result {1 1}
 
-test garbled-2.2 {a tail unit of another size than the tile's fails} -body {
-    lassign [entry -sizes [edit bandpass.sizes wide.sizes {^bp_tail_loop\s+MT0\s.*$} \
-        "bp_tail_loop       MT0     nfet_01v8_lvt              2        2    1    10"]] status output
-    list $status [string match "*bp_tail_loop/MT0 (2/2 um) and bp_tail_loop/MT1 (1/2 um) are not one unit*" $output]
+test garbled-2.2 {a first tail unit of another size than the rest fails} -body {
+    lassign [entry -sizes [edit bandpass.sizes wide.sizes {^bp_tail_loop1\s+MT0\s.*$} \
+        "bp_tail_loop1      MT0     nfet_01v8_lvt              1        2    1     5"]] status output
+    list $status [string match "*bp_tail_loop1/MT0 (1/2 um) and bp_tail_loop1/MT1 (2/2 um) are not one unit*" $output]
 } -result {1 1}
 
-test garbled-2.3 {a resistor drawn at another length than the sizes file's fails} -body {
+test garbled-2.3 {a last tail unit of another size than the rest fails} -body {
+    lassign [entry -sizes [edit bandpass.sizes short.sizes {^bp_tail_loop2\s+MT4\s.*$} \
+        "bp_tail_loop2      MT4     nfet_01v8_lvt              2        1    1    80"]] status output
+    list $status [string match "*bp_tail_loop1/MT0 (2/2 um) and bp_tail_loop2/MT4 (2/1 um) are not one unit*" $output]
+} -result {1 1}
+
+test garbled-2.4 {a gate-line diode of another size than its tile's units fails} -body {
+    lassign [entry -sizes [edit bandpass.sizes diode.sizes {^bp_reference\s+MDX\s.*$} \
+        "bp_reference       MDX     nfet_01v8_lvt              2        2    1    77"]] status output
+    list $status [string match "*tile arr_negative_tail holds no nfet_01v8_lvt unit of 2 by 2 um*" $output]
+} -result {1 1}
+
+test garbled-2.5 {a tail unit of two fingers fails} -body {
+    lassign [entry -sizes [edit bandpass.sizes fingers.sizes {^bp_tail_cm\s+MT2\s.*$} \
+        "bp_tail_cm         MT2     nfet_01v8_lvt              1        1    2     4"]] status output
+    list $status [string match "*bp_tail_cm/MT2 has 2 fingers, a unit has one*" $output]
+} -result {1 1}
+
+test garbled-2.6 {a resistor drawn at another length than the sizes file's fails} -body {
     lassign [entry -sizes [edit bandpass.sizes longer.sizes {^bp_reference\s+R1\s.*$} \
         "bp_reference       R1      res_xhigh_po_0p35       0.35    450.0    1     1"]] status output
-    list $status [string match "*resistor bp_reference/R1 was drawn at 399.96 um, the sizes file gives 450.0 um*" $output]
+    list $status [string match "*resistor bp_reference/R1 was drawn at 419.32 um, the sizes file gives 450.0 um*" $output]
 } -result {1 1}
 
-test garbled-2.4 {a tile without units of the budget's size fails} -body {
+# R1 is drawn at 419.32 um, and 0.5% of the sizes file's length is allowed
+# either way.
+proc resistor_status {length} {
+    lassign [entry -sizes [edit bandpass.sizes r1_$length.sizes {^bp_reference\s+R1\s.*$} \
+        [format "bp_reference       R1      res_xhigh_po_0p35       0.35  %7s    1     1" $length]]] status
+    return $status
+}
+
+test garbled-2.7 {a resistor just past 0.5% longer or shorter than drawn fails} -body {
+    list [resistor_status 421.43] [resistor_status 417.22]
+} -result {1 1}
+
+test garbled-2.8 {a resistor just within 0.5% of its drawn length passes} -body {
+    list [resistor_status 421.40] [resistor_status 417.24]
+} -result {0 0}
+
+test garbled-2.9 {a tile without units of the budget's size fails} -body {
     set path [file join $scratch short]
     file mkdir $path
     foreach file [glob -directory [file join $cases netlist] *.spice] {
@@ -267,18 +359,30 @@ test garbled-2.4 {a tile without units of the budget's size fails} -body {
     set channel [open [file join $path arr_cm_tail.spice] r]
     set text [read $channel]
     close $channel
-    regsub -all {w=1 l=2} $text {w=1 l=1} text
+    regsub -all {w=1 l=1} $text {w=1 l=2} text
     set channel [open [file join $path arr_cm_tail.spice] w]
     puts -nonewline $channel $text
     close $channel
     lassign [entry -netlists $path] status output
-    list $status [string match "*tile arr_cm_tail holds no nfet_01v8_lvt unit of 1 by 2 um*" $output]
+    list $status [string match "*tile arr_cm_tail holds no nfet_01v8_lvt unit of 1 by 1 um*" $output]
 } -result {1 1}
 
-test garbled-2.5 {a region without devices fails rather than counting zero} -body {
+test garbled-2.10 {a region without devices fails rather than counting zero} -body {
     lassign [entry -sizes [edit bandpass.sizes no_caps.sizes {^bp_core\s+C[AB][1-4]\s.*\n} ""]] status output
     list $status [string match "*no device of the sizes file falls in the region capacitor arrays of A and B*" $output]
 } -result {1 1}
+
+test tiles-1.1 {every tile of the rules is a sweep cell} -body {
+    source [file join $root layout sweep.tcl]
+    set cells [lmap {cell generator params} $sweep {set cell}]
+    set strays {}
+    foreach tile [area::tiles] {
+        if {$tile ni $cells} {
+            lappend strays $tile
+        }
+    }
+    list [llength [area::tiles]] $strays
+} -result {10 {}}
 
 test usage-1.1 {an unknown option fails} -body {
     lassign [entry -tiles x] status output

@@ -121,7 +121,7 @@ proc coefficient {name} {
 proc tail_units {text} {
     set units 0
     for {set bit 0} {$bit < 5} {incr bit} {
-        incr units [dict get [size $text bp_tail_loop XMT$bit] mult]
+        incr units [dict get [size $text bp_tail_loop1 XMT$bit] mult]
     }
     return $units
 }
@@ -224,7 +224,7 @@ proc hand_sigma {} {
         set variance [expr {$variance + ($sensitivity * $sigma) ** 2}]
     }
 
-    set unit [size $text bp_tail_loop XMT0]
+    set unit [size $text bp_tail_loop1 XMT0]
     set sigma [expr {$n_coefficient / sqrt([dict get $unit W] * [dict get $unit L] * [tail_units $text])}]
     set variance [expr {$variance + ($g_md * $sigma) ** 2}]
 

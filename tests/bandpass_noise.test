@@ -258,9 +258,9 @@ proc bench {} {
     write_text $settings [join [list "* settings found by tune at tt" ".control" "set noaskquit" "op" "let supply = v(vdd)" \
         {set rail = "$&supply"} "setplot new" {set store = $curplot} {let rail = $rail} \
         "let code_1k = $code" "let code_8k = 0" "let code_q5 = $q5" ".endc"] \n]
-    set edited [string map [list ".include benches/tune.ctl" ".include $settings"] [join $top \n]]
+    set edited [string map [list ".include benches/settings.ctl" ".include $settings"] [join $top \n]]
     if {$edited eq [join $top \n]} {
-        error "the noise testbench does not include benches/tune.ctl"
+        error "the noise testbench does not include benches/settings.ctl"
     }
     set deck [list "* bandpass noise bench at tt" {*}[header tt] ".include $::netlist" $edited .end]
     set text [simulate bench $deck $::root]

@@ -188,13 +188,16 @@ test bandpass_sim-2.4 {Iref at tt agrees with the factor that the sizing script 
 # Supply current and tail headroom
 # -----------------------------------------------------------------------------
 
-# Every tail is a count of units of the gate line's diode current, Iref/57
-# (Iref/161 on the negative pair's line). At f0 code c and Q code q the
-# tails hold 20c (loop), 6c (loss), 2c (input), 36c (common mode), 60
-# (followers) and c q negative units. The reference, the gate-line stacks
-# and the Vcm replica draw 6 Iref.
+# Every tail is a count of units of its gate line's diode current: Iref/54
+# on the main line, Iref/4 over 3 units on the common-mode line and Iref/2
+# over 165 units on the negative pair's line. At f0 code c and Q code q the
+# main line holds 10c (loop), 3c (loss) and 1c (input) units, the
+# common-mode line 4c (common-mode tails) and 12 (followers), and the
+# negative line c q units. The reference (2 Iref), the three gate-line
+# stacks (1.75 Iref) and the Vcm replica (2 Iref by the PMOS ratio) draw
+# 5.75 Iref.
 proc hand_supply {iref c q} {
-    expr {$iref / 57.0 * (64 * $c + 60) + $iref / 161.0 * $c * $q + 6 * $iref}
+    expr {$iref / 54.0 * 14 * $c + $iref / 12.0 * (4 * $c + 12) + $iref / 330.0 * $c * $q + 5.75 * $iref}
 }
 
 test bandpass_sim-3.1 {idd_8k at tt lies within 10% of the count of units times Iref} -body {

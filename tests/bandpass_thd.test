@@ -6,7 +6,7 @@
 # alone, and compares its THD and compression with a hand calculation from
 # the operating point of the same run. The codes and the models come from
 # the tune run of the last sign-off, so this needs 'make' first; a missing
-# log is a failure. f0 is measured again here, as tune.ctl measures it.
+# log is a failure. f0 is measured again here, as settings.ctl measures it.
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -87,13 +87,14 @@ proc device {cell name quantity {type nfet_01v8_lvt}} {
     return "@m.x1.$cell.x$name.msky130_fd_pr__$type\[$quantity\]"
 }
 
-# Stands in for tune.ctl: the plot $store with the 8 kHz setting alone and
-# its f0 from the -3 dB points of a fine AC sweep, as tune.ctl finds it.
+# Stands in for settings.ctl: the plot $store with the 8 kHz setting alone
+# and its f0 from the -3 dB points of a fine AC sweep, as settings.ctl finds
+# it.
 # ngspice runs a control block that begins an included file with empty
 # variables, so each script here starts with a comment line.
 proc store_script {fcode qcode} {
     set lines {
-        "* tune stand-in at the 8 kHz setting"
+        "* settings stand-in at the 8 kHz setting"
         ".control"
         "set noaskquit"
         "op"
@@ -175,9 +176,9 @@ proc run_bench {} {
     write_text [file join $scratch point.ctl] [point_script $fcode $qcode]\n
 
     set top [join [top_level] \n]
-    set edited [string map [list ".include benches/tune.ctl" ".include [file join $scratch store.ctl]"] $top]
+    set edited [string map [list ".include benches/settings.ctl" ".include [file join $scratch store.ctl]"] $top]
     if {$edited eq $top} {
-        error "the thd testbench does not include benches/tune.ctl"
+        error "the thd testbench does not include benches/settings.ctl"
     }
     set deck [list "* bandpass thd at the 8 kHz setting, tt" {*}[header]]
     lappend deck ".include $::netlist" $edited ".include [file join $scratch point.ctl]" .end

@@ -192,15 +192,15 @@ foreach {cell generator params} $sweep {
     }
 }
 
-# The first array of the sweep is the loop tail; eleven units in its least
-# weight read as an error of 0.1 on that output alone.
-set plant_array1 {"XMT0    d0 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=10" "XMT0    d0 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=11"}
+# The first array of the sweep is the loop tail; six units in its least
+# weight of five read as an error of 0.2 on that output alone.
+set plant_array1 {"XMT0    d0 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=5" "XMT0    d0 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=6"}
 
 test array-sim-1.1 {the sweep's first array is still the loop tail} -body {
     set first [lsearch -exact $sweep mirror_array]
     set params [lindex $sweep [expr {$first + 1}]]
     list [lindex $sweep [expr {$first - 1}]] [dict get $params weights] [dict get $params w] [dict get $params l]
-} -result {arr_loop_tail {10 20 40 80 160} 1 2}
+} -result {arr_loop_tail {5 10 20 40 80} 2 2}
 
 proc planted_array {} {
     once array {
@@ -249,11 +249,11 @@ proc array_outputs {} {
     return $count
 }
 
-test array-sim-1.2 {eleven units in the least weight read as 0.1 at both currents} -body {
+test array-sim-1.2 {six units in the least weight read as 0.2 at both currents} -body {
     set values [dict get [planted_array] array_error]
     set total [array_outputs]
     set index [array_position 1 0]
-    list [llength $values] [near [lindex $values $index] 0.1 0.02] [near [lindex $values [expr {$total + $index}]] 0.1 0.02]
+    list [llength $values] [near [lindex $values $index] 0.2 0.02] [near [lindex $values [expr {$total + $index}]] 0.2 0.02]
 } -result [list [expr {2 * [array_outputs]}] 1 1]
 
 test array-sim-1.3 {the other outputs of the planted array stay within 0.1%} -body {
@@ -267,7 +267,7 @@ test array-sim-1.3 {the other outputs of the planted array stay within 0.1%} -bo
 
 test array-sim-1.4 {each array prints the plain ratio of its least weight once} -body {
     set values [planted_array]
-    list [llength [dict get $values array1_ratio]] [near [lindex [dict get $values array1_ratio] 0] 1.1 0.01] \
+    list [llength [dict get $values array1_ratio]] [near [lindex [dict get $values array1_ratio] 0] 1.2 0.01] \
         [near [lindex [dict get $values array2_ratio] 0] 1.0 0.01] \
         [llength [lsearch -all -glob [dict keys $values] array*_ratio]]
 } -result [list 1 1 1 $array_count]

@@ -2,9 +2,10 @@
 # noise_measure.test    Noise figures of an ideal filter with known noise
 # =============================================================================
 
-# Each case runs the top level of the noise testbench, tune.ctl included, on
-# an ideal filter whose input-referred noise density is flat and known, and
-# compares the printed figures with the values that follow by hand.
+# Each case runs the top level of the noise testbench, settings.ctl
+# included, on an ideal filter whose input-referred noise density is flat
+# and known, and compares the printed figures with the values that follow by
+# hand.
 
 package require tcltest 2
 namespace import ::tcltest::*

@@ -2,7 +2,7 @@
 # thd_measure.test    Distortion figures of a filter with cubic outputs
 # =============================================================================
 
-# Each case runs the top level of the thd testbench, tune search included,
+# Each case runs the top level of the thd testbench, settings search included,
 # on an ideal filter whose differential output is x - c x^3 of its resonator
 # node x, and compares the printed figures with the values that law gives by
 # hand. The 1 kHz setting (f0 code 2) has c = cubic_1k and the 8 kHz setting
@@ -153,7 +153,7 @@ proc errors {run} {
     llength [dict get $run errors]
 }
 
-# Settings at which the bench itself, not the tune search, found the
+# Settings at which the bench itself, not the settings search, found the
 # outputs unbiased
 proc bias_errors {run} {
     set settings {}

@@ -88,9 +88,9 @@ C {devices/lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=tailn}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MP
 L=8
-W=0.42
+W=1.26
 nf=1
-mult=12
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -203,9 +203,9 @@ C {devices/lab_pin.sym} 800 230 0 1 {name=l39 sig_type=std_logic lab=tx}
 C {devices/lab_pin.sym} 800 200 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 200 0 0 {name=MA1
 L=8
-W=0.42
+W=1.26
 nf=1
-mult=15
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -221,9 +221,9 @@ C {devices/lab_pin.sym} 1060 170 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 200 0 0 {name=MA2
 L=8
-W=0.42
+W=1.26
 nf=1
-mult=15
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -273,27 +273,27 @@ C {devices/lab_pin.sym} 280 430 0 1 {name=l53 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 240 400 0 0 {name=l54 sig_type=std_logic lab=pgb}
 C {devices/lab_pin.sym} 280 370 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 400 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=CA1 model=cap_mim_m3_1 W=8 L=8 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=CA1 model=cap_mim_m3_1 W=15 L=15 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 520 370 0 0 {name=l57 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 520 430 0 0 {name=l58 sig_type=std_logic lab=an}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 400 0 0 {name=CA2 model=cap_mim_m3_1 W=8 L=8 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 400 0 0 {name=CA2 model=cap_mim_m3_1 W=15 L=15 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 780 370 0 0 {name=l59 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 780 430 0 0 {name=l60 sig_type=std_logic lab=ap}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 400 0 0 {name=CB1 model=cap_mim_m3_1 W=8 L=8 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 400 0 0 {name=CB1 model=cap_mim_m3_1 W=15 L=15 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 370 0 0 {name=l61 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 1040 430 0 0 {name=l62 sig_type=std_logic lab=bn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 400 0 0 {name=CB2 model=cap_mim_m3_1 W=8 L=8 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 400 0 0 {name=CB2 model=cap_mim_m3_1 W=15 L=15 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 370 0 0 {name=l63 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1300 430 0 0 {name=l64 sig_type=std_logic lab=bp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CA3 model=cap_mim_m3_1 W=8 L=8 MF=9 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CA3 model=cap_mim_m3_1 W=15 L=15 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l65 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 600 0 0 {name=CA4 model=cap_mim_m3_1 W=8 L=8 MF=9 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 600 0 0 {name=CA4 model=cap_mim_m3_1 W=15 L=15 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 260 570 0 0 {name=l67 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 600 0 0 {name=CB3 model=cap_mim_m3_1 W=8 L=8 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 600 0 0 {name=CB3 model=cap_mim_m3_1 W=15 L=15 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 520 570 0 0 {name=l69 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 520 630 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=CB4 model=cap_mim_m3_1 W=8 L=8 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=CB4 model=cap_mim_m3_1 W=15 L=15 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 780 570 0 0 {name=l71 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 780 630 0 0 {name=l72 sig_type=std_logic lab=vss}

@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=MT
-L=2
+L=1
 W=1
 nf=1
-mult=30
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

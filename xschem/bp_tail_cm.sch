@@ -15,10 +15,10 @@ C {devices/iopin.sym} -400 140 0 0 {name=p_f0 lab=f0}
 T {Common-mode amplifier tail, binary weighted} -400 -80 0 0 0.4 0.4 {}
 T {Written by xschem/draw.tcl from sizing/bandpass.sizes; run 'make schematic'.} -400 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MT4
-L=2
+L=1
 W=1
 nf=1
-mult=144
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -51,10 +51,10 @@ C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=f4}
 C {devices/lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=MT3
-L=2
+L=1
 W=1
 nf=1
-mult=72
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -87,10 +87,10 @@ C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=f3}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MT2
-L=2
+L=1
 W=1
 nf=1
-mult=36
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -123,10 +123,10 @@ C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l23 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MT1
-L=2
+L=1
 W=1
 nf=1
-mult=18
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -159,10 +159,10 @@ C {devices/lab_pin.sym} 240 200 0 0 {name=l30 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l31 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 280 200 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 200 0 0 {name=MT0
-L=2
+L=1
 W=1
 nf=1
-mult=9
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

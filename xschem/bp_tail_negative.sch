@@ -19,7 +19,7 @@ C {devices/iopin.sym} -400 220 0 0 {name=p_q0 lab=q0}
 T {Negative pair tail, f0 code times Q code} -400 -80 0 0 0.4 0.4 {}
 T {Written by xschem/draw.tcl from sizing/bandpass.sizes; run 'make schematic'.} -400 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MT43
-L=2
+L=1
 W=1
 nf=1
 mult=128
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l11 sig_type=std_logic lab=b43}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=MT42
-L=2
+L=1
 W=1
 nf=1
 mult=64
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l23 sig_type=std_logic lab=b42}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MT41
-L=2
+L=1
 W=1
 nf=1
 mult=32
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 500 200 0 0 {name=l34 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 540 230 0 1 {name=l35 sig_type=std_logic lab=b41}
 C {devices/lab_pin.sym} 540 200 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 200 0 0 {name=MT40
-L=2
+L=1
 W=1
 nf=1
 mult=16
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 1280 200 0 0 {name=l46 sig_type=std_logic lab=q0}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l47 sig_type=std_logic lab=b40}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MT33
-L=2
+L=1
 W=1
 nf=1
 mult=64
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 500 400 0 0 {name=l58 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 540 430 0 1 {name=l59 sig_type=std_logic lab=b33}
 C {devices/lab_pin.sym} 540 400 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 400 0 0 {name=MT32
-L=2
+L=1
 W=1
 nf=1
 mult=32
@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 1280 400 0 0 {name=l70 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1320 430 0 1 {name=l71 sig_type=std_logic lab=b32}
 C {devices/lab_pin.sym} 1320 400 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MT31
-L=2
+L=1
 W=1
 nf=1
 mult=16
@@ -397,7 +397,7 @@ C {devices/lab_pin.sym} 500 600 0 0 {name=l82 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l83 sig_type=std_logic lab=b31}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 600 0 0 {name=MT30
-L=2
+L=1
 W=1
 nf=1
 mult=8
@@ -451,7 +451,7 @@ C {devices/lab_pin.sym} 1280 600 0 0 {name=l94 sig_type=std_logic lab=q0}
 C {devices/lab_pin.sym} 1320 630 0 1 {name=l95 sig_type=std_logic lab=b30}
 C {devices/lab_pin.sym} 1320 600 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MT23
-L=2
+L=1
 W=1
 nf=1
 mult=32
@@ -505,7 +505,7 @@ C {devices/lab_pin.sym} 500 800 0 0 {name=l106 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 540 830 0 1 {name=l107 sig_type=std_logic lab=b23}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 800 0 0 {name=MT22
-L=2
+L=1
 W=1
 nf=1
 mult=16
@@ -559,7 +559,7 @@ C {devices/lab_pin.sym} 1280 800 0 0 {name=l118 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1320 830 0 1 {name=l119 sig_type=std_logic lab=b22}
 C {devices/lab_pin.sym} 1320 800 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MT21
-L=2
+L=1
 W=1
 nf=1
 mult=8
@@ -613,7 +613,7 @@ C {devices/lab_pin.sym} 500 1000 0 0 {name=l130 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 540 1030 0 1 {name=l131 sig_type=std_logic lab=b21}
 C {devices/lab_pin.sym} 540 1000 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1000 0 0 {name=MT20
-L=2
+L=1
 W=1
 nf=1
 mult=4
@@ -667,7 +667,7 @@ C {devices/lab_pin.sym} 1280 1000 0 0 {name=l142 sig_type=std_logic lab=q0}
 C {devices/lab_pin.sym} 1320 1030 0 1 {name=l143 sig_type=std_logic lab=b20}
 C {devices/lab_pin.sym} 1320 1000 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MT13
-L=2
+L=1
 W=1
 nf=1
 mult=16
@@ -721,7 +721,7 @@ C {devices/lab_pin.sym} 500 1200 0 0 {name=l154 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l155 sig_type=std_logic lab=b13}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1200 0 0 {name=MT12
-L=2
+L=1
 W=1
 nf=1
 mult=8
@@ -775,7 +775,7 @@ C {devices/lab_pin.sym} 1280 1200 0 0 {name=l166 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1320 1230 0 1 {name=l167 sig_type=std_logic lab=b12}
 C {devices/lab_pin.sym} 1320 1200 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MT11
-L=2
+L=1
 W=1
 nf=1
 mult=4
@@ -829,7 +829,7 @@ C {devices/lab_pin.sym} 500 1400 0 0 {name=l178 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 540 1430 0 1 {name=l179 sig_type=std_logic lab=b11}
 C {devices/lab_pin.sym} 540 1400 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1400 0 0 {name=MT10
-L=2
+L=1
 W=1
 nf=1
 mult=2
@@ -883,7 +883,79 @@ C {devices/lab_pin.sym} 1280 1400 0 0 {name=l190 sig_type=std_logic lab=q0}
 C {devices/lab_pin.sym} 1320 1430 0 1 {name=l191 sig_type=std_logic lab=b10}
 C {devices/lab_pin.sym} 1320 1400 0 1 {name=l192 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MT03
-L=2
+L=1
+W=1
+nf=1
+mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l193 sig_type=std_logic lab=a03}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l194 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l195 sig_type=std_logic lab=u03}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1600 0 0 {name=MU03
+L=1
+W=1
+nf=1
+mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1570 0 1 {name=l197 sig_type=std_logic lab=u03}
+C {devices/lab_pin.sym} 240 1600 0 0 {name=l198 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 280 1630 0 1 {name=l199 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1600 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1600 0 0 {name=MF03
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1570 0 1 {name=l201 sig_type=std_logic lab=b03}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l202 sig_type=std_logic lab=f0}
+C {devices/lab_pin.sym} 540 1630 0 1 {name=l203 sig_type=std_logic lab=a03}
+C {devices/lab_pin.sym} 540 1600 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1600 0 0 {name=MQ03
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 1570 0 1 {name=l205 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 760 1600 0 0 {name=l206 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 800 1630 0 1 {name=l207 sig_type=std_logic lab=b03}
+C {devices/lab_pin.sym} 800 1600 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1600 0 0 {name=MT02
+L=1
 W=1
 nf=1
 mult=8
@@ -896,11 +968,29 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l193 sig_type=std_logic lab=a03}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l194 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l195 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l196 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1600 0 0 {name=MF03
+C {devices/lab_pin.sym} 1060 1570 0 1 {name=l209 sig_type=std_logic lab=a02}
+C {devices/lab_pin.sym} 1020 1600 0 0 {name=l210 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1060 1630 0 1 {name=l211 sig_type=std_logic lab=u02}
+C {devices/lab_pin.sym} 1060 1600 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1600 0 0 {name=MU02
+L=1
+W=1
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 1570 0 1 {name=l213 sig_type=std_logic lab=u02}
+C {devices/lab_pin.sym} 1280 1600 0 0 {name=l214 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1320 1630 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 1600 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MF02
 L=1
 W=0.42
 nf=1
@@ -914,11 +1004,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 1570 0 1 {name=l197 sig_type=std_logic lab=b03}
-C {devices/lab_pin.sym} 240 1600 0 0 {name=l198 sig_type=std_logic lab=f0}
-C {devices/lab_pin.sym} 280 1630 0 1 {name=l199 sig_type=std_logic lab=a03}
-C {devices/lab_pin.sym} 280 1600 0 1 {name=l200 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1600 0 0 {name=MQ03
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l217 sig_type=std_logic lab=b02}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l218 sig_type=std_logic lab=f0}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l219 sig_type=std_logic lab=a02}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1800 0 0 {name=MQ02
 L=1
 W=0.42
 nf=1
@@ -932,12 +1022,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 1570 0 1 {name=l201 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 500 1600 0 0 {name=l202 sig_type=std_logic lab=q3}
-C {devices/lab_pin.sym} 540 1630 0 1 {name=l203 sig_type=std_logic lab=b03}
-C {devices/lab_pin.sym} 540 1600 0 1 {name=l204 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1600 0 0 {name=MT02
-L=2
+C {devices/lab_pin.sym} 280 1770 0 1 {name=l221 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 240 1800 0 0 {name=l222 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 280 1830 0 1 {name=l223 sig_type=std_logic lab=b02}
+C {devices/lab_pin.sym} 280 1800 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1800 0 0 {name=MT01
+L=1
 W=1
 nf=1
 mult=4
@@ -950,105 +1040,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 1570 0 1 {name=l205 sig_type=std_logic lab=a02}
-C {devices/lab_pin.sym} 760 1600 0 0 {name=l206 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 800 1630 0 1 {name=l207 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 1600 0 1 {name=l208 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1600 0 0 {name=MF02
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1060 1570 0 1 {name=l209 sig_type=std_logic lab=b02}
-C {devices/lab_pin.sym} 1020 1600 0 0 {name=l210 sig_type=std_logic lab=f0}
-C {devices/lab_pin.sym} 1060 1630 0 1 {name=l211 sig_type=std_logic lab=a02}
-C {devices/lab_pin.sym} 1060 1600 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1600 0 0 {name=MQ02
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1320 1570 0 1 {name=l213 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1280 1600 0 0 {name=l214 sig_type=std_logic lab=q2}
-C {devices/lab_pin.sym} 1320 1630 0 1 {name=l215 sig_type=std_logic lab=b02}
-C {devices/lab_pin.sym} 1320 1600 0 1 {name=l216 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MT01
-L=2
-W=1
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l217 sig_type=std_logic lab=a01}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l218 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l219 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l220 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1800 0 0 {name=MF01
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 280 1770 0 1 {name=l221 sig_type=std_logic lab=b01}
-C {devices/lab_pin.sym} 240 1800 0 0 {name=l222 sig_type=std_logic lab=f0}
-C {devices/lab_pin.sym} 280 1830 0 1 {name=l223 sig_type=std_logic lab=a01}
-C {devices/lab_pin.sym} 280 1800 0 1 {name=l224 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1800 0 0 {name=MQ01
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 1770 0 1 {name=l225 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 500 1800 0 0 {name=l226 sig_type=std_logic lab=q1}
-C {devices/lab_pin.sym} 540 1830 0 1 {name=l227 sig_type=std_logic lab=b01}
+C {devices/lab_pin.sym} 540 1770 0 1 {name=l225 sig_type=std_logic lab=a01}
+C {devices/lab_pin.sym} 500 1800 0 0 {name=l226 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 540 1830 0 1 {name=l227 sig_type=std_logic lab=u01}
 C {devices/lab_pin.sym} 540 1800 0 1 {name=l228 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1800 0 0 {name=MT00
-L=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1800 0 0 {name=MU01
+L=1
 W=1
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1058,11 +1058,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 1770 0 1 {name=l229 sig_type=std_logic lab=a00}
+C {devices/lab_pin.sym} 800 1770 0 1 {name=l229 sig_type=std_logic lab=u01}
 C {devices/lab_pin.sym} 760 1800 0 0 {name=l230 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 800 1830 0 1 {name=l231 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 1800 0 1 {name=l232 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1800 0 0 {name=MF00
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1800 0 0 {name=MF01
 L=1
 W=0.42
 nf=1
@@ -1076,11 +1076,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1770 0 1 {name=l233 sig_type=std_logic lab=b00}
+C {devices/lab_pin.sym} 1060 1770 0 1 {name=l233 sig_type=std_logic lab=b01}
 C {devices/lab_pin.sym} 1020 1800 0 0 {name=l234 sig_type=std_logic lab=f0}
-C {devices/lab_pin.sym} 1060 1830 0 1 {name=l235 sig_type=std_logic lab=a00}
+C {devices/lab_pin.sym} 1060 1830 0 1 {name=l235 sig_type=std_logic lab=a01}
 C {devices/lab_pin.sym} 1060 1800 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1800 0 0 {name=MQ00
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1800 0 0 {name=MQ01
 L=1
 W=0.42
 nf=1
@@ -1095,6 +1095,78 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 1770 0 1 {name=l237 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1280 1800 0 0 {name=l238 sig_type=std_logic lab=q0}
-C {devices/lab_pin.sym} 1320 1830 0 1 {name=l239 sig_type=std_logic lab=b00}
+C {devices/lab_pin.sym} 1280 1800 0 0 {name=l238 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 1320 1830 0 1 {name=l239 sig_type=std_logic lab=b01}
 C {devices/lab_pin.sym} 1320 1800 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=MT00
+L=1
+W=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l241 sig_type=std_logic lab=a00}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l242 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l243 sig_type=std_logic lab=u00}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l244 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2000 0 0 {name=MU00
+L=1
+W=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1970 0 1 {name=l245 sig_type=std_logic lab=u00}
+C {devices/lab_pin.sym} 240 2000 0 0 {name=l246 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 280 2030 0 1 {name=l247 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 2000 0 1 {name=l248 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2000 0 0 {name=MF00
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1970 0 1 {name=l249 sig_type=std_logic lab=b00}
+C {devices/lab_pin.sym} 500 2000 0 0 {name=l250 sig_type=std_logic lab=f0}
+C {devices/lab_pin.sym} 540 2030 0 1 {name=l251 sig_type=std_logic lab=a00}
+C {devices/lab_pin.sym} 540 2000 0 1 {name=l252 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2000 0 0 {name=MQ00
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 1970 0 1 {name=l253 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 760 2000 0 0 {name=l254 sig_type=std_logic lab=q0}
+C {devices/lab_pin.sym} 800 2030 0 1 {name=l255 sig_type=std_logic lab=b00}
+C {devices/lab_pin.sym} 800 2000 0 1 {name=l256 sig_type=std_logic lab=vss}

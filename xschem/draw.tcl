@@ -238,8 +238,8 @@ proc draw::declare {} {
     variable qbits
     set fcode [lmap bit $bits {string cat f $bit}]
     set qcode [lmap bit $qbits {string cat q $bit}]
-    dict set ports bp_reference {vdd vss gate gatex vcm}
-    foreach cell {bp_tail_loop bp_tail_loss bp_tail_input bp_tail_cm} {
+    dict set ports bp_reference {vdd vss gate gatex gatec vcm}
+    foreach cell {bp_tail_loop1 bp_tail_loop2 bp_tail_loss bp_tail_input bp_tail_cm} {
         dict set ports $cell [concat out gate vss $fcode]
     }
     dict set ports bp_tail_negative [concat out gate vss $fcode $qcode]
@@ -272,11 +272,16 @@ proc draw::reference {folder} {
     device MS  {D cascode G vdd S diode B vss}
     device MD  {D diode G gate S vss B vss}
 
-    # Gate line of the negative pair's tail, held the same way
+    # Gate lines of the negative pair's tail and of the common-mode tails,
+    # held the same way
     device MP5 {D gatex G n2 S vdd B vdd}
     device MCX {D gatex G vcm S cascodex B vss}
     device MSX {D cascodex G vdd S diodex B vss}
     device MDX {D diodex G gatex S vss B vss}
+    device MP6 {D gatec G n2 S vdd B vdd}
+    device MCC {D gatec G vcm S cascodec B vss}
+    device MSC {D cascodec G vdd S diodec B vss}
+    device MDC {D diodec G gatec S vss B vss}
 
     # Vcm replica of a loop pair, raised by R2
     device MP4 {D vcm G n2 S vdd B vdd}
@@ -286,11 +291,23 @@ proc draw::reference {folder} {
     emit $folder bp_reference [symbol_ports bp_reference] "Constant-gm reference, gate line and Vcm"
 }
 
+# A weight with an MU row in the sizes file has each unit as two units in
+# series (MT over MU).
+proc draw::stacked {cell tag} {
+    variable sizes
+    dict exists $sizes $cell/MU$tag
+}
+
 proc draw::tail {folder cell description} {
     variable bits
     begin $cell
     foreach bit $bits {
-        device MT$bit [list D d$bit G gate S vss B vss]
+        if {[stacked $cell $bit]} {
+            device MT$bit [list D d$bit G gate S u$bit B vss]
+            device MU$bit [list D u$bit G gate S vss B vss]
+        } else {
+            device MT$bit [list D d$bit G gate S vss B vss]
+        }
         device MS$bit [list D out G f$bit S d$bit B vss]
     }
     emit $folder $cell [symbol_ports $cell] $description
@@ -303,7 +320,12 @@ proc draw::negative_tail {folder} {
     foreach bit $bits {
         foreach qbit $qbits {
             set tag $bit$qbit
-            device MT$tag [list D a$tag G gate S vss B vss]
+            if {[stacked bp_tail_negative $tag]} {
+                device MT$tag [list D a$tag G gate S u$tag B vss]
+                device MU$tag [list D u$tag G gate S vss B vss]
+            } else {
+                device MT$tag [list D a$tag G gate S vss B vss]
+            }
             device MF$tag [list D b$tag G f$bit S a$tag B vss]
             device MQ$tag [list D out G q$qbit S b$tag B vss]
         }
@@ -377,21 +399,21 @@ proc draw::top {folder} {
         dict set qcode q$qbit "q\[$qbit\]"
     }
 
-    instance xreference bp_reference {vdd vdd vss vss gate gate gatex gatex vcm vcm}
+    instance xreference bp_reference {vdd vdd vss vss gate gate gatex gatex gatec gatec vcm vcm}
     instance xcore bp_core {vdd vdd vss vss inp inp inn inn ap ap an an bp bp bn bn
         t1 t1 t2 t2 tin tin tl tl tx tx pga pga pgb pgb}
-    instance xtail1 bp_tail_loop [dict merge {out t1 gate gate vss vss} $fcode]
-    instance xtail2 bp_tail_loop [dict merge {out t2 gate gate vss vss} $fcode]
+    instance xtail1 bp_tail_loop1 [dict merge {out t1 gate gate vss vss} $fcode]
+    instance xtail2 bp_tail_loop2 [dict merge {out t2 gate gate vss vss} $fcode]
     instance xtailin bp_tail_input [dict merge {out tin gate gate vss vss} $fcode]
     instance xtailloss bp_tail_loss [dict merge {out tl gate gate vss vss} $fcode]
     instance xtailx bp_tail_negative [dict merge {out tx gate gatex vss vss} $fcode $qcode]
     instance xcma bp_cmfb_a {vdd vdd vss vss linep ap linen an vcm vcm pg pga tailp cap tailn can}
     instance xcmb bp_cmfb_b {vdd vdd vss vss linep bp linen bn vcm vcm pg pgb tailp cbp tailn cbn}
     foreach tail {cap can cbp cbn} {
-        instance xtail$tail bp_tail_cm [dict merge [list out $tail gate gate vss vss] $fcode]
+        instance xtail$tail bp_tail_cm [dict merge [list out $tail gate gatec vss vss] $fcode]
     }
-    instance xoutp bp_follower {vdd vdd vss vss in ap out outp gate gate}
-    instance xoutn bp_follower {vdd vdd vss vss in an out outn gate gate}
+    instance xoutp bp_follower {vdd vdd vss vss in ap out outp gate gatec}
+    instance xoutn bp_follower {vdd vdd vss vss in an out outn gate gatec}
 
     emit $folder bandpass [symbol_ports bandpass] "Gyrator-C band-pass filter"
 }
@@ -460,7 +482,7 @@ proc draw::testbenches {folder} {
         "Vinp inp vcm dc 0 ac 0.5"
         "Vinn inn vcm dc 0 ac -0.5"
         "Btemperature temperature 0 v = temper"
-        ".include benches/tune.ctl"
+        ".include benches/settings.ctl"
         ".include benches/supply.ctl"
     } "Supply testbench"
     testbench $folder ringdown_tb {
@@ -473,14 +495,14 @@ proc draw::testbenches {folder} {
         "* thd: distortion at f0 over the input amplitude"
         "Vinp inp vcm dc 0 ac 0.5 sin(0 0 1k)"
         "Vinn inn vcm dc 0 ac -0.5 sin(0 0 1k)"
-        ".include benches/tune.ctl"
+        ".include benches/settings.ctl"
         ".include benches/thd.ctl"
     } "Distortion testbench"
     testbench $folder noise_tb {
         "* noise: input-referred noise over the -3 dB band"
         "Vinp inp vcm dc 0 ac 0.5"
         "Vinn inn vcm dc 0 ac -0.5"
-        ".include benches/tune.ctl"
+        ".include benches/settings.ctl"
         ".include benches/noise.ctl"
     } "Noise testbench"
     testbench $folder match_tb {
@@ -514,12 +536,12 @@ proc draw::bias_testbench {folder} {
     begin bias_tb
     for {set copy 1} {$copy <= $copies} {incr copy} {
         instance xreference$copy bp_reference \
-            [list vdd vdd vss 0 gate gate$copy gatex gatex$copy vcm vcm$copy]
+            [list vdd vdd vss 0 gate gate$copy gatex gatex$copy gatec gatec$copy vcm vcm$copy]
         set connections [list out drain$copy gate gate$copy vss 0]
         foreach bit $bits {
             dict set connections f$bit vdd
         }
-        instance xtail$copy bp_tail_loop $connections
+        instance xtail$copy bp_tail_loop1 $connections
     }
 
     set code [list "* bias: unit current of the reference copies" ".param vtail=0.2"]
@@ -556,7 +578,8 @@ proc draw::main {arguments} {
     file mkdir $folder
     declare
     reference $folder
-    tail $folder bp_tail_loop "Loop pair tail, binary weighted"
+    tail $folder bp_tail_loop1 "Gm1 loop pair tail, binary weighted"
+    tail $folder bp_tail_loop2 "Gm2 loop pair tail, binary weighted"
     tail $folder bp_tail_loss "Loss pair tail, binary weighted"
     tail $folder bp_tail_input "Input pair tail, binary weighted"
     tail $folder bp_tail_cm "Common-mode amplifier tail, binary weighted"

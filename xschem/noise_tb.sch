@@ -38,7 +38,7 @@ C {devices/code_shown.sym} 1040 460 0 0 {name=stimulus only_toplevel=false value
 * noise: input-referred noise over the -3 dB band
 Vinp inp vcm dc 0 ac 0.5
 Vinn inn vcm dc 0 ac -0.5
-.include benches/tune.ctl
+.include benches/settings.ctl
 .include benches/noise.ctl
 Vf4 f4 0 0
 Vf3 f3 0 0

@@ -39,7 +39,7 @@ C {devices/code_shown.sym} 1040 460 0 0 {name=stimulus only_toplevel=false value
 Vinp inp vcm dc 0 ac 0.5
 Vinn inn vcm dc 0 ac -0.5
 Btemperature temperature 0 v = temper
-.include benches/tune.ctl
+.include benches/settings.ctl
 .include benches/supply.ctl
 Vf4 f4 0 0
 Vf3 f3 0 0

@@ -38,7 +38,7 @@ C {devices/code_shown.sym} 1040 460 0 0 {name=stimulus only_toplevel=false value
 * thd: distortion at f0 over the input amplitude
 Vinp inp vcm dc 0 ac 0.5 sin(0 0 1k)
 Vinn inn vcm dc 0 ac -0.5 sin(0 0 1k)
-.include benches/tune.ctl
+.include benches/settings.ctl
 .include benches/thd.ctl
 Vf4 f4 0 0
 Vf3 f3 0 0

@@ -5,8 +5,8 @@ C {devices/iopin.sym} -400 280 0 0 {name=p_q[1] lab=q[1]}
 C {devices/iopin.sym} -400 300 0 0 {name=p_q[0] lab=q[0]}
 C {bp_reference.sym} 0 0 0 0 {name=xreference}
 C {bp_core.sym} 0 200 0 0 {name=xcore}
-C {bp_tail_loop.sym} 0 600 0 0 {name=xtail1}
-C {bp_tail_loop.sym} 0 800 0 0 {name=xtail2}
+C {bp_tail_loop1.sym} 0 600 0 0 {name=xtail1}
+C {bp_tail_loop2.sym} 0 800 0 0 {name=xtail2}
 C {bp_tail_input.sym} 0 1000 0 0 {name=xtailin}
 C {bp_tail_loss.sym} 0 1200 0 0 {name=xtailloss}
 C {bp_tail_negative.sym} 0 1400 0 0 {name=xtailx}

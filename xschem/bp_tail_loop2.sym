@@ -37,4 +37,4 @@ L 4 80 20 60 20 {}
 T {f0} 55 16 0 1 0.2 0.2 {}
 T {@symname} -55 -80 0 0 0.3 0.3 {}
 T {@name} -55 55 0 0 0.25 0.25 {}
-T {Loop pair tail, binary weighted} -55 75 0 0 0.2 0.2 {}
+T {Gm2 loop pair tail, binary weighted} -55 75 0 0 0.2 0.2 {}

@@ -12,13 +12,13 @@ C {devices/iopin.sym} -400 80 0 0 {name=p_f3 lab=f3}
 C {devices/iopin.sym} -400 100 0 0 {name=p_f2 lab=f2}
 C {devices/iopin.sym} -400 120 0 0 {name=p_f1 lab=f1}
 C {devices/iopin.sym} -400 140 0 0 {name=p_f0 lab=f0}
-T {Loop pair tail, binary weighted} -400 -80 0 0 0.4 0.4 {}
+T {Gm1 loop pair tail, binary weighted} -400 -80 0 0 0.4 0.4 {}
 T {Written by xschem/draw.tcl from sizing/bandpass.sizes; run 'make schematic'.} -400 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MT4
 L=2
-W=1
+W=2
 nf=1
-mult=160
+mult=80
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -52,9 +52,9 @@ C {devices/lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=MT3
 L=2
-W=1
+W=2
 nf=1
-mult=80
+mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -88,9 +88,9 @@ C {devices/lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MT2
 L=2
-W=1
+W=2
 nf=1
-mult=40
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -124,9 +124,9 @@ C {devices/lab_pin.sym} 1320 30 0 1 {name=l23 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MT1
 L=2
-W=1
+W=2
 nf=1
-mult=20
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -160,9 +160,9 @@ C {devices/lab_pin.sym} 280 230 0 1 {name=l31 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 280 200 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 200 0 0 {name=MT0
 L=2
-W=1
+W=2
 nf=1
-mult=10
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
