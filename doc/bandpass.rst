@@ -144,6 +144,23 @@ q[3:0] = 0   negative pair off, Q near 1.68
 q[3:0] = j   Gx = 0.82 (j/15) Gl at every f0 code
 ============ ===================================================================================
 
+f0 at f0 code 31 is 13.64 kHz at tt on the schematic, inside the window of
+12.8 to 14.0 kHz that the plan's section 3.2 bounds from both sides. The
+bottom keeps f0 at code 31 above 8 kHz at the crossing of ss, -40 C and
+0.95 V with high passives, where the schematic gives 9.65 kHz (``make
+crossings`` on a working tree after commit 7721ca2). The top keeps the
+loop_mirror_halved fault visible, and that fault gives 6.84 kHz at ss on the
+schematic (``signoff run signoff/bandpass.toml --only faults`` on the same
+tree). The parasitic share is taken from Magic's extraction of the node tile
+``cap_node`` in the primitive sign-off: 0.197 pF between the lines and
+0.105 pF from each line to vss, 6.0% of the node's 4.15 pF. The 8 um tile
+of the design before the change had 0.70 pF on 9.1 pF (7.7%), so the larger
+units keep the share from doubling, although the capacitance halved. With
+that share f0 at the slow crossing falls to about 9.1 kHz, above 8 kHz, and
+the faulted f0 only falls further. At tt f0 at code 31 would fall to about
+12.8 kHz, the window's bottom, before any wiring to the core is counted, so
+the window is placed again on the extracted netlist, as the plan asks.
+
 4. Sizes
 ========
 
@@ -295,7 +312,8 @@ The plan aims at 4.5 sigma. The first trial of the changed design, with
 only the loss tail's least weight stacked, gave 3.8 sigma over the same 300
 samples (mean 0.0754, sigma 0.0199), with f0 codes 1 and 2 least damped in
 192 of them. Stacking the loss tail's weights of f0 bits 0 and 1 and the
-product tail's of f0 bit 0 cost 18 more units of 2/2 um and 45 of 1/1 um, and reached the aim.
+product tail's of f0 bit 0 cost 18 more units of 2/2 um and 45 of 1/1 um,
+and reached the aim.
 Stacking the product tail's f0 bit 1 as well would leave f0 code 4 as the
 least damped code, so it was left out.
 

@@ -384,9 +384,11 @@ and L1, L2 and L5 in part. The rest waits for the block layout.
        77196 um2 against the target of 42500 um2 (band-pass datasheet,
        section 12), so the design change is needed. Second part: the unit
        counts of the loop, loss and input tails stayed, and f0_sigma_1k is
-       3.4% at the 1 kHz setting over 30 samples in CI. The 300-sample match
-       run gives the least damping at Q code 15 as S300 (band-pass
-       datasheet, section 7).
+       3.5% at the 1 kHz setting over the 300 samples of ``signoff sim
+       signoff/bandpass.toml match --schematic --samples 300``, which put
+       the least damping at Q code 15 at 5.0 sigma from oscillation (mean
+       0.0838, sigma 0.0167), against 3.1 before (band-pass datasheet,
+       section 7).
    * - L5
      - The mirror generators draw a diode-connected reference, while the
        gate-line diode sits under its cascode in the reference cell, so an
@@ -417,4 +419,6 @@ and L1, L2 and L5 in part. The rest waits for the block layout.
        datasheet, section 12). Every row and project row is met on the
        schematic at the five corners and over 30 samples, and the three
        band-pass faults are caught (CI on commit COMMIT). The least damping
-       over 300 samples is S300. The stretch row q_top falls to 9.07 at cold.
+       over 300 samples lies 5.0 sigma from oscillation. The stretch row
+       q_top is missed, and the ringdown growth at the crossing of ff, 85 C
+       and 0.95 V is 0.483 against the limit of 0.5 (doc/crossings.rst).

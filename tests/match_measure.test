@@ -365,7 +365,7 @@ set unit_current 1e-10
 proc levels {settings} {
     set edits {}
     dict for {copy level} $settings {
-        set line "xreference$copy vdd 0 gate$copy gatex$copy vcm$copy bp_reference"
+        set line "xreference$copy vdd 0 gate$copy gatex$copy gatec$copy vcm$copy bp_reference"
         lappend edits "$line\n" "$line level=$level\n"
     }
     return $edits
