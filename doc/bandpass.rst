@@ -77,15 +77,16 @@ These tails set only the common-mode loop's crossover and second pole, so
 short units serve there.
 
 The negative pair's tail holds one weight of 2^(i+j) units for every f0 bit i
-and Q bit j, 465 units in all, behind two series switches, so it is the
+and Q bit j, 465 units of current in all (510 devices with the stacked
+weights of f0 bit 0), behind two series switches, so it is the
 product of both codes and is off at f0 code 0. Each unit carries 0.82/15 of
 the loss tail's least weight, which places Gx at 0.82 Gl at Q code 15 (0.88
 before the change). The lower ratio was chosen for the stability margin over
-mismatch (section 7), and it costs Q at the top code. Q at Q code 15 is 9.07
-(cold) to 12.8 (hot) in signoff run signoff/bandpass.toml on a working tree
-after commit 7721ca2, schematic, against 11.9 to 13.9 before the change.
-q_high keeps its limit of 5 with a margin of 1.8 times, but the stretch row
-q_top (at least 10) is missed at ss (9.36) and cold (9.07).
+mismatch (section 7), and it costs Q at the top code. Q at Q code 15 is 9.03
+(cold) to 12.9 (hot) in the sign-off run of section 5, against 11.9 to 13.9
+before the change. q_high keeps its limit of 5 with a margin of 1.8 times,
+but the stretch row q_top (at least 10) is missed at tt (9.998), ss (9.22)
+and cold (9.03).
 
 Each node's lines are loaded by long PMOS devices (W/L of 0.79 on A and 0.26
 on B) whose gates come from the node's common-mode amplifier. Node A's load
@@ -150,8 +151,7 @@ bottom keeps f0 at code 31 above 8 kHz at the crossing of ss, -40 C and
 0.95 V with high passives, where the schematic gives 9.65 kHz (``make
 crossings`` on a working tree after commit 7721ca2). The top keeps the
 loop_mirror_halved fault visible, and that fault gives 6.84 kHz at ss on the
-schematic (``signoff run signoff/bandpass.toml --only faults`` on the same
-tree). The parasitic share is taken from Magic's extraction of the node tile
+schematic (the faults check of the sign-off run of section 5). The parasitic share is taken from Magic's extraction of the node tile
 ``cap_node`` in the primitive sign-off: 0.197 pF between the lines and
 0.105 pF from each line to vss, 6.0% of the node's 4.15 pF. The 8 um tile
 of the design before the change had 0.70 pF on 9.1 pF (7.7%), so the larger
@@ -218,7 +218,8 @@ The tables below are written by ``doc/bandpass_datasheet.tcl`` from the last
 whole sign-off run (``make datasheet``), which they name. The layout is not
 drawn yet, so every row was measured on the schematic and stands in
 ``signoff/pending`` for its extracted item. Every row except area is met on
-the schematic, and so are the stretch rows q_top, noise_1k and noise_8k.
+the schematic, and so are the stretch rows noise_1k and noise_8k. The
+stretch row q_top is missed at tt, ss and cold (section 1).
 
 .. include:: bandpass_results.rst
 
@@ -235,17 +236,15 @@ bracket 1%, and 320 mV would be printed as a lower bound. The 1 dB
 compression level is the amplitude at which the gain at f0 has fallen 1 dB
 below its value at 10 mV.
 
-The figures of sections 6 to 9 are from signoff run signoff/bandpass.toml
-on a working tree after commit 7721ca2, schematic. In that run the thd,
-noise and supply benches still repeated the tune search. The short search
-finds the same settings and the same idd_8k at all five corners
-(``signoff sim signoff/bandpass.toml supply --schematic`` at each corner on
-the same tree), so the figures stand for the benches as they are.
+The figures of sections 6 to 9 are from the sign-off run of section 5,
+unless a section names another run. Before the short search replaced the
+tune search in these benches, both were run at all five corners on the same
+tree, and they found the same settings and the same figures.
 
-At tt the 1% level is 83 mV at the 1 kHz setting and 91 mV at the 8 kHz
-setting, against a limit of 10 mV, and it is lowest at -40 C (63 and 71 mV,
+At tt the 1% level is 84 mV at the 1 kHz setting and 91 mV at the 8 kHz
+setting, against a limit of 10 mV, and it is lowest at -40 C (60 and 71 mV,
 against 69 and 77 mV before the change). The gain at f0 is 1 dB down at
-about 31 and 33 mV, because the input pair compresses long before the
+about 32 and 34 mV, because the input pair compresses long before the
 resonator's harmonics reach 1%. The tables of section 5 give every corner.
 
 7. Matching
@@ -279,7 +278,7 @@ coefficient is twice the nfet's. The changed design keeps that mirror, and
 the testbench gives 3.0% again, with a mean unit current of 0.312 nA
 (``make bias`` on a working tree after commit 7721ca2).
 
-Over the 30 samples sigma over mean of f0 is 3.4% at the 1 kHz code and 2.6%
+Over the 30 samples sigma over mean of f0 is 3.3% at the 1 kHz code and 2.5%
 at the 8 kHz code, against a limit of 5%. Before the change it was 4.1% at
 f0 code 1 and 2.3% at code 18. Note that a sigma from 30 samples is
 uncertain by about 13%, so the rise at the 8 kHz code is within the spread,
@@ -287,14 +286,14 @@ and the common term of the bias testbench and the total at the 8 kHz code,
 which were drawn from different samples, cannot be subtracted reliably.
 
 Every sample is stable at every code. The least damping of a sample has a
-mean of 0.079 and a sigma of 0.0156 over the 30 samples, and the least of
-all is 0.046 (sample 29, f0 code 2), against 0.028 before the change. The
+mean of 0.085 and a sigma of 0.0145 over the 30 samples, and the least of
+all is 0.052 (sample 2, f0 code 4), against 0.028 before the change. The
 least damped code lies between f0 codes 1 and 16 and differs from sample to
-sample. Without mismatch the damping at Q code 15 is about 0.092 at tt (Q of
-10.8 at f0 code 1 in the ringdown bench). Note that the match bench runs at
-tt only. At hot Q at Q code 15 rises toward the low f0 codes, to 16.4 at f0
-code 1 against 12.8 at code 31, so the damping without mismatch is least
-there, at 0.061.
+sample. Without mismatch Q at Q code 15 is 9.4 at f0 code 1 and 10.1 at code
+31 at tt in the ringdown bench. Note that the match bench runs at tt only.
+At hot Q at Q code 15 rises toward the low f0 codes, to 16.7 at f0 code 1
+against 12.6 at code 31, so the damping without mismatch is least there, at
+0.060.
 
 The stability margin and f0_sigma over 300 mismatch samples at tt, with the
 least damping of all samples and its code, come from
@@ -324,8 +323,8 @@ The noise testbench finds the settings by the tune testbench's rules through
 the same short search, reads the -3 dB band of the differential gain H, runs
 a noise analysis of ``outp`` - ``outn`` over that band and integrates the
 output noise density over the squared magnitude of H. At tt the
-input-referred noise is 125 uV rms at the 1 kHz setting and 124 uV rms at the
-8 kHz setting, and 99 to 134 uV over the corners, against the stretch limit
+input-referred noise is 126 uV rms at the 1 kHz setting and 125 uV rms at the
+8 kHz setting, and 97 to 134 uV over the corners, against the stretch limit
 of 300 uV. Before the change it was 83 uV at tt and 69 to 91 uV over the
 corners. The rise by a factor of 1.5 follows the node capacitance, which fell
 from 9.1 to 4.13 pF (sqrt(9.1/4.13) = 1.48), and the stretch rows keep a
@@ -338,7 +337,7 @@ The dynamic range is the 1% THD level as an rms sine over the integrated
 noise, DR = 20 log10(level / (sqrt(2) vin)). The figure of merit at the 8 kHz
 setting is FOM = P / (N f0 DR), with P the supply power (idd_8k times vdd),
 N = 2 and DR as a power ratio. At tt DR is 53.4 dB at the 1 kHz setting and
-54.3 dB at the 8 kHz setting, 3.4 and 3.6 dB below the figures before the
+54.2 dB at the 8 kHz setting, 3.4 and 3.7 dB below the figures before the
 change (56.8 and 57.9 dB), because the noise rose and the 1% level did not.
 The plan's section 5.2 expected about 2.6 dB. The supply power at tt fell
 by a factor of 1.8, from 576 to 322 nW, while DR fell by a factor of 2.3 as
@@ -397,7 +396,7 @@ outside the sign-off corners, and its margin is the thinnest of the study.
 tt with operating-point hand results from a separate ngspice run. The tests
 of the linearity, matching, noise and common-mode benches compare one
 figure each with a hand calculation or a second simulation. The ratios below
-are from the sign-off run of section 5 and the tests run on it.
+are from the sign-off run of section 5 and the tests that CI ran on it.
 
 .. list-table::
    :header-rows: 1
@@ -407,46 +406,46 @@ are from the sign-off run of section 5 and the tests run on it.
      - Ratio
      - Bound
    * - f0 at the 8 kHz setting over sqrt(Gm1 Gm2)/(2 pi sqrt(CA CB))
-     - 0.978
+     - 0.956
      - 0.9 to 1.1
    * - Q at the 8 kHz setting and Q of 5 code over Gm sqrt(CA/CB)/(Gl - Gx + Go)
-     - 1.046
+     - 1.083
      - 0.9 to 1.1
    * - Q at f0 code 31 and Q code 15 over the same
-     - 1.098
+     - 1.159, missed
      - 0.9 to 1.1
    * - ringdown q_ring over the tune Q, f0 code 31 and Q code 15
-     - 1.003
+     - 0.999
      - 0.9 to 1.1
    * - Iref over UT ln(K)/R at tt, ss and cold
-     - 1.099, 1.076, 1.107
+     - 1.118, 1.093, 1.134
      - 1.0 to 1.25
-   * - idd_8k over Iref times the units that are on, plus 6 Iref
-     - 1.005
+   * - idd_8k over Iref times the units that are on, plus 5.75 Iref
+     - 1.049
      - 0.9 to 1.1
    * - tail_vds against the least VDS of the loop tails that are on
-     - 0.2054 V, equal
+     - 0.2697 V, equal
      - 1 mV
    * - THD at 10 and 32 mV, 8 kHz setting, over a tanh model of every pair
        propagated through the resonator at 3 f0
-     - 0.98, 1.06
+     - 1.08, 1.36 (missed)
      - 0.7 to 1.3
    * - integrated input noise at the 1 kHz setting over the shot noise of
        node A's devices referred through Gin, node B's through Gm1
-     - 0.994
+     - 0.988
      - 0.9 to 1.1
    * - rise time of the line common mode after a 0.5 mV step on the
        amplifier's vcm input, over the second-order prediction from the
        bench's crossover and margin, node A, f0 code 31, Q codes 15 and 0
-     - 1.07, 1.06
+     - 0.96, 0.99
      - 0.8 to 1.2
    * - mean unit current of the bias testbench without mismatch over the
        loop tails' current per unit in the filter at f0 code 31
-     - 1.002
+     - 0.978
      - 0.97 to 1.03
    * - sigma over mean of the unit current over a Pelgrom estimate from the
        kit's mismatch coefficients
-     - 0.97
+     - 1.00
      - 0.7 to 1.4
 
 C is read from the kit's model instances of the drawn capacitors. The
@@ -459,12 +458,20 @@ overshoots by less than 2% in the common-mode check, so the rise time is
 compared instead of the overshoot. With the first common-mode amplifier
 sizes the overshoot was 9.6% and 19.0%, which gave 59.1 and 49.1 degrees
 against the bench's 54.8 and 44.3. Once the reference runs, its start-up
-injector passes under 1 nA at tt and -40 C. Every comparison passes.
+injector passes under 1 nA at tt and -40 C.
 
-The code-31 window was checked at both ends on the schematic. f0 at code 31
-is 10.12 kHz at ss, below the 11.0 kHz that keeps the loop_mirror_halved
-fault visible, and 9.32 kHz at the crossing of ss, -40 C and 0.95 V with
-high passives (doc/crossings.rst).
+Two comparisons miss their bounds on the changed design and stand as
+listed misses of the unit tests. Q at f0 code 31 and Q code 15 is 1.159
+times the hand model (1.098 before the change). Near Q of 10 the hand sum
+Gl - Gx + Go is about a tenth of Gl, so an error of about 1.5% of Gl in the
+model's conductances moves the ratio by 16%, and the missing term was not
+found. THD at 32 mV is 1.36 times the tanh model (1.06 before). The model
+leaves the followers out, which now carry 8.3 nA into 1 pF against 10.6 nA
+before, but that cause was not isolated either. The idd_8k count takes the
+Vcm replica at the 2 Iref of its PMOS ratio, while it carries about 2.5 Iref
+(section 1), which accounts for about 2.8 of the 4.9%.
+
+The code-31 window is checked at both ends in section 3.
 
 The planted faults of ``signoff/bandpass.toml`` are listed below. Their
 outcomes are in section 5.
@@ -477,15 +484,15 @@ outcomes are in section 5.
      - Patch
      - Must fail
    * - loop_mirror_halved
-     - the Gm2 loop pair gets its own tail array with half of the units in
-       every weight
+     - every unit of the Gm2 loop pair's tail (``bp_tail_loop2``) is half as
+       wide
      - f0_high
    * - nr_pair_widened
      - the negative pair and every unit of its tail are twice as wide
      - stable
    * - unit_current_tripled
-     - both gate-line diodes have a third of their units, so every tail
-       carries three times its unit current
+     - the three gate-line diodes have a third of their units, so every
+       tail carries three times its unit current
      - f0_low
 
 11. Run Time
@@ -568,7 +575,7 @@ figure comes from, beside the plan's budget for the region.
      - 14000 um2
      - 12 units of 15 by 15 um on each node (8 floating, 4 grounded), at
        469.3 um2 a unit (5632 um2 over the tile's 12 units)
-     - ``cap_node``, make area on commit COMMIT
+     - ``cap_node``, make area on commit 9401fc4
    * - tail arrays, gate-line diodes and switches
      - 10317 um2
      - 9000 um2
@@ -579,7 +586,7 @@ figure comes from, beside the plan's budget for the region.
        675 units of 1/1 um on the negative pair's line (product tail and its
        diode) at 4.92 um2 a unit (1250 um2 over 254 units)
      - ``arr_loop_tail``, ``arr_cm_tail``, ``arr_negative_tail``, make area
-       on commit COMMIT
+       on commit 9401fc4
    * - reference and its resistors
      - 5835 um2
      - 5000 um2
@@ -587,7 +594,7 @@ figure comes from, beside the plan's budget for the region.
        39.9% (1260 um2), and R1 and R2 of 479.4 and 812.2 um drawn in 24 and
        31 segments (513 and 894 um2)
      - ``mid_plvt_2to4``, ``mid_nlvt_1to8``, res_xhigh_po_0p35 drawn, make
-       area on commit COMMIT
+       area on commit 9401fc4
    * - pairs, loads, common-mode amplifiers and followers
      - 4753 um2
      - 5000 um2
@@ -595,12 +602,12 @@ figure comes from, beside the plan's budget for the region.
        of B, 64 um2 at 4.6% (1387 um2), and 553 um2 of NMOS pair gate at
        25.4% (2177 um2)
      - ``mid_plvt_load_a``, ``mid_plvt_load_b``, ``pair_plvt_large``, make
-       area on commit COMMIT
+       area on commit 9401fc4
    * - guard rings, wiring and spacing
      - 9329 um2
      - 9500 um2
      - 29% of the 32168 um2 of the four regions above
-     - no tile, make area on commit COMMIT
+     - no tile, make area on commit 9401fc4
    * - total
      - 41497 um2
      - 42500 um2

@@ -275,7 +275,11 @@ and the sign-off command's manual.
        schematic. The loop_mirror_halved fault gives 7.39 kHz at ss, and the
        crossing of ss, -40 C and 0.95 V with high passives gives 9.32 kHz
        (doc/crossings.rst). The crossing study has run on the schematic, and
-       its extracted run comes with the layout.
+       its extracted run comes with the layout. After the design change of
+       step 4 f0 at code 31 is 13.64 kHz at tt and 10.33 kHz at ss, the
+       fault gives 6.84 kHz at ss, and the crossing gives 9.65 kHz, or about
+       9.1 kHz with the 6.0% parasitic share of the node tile's extraction
+       (band-pass datasheet, section 3).
 
 5. Second Review of the Plan
 ============================
@@ -418,7 +422,7 @@ and L1, L2 and L5 in part. The rest waits for the block layout.
      - ``make area`` gives 40965 um2 against the target of 42500 um2 (band-pass
        datasheet, section 12). Every row and project row is met on the
        schematic at the five corners and over 30 samples, and the three
-       band-pass faults are caught (CI on commit COMMIT). The least damping
+       band-pass faults are caught (CI on commit 9401fc4). The least damping
        over 300 samples lies 5.0 sigma from oscillation. The stretch row
        q_top is missed, and the ringdown growth at the crossing of ff, 85 C
        and 0.95 V is 0.483 against the limit of 0.5 (doc/crossings.rst).

@@ -489,8 +489,11 @@ from the bench logs, ``values.csv`` and ``report.json`` of such a run.
 In the CI run of commit dfe6143 the sigma over mean of each mirror's ratio
 times the square root of its reference's gate area lay between 0.13 and
 0.21 um for all seven mirror cells, from 0.29 um2 (mid_nlvt_1to3) to 16 um2
-(mid_plvt_2to3 and mcc_nlvt_1to3), so mismatch follows the area law. The
-same figure for the four mirror tiles of the block is FIGURE PENDING.
+(mid_plvt_2to3 and mcc_nlvt_1to3), so mismatch follows the area law. In
+the CI run of commit 9401fc4 the same figure for the four mirror tiles of
+the block is 0.148 um for mid_nlvt_1to8 and 0.077 to 0.108 um for the three
+PMOS tiles of L = 8 um (mid_plvt_load_b, mid_plvt_load_a, mid_plvt_2to4),
+below the range of the shorter devices.
 
 The figures of the block's tiles in sections 3 and 7 are from the sign-off
 run of the tile change, one ``signoff run signoff/primitives.toml -j 2`` on

@@ -301,15 +301,17 @@ diode's current, 16.7 nA. The negative pair's line is fed by half of Iref,
 and its units carry 0.82/15 of the loss tail's least weight, so its diode
 takes 165 units. The line currents of the two nodes with Gx at 0.75 Gl set
 the common-mode amplifiers' diodes, 4 units of 1.26/8 um on node A against
-5 load units and 9 units of 0.42/8 um on node B against 5. The loss tail's
-least weight is written as 6 units MT0 over 6 units MU0, each pair in series.
+5 load units and 9 units of 0.42/8 um on node B against 5. The weights of
+the f0 bits listed as stacked (bits 0 and 1 of the loss tail, bit 0 of the
+negative pair's tail) are written as twice their units as MT over as many
+as MU, each pair in series, which carries the current of one unit.
 
 R1 is set from UT ln(K)/R times 1.098, the ratio that the reference gave on
 the schematic at tt with its earlier 19/4 um NMOS devices, and comes out at
 479.4 um (3.54 MOhm). With the 9.5/4 um devices the reference carries
 17.0 nA at tt, 2% above the script's 16.7 nA, and f0 at code 31 is
-13.64 kHz at tt (signoff run signoff/bandpass.toml on a working tree after
-commit 7721ca2, schematic), against the target of 13.4 kHz and inside the
+13.64 kHz at tt (signoff run signoff/bandpass.toml on commit 9401fc4,
+schematic), against the target of 13.4 kHz and inside the
 window of 12.8 to 14.0 kHz. R2 (812.2 um) is set for a drop of 0.2 V at
 twice Iref, the current for which the replica's mirror copy MP4 (38/4 um) is
 sized. MP4 carries 2.5 times Iref at tt, so the drop is 0.25 V. These
