@@ -499,11 +499,12 @@ outcomes are in section 5.
 ============
 
 The table below gives the sign-off times of ``signoff/bandpass.toml`` and the
-whole CI run (``.ci/run`` on a clean clone with an empty HOME), on eight cores
-at commit 3d8fbd9 and on two cores (taskset) at commit 03c9be0, which differs
-from it only in one test's way of finding the kit. One tune run takes about
-65 s on one core at tt, a thd run about 130 s, a noise run about 70 s, a
-match sample about 12 s and a cmloop run about 8 s.
+whole CI run (``.ci/run`` on a clean clone with an empty HOME). The eight-core
+run is CI on commit 9401fc4, which ended with exit status 2 on eight unit
+tests that later commits mended or listed as misses, and the two-core run is
+CI on commit cb9b418 under ``taskset -c 0,1`` with nothing else on those
+cores. The design and the benches are the same in both. One tune run takes
+about 87 s on one core at tt, against 86 s before the change.
 
 .. list-table::
    :header-rows: 1
@@ -512,27 +513,33 @@ match sample about 12 s and a cmloop run about 8 s.
    * - Step
      - 8 cores
      - 2 cores (taskset)
+   * - primitive sign-off (36 cells)
+     - 161 s
+     - 542 s
    * - band-pass spec (60 bench runs, 30 of them match samples)
-     - 337 s
-     - 1211 s
+     - 341 s
+     - 996 s
    * - band-pass faults (15 bench runs)
-     - 221 s
-     - 586 s
+     - 274 s
+     - 1125 s
+   * - unit tests
+     - 422 s
+     - 453 s
    * - whole CI run
-     - 1058 s
-     - 2475 s
+     - 1256 s
+     - 3180 s
 
-The two-core run stays below the 45 minutes that the plan allows, with
-about 4 minutes to spare. On commit 0aa4704, which adds the primitive tiles
-and leaves the band-pass unchanged, the whole CI run under ``taskset -c 0,1``
-on an otherwise idle machine took 2385 s, with 1169 s for the band-pass spec
-and 466 s for its faults. A run of the same commit on cores 0 and 1 while
-another CI run used the other six cores took 3003 s (1550 s and 643 s), and
-that other run took 1622 s on six cores (664 s and 345 s). An earlier two-core run of commit 680ac2d, whose
-benches are the same, took 2108 s (985 s for the spec and 473 s for the
-faults), so the two-core time varies by about 15% from run to run. The thd,
-noise and supply benches each repeat the tune bench's search for the
-settings, which is close to half of the spec's CPU time.
+The two-core run exceeds the 45 minutes that the plan allows by about 8
+minutes, and it stays inside CI's limit of 60 minutes. The thd, noise and
+supply benches no longer repeat the tune search, which took the band-pass
+spec from 1169 s to 996 s on two cores, but the faults took 1125 s against
+466 s before. The tune bench at f0 code 31 runs about twice as long on the
+unit_current_tripled filter, whose f0 is three times as high, and the
+faults ran two at a time with that one alone at the end. The faults now run
+with the longest first, which would bring the faults to about 880 s; that
+order has not been timed on two cores. The primitive sign-off took 542 s
+against about 360 s before, for the six new tiles and the mirror and array
+benches that run on them.
 
 12. Area
 ========
