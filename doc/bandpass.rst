@@ -500,11 +500,11 @@ outcomes are in section 5.
 
 The table below gives the sign-off times of ``signoff/bandpass.toml`` and the
 whole CI run (``.ci/run`` on a clean clone with an empty HOME). The eight-core
-run is CI on commit 9401fc4, which ended with exit status 2 on eight unit
-tests that later commits mended or listed as misses, and the two-core run is
-CI on commit cb9b418 under ``taskset -c 0,1`` with nothing else on those
-cores. The design and the benches are the same in both. One tune run takes
-about 87 s on one core at tt, against 86 s before the change.
+run is CI on commit 1a9c420, and the two-core run is CI on commit cb9b418
+under ``taskset -c 0,1`` with nothing else on those cores. The design and
+the benches are the same in both, and 1a9c420 runs the faults with the
+longest first. One tune run takes about 87 s on one core at tt, against 86 s
+before the change.
 
 .. list-table::
    :header-rows: 1
@@ -514,32 +514,34 @@ about 87 s on one core at tt, against 86 s before the change.
      - 8 cores
      - 2 cores (taskset)
    * - primitive sign-off (36 cells)
-     - 161 s
+     - 155 s
      - 542 s
    * - band-pass spec (60 bench runs, 30 of them match samples)
-     - 341 s
+     - 362 s
      - 996 s
    * - band-pass faults (15 bench runs)
-     - 274 s
+     - 544 s
      - 1125 s
    * - unit tests
-     - 422 s
+     - 578 s
      - 453 s
    * - whole CI run
-     - 1256 s
+     - 1687 s
      - 3180 s
 
 The two-core run exceeds the 45 minutes that the plan allows by about 8
 minutes, and it stays inside CI's limit of 60 minutes. The thd, noise and
 supply benches no longer repeat the tune search, which took the band-pass
 spec from 1169 s to 996 s on two cores, but the faults took 1125 s against
-466 s before. The tune bench at f0 code 31 runs about twice as long on the
+466 s before. The tune bench runs about twice as long on the
 unit_current_tripled filter, whose f0 is three times as high, and the
 faults ran two at a time with that one alone at the end. The faults now run
 with the longest first, which would bring the faults to about 880 s; that
-order has not been timed on two cores. The primitive sign-off took 542 s
-against about 360 s before, for the six new tiles and the mirror and array
-benches that run on them.
+order has not been timed on two cores. On eight cores the faults take
+544 s, nearly all of it the five tune runs of unit_current_tripled one
+after the other. The primitive sign-off took 542 s against about 360 s
+before, for the six new tiles and the mirror and array benches that run on
+them.
 
 12. Area
 ========
