@@ -20,7 +20,7 @@ export PDK_ROOT PDK
 
 all: layout bench sizing check-sizes area signoff summary
 
-layout: build/layout.stamp
+layout: build/layout.stamp build/bandpass.stamp
 
 netlist: build/layout.stamp build/netlist/bandpass.spice
 
@@ -28,6 +28,15 @@ build/layout.stamp: $(LIBRARY) layout/build.tcl layout/sweep.tcl
 	@mkdir -p build
 	$(MAGIC) layout/build.tcl < /dev/null > build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
 	@grep '^build' build/layout.out
+	@touch $@
+
+# Band-pass subcells, drawn from the sizes file
+BLOCK    := $(wildcard layout/bandpass/*.tcl)
+
+build/bandpass.stamp: $(LIBRARY) $(BLOCK) sizing/bandpass.sizes sizing/sizes.tcl
+	@mkdir -p build/bandpass
+	$(MAGIC) layout/bandpass/build.tcl < /dev/null > build/bandpass/build.out 2>&1 || { cat build/bandpass/build.out; exit 1; }
+	@grep '^build' build/bandpass/build.out
 	@touch $@
 
 BENCHES  := mirror pair capacitor array

@@ -5,7 +5,11 @@
 # Run from the project root: tclsh sizing/bandpass.tcl GMID_FOLDER > sizing/bandpass.sizes
 # GMID_FOLDER holds the tables that sizing/gmid.tcl writes (build/gmid).
 
-source [file join [file dirname [file normalize [info script]]] gmid.tcl]
+set bandpass_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $bandpass_root sizing gmid.tcl]
+source [file join $bandpass_root layout primitives primitives.tcl]
+source [file join $bandpass_root layout bandpass arrays.tcl]
+unset bandpass_root
 
 namespace eval bandpass {
 
@@ -321,6 +325,24 @@ proc bandpass::sizes {library} {
             lappend rows [list bp_tail_negative MQ$bit$qbit $n {*}$switch]
         }
     }
+
+    # Dummies of the cells drawn as current arrays, which sit on the gate
+    # line and so must be in the schematic for LVS
+    set table [dict create]
+    foreach row $rows {
+        lassign $row cell name model w l nf mult
+        dict set table $cell/$name [dict create model $model w $w l $l nf $nf mult $mult]
+    }
+    set drawn [block::array_cells]
+    set placed {}
+    foreach row $rows next [lrange $rows 1 end] {
+        set cell [lindex $row 0]
+        lappend placed $row
+        if {$cell in $drawn && [lindex $next 0] ne $cell} {
+            lappend placed {*}[block::tail_dummies $table $cell]
+        }
+    }
+    set rows $placed
 
     # Output followers, on the common-mode line
     lappend rows [list bp_follower MF nfet_03v3_nvt [value follower_w] [value follower_l] 1 1]

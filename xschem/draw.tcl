@@ -300,6 +300,7 @@ proc draw::stacked {cell tag} {
 
 proc draw::tail {folder cell description} {
     variable bits
+    variable sizes
     begin $cell
     foreach bit $bits {
         if {[stacked $cell $bit]} {
@@ -309,6 +310,12 @@ proc draw::tail {folder cell description} {
             device MT$bit [list D d$bit G gate S vss B vss]
         }
         device MS$bit [list D out G f$bit S d$bit B vss]
+        if {[dict exists $sizes $cell/MDUMMY$bit]} {
+            device MDUMMY$bit [list D d$bit G gate S d$bit B vss]
+        }
+    }
+    if {[dict exists $sizes $cell/MDUMMY]} {
+        device MDUMMY {D vss G gate S vss B vss}
     }
     emit $folder $cell [symbol_ports $cell] $description
 }
