@@ -42,7 +42,7 @@ build/bandpass.stamp: $(LIBRARY) $(BLOCK) sizing/bandpass.sizes sizing/sizes.tcl
 BENCHES  := mirror pair capacitor array
 TESTBENCHES := tune supply ringdown thd noise match cmloop lines
 
-bench: $(BENCHES:%=build/bench/%.spice) $(TESTBENCHES:%=build/bench/%.spice) build/bench/bias.spice
+bench: $(BENCHES:%=build/bench/%.spice) $(TESTBENCHES:%=build/bench/%.spice) build/bench/bias.spice build/bench/tail.spice
 
 $(BENCHES:%=build/bench/%.spice): build/bench/%.spice: benches/%.tcl layout/sweep.tcl $(LIBRARY)
 	tclsh $< $@
@@ -110,6 +110,9 @@ build/bench/%.spice: xschem/%_tb.sch benches/%.ctl $(SCHEMATICS) xschem/xschemrc
 	@echo "$@"
 
 build/bench/supply.spice build/bench/thd.spice build/bench/noise.spice: benches/settings.ctl
+
+build/bench/tail.spice: benches/tail.tcl sizing/bandpass.sizes sizing/sizes.tcl
+	tclsh benches/tail.tcl $@
 
 build/bench/bias.spice: xschem/bias_tb.sch benches/bias.ctl $(SCHEMATICS) xschem/xschemrc
 	@mkdir -p build/bench
