@@ -106,10 +106,14 @@ run on the schematic (doc/crossings.rst).
        with mismatch, ``make bias``) gave a common term of 4.5% with the
        reference's PMOS mirror at 19/4 um, because the pfet's mismatch
        coefficient is twice the nfet's. The mirror is now 38/8 um, and the
-       common term is 3.0%. The match bench over 30 samples at tt gives
-       sigma over mean of f0 of 4.1% at the 1 kHz code and 2.3% at the 8 kHz
-       code, so f0_sigma_1k and f0_sigma_8k are met on the schematic
-       (doc/bandpass.rst, section 7).
+       common term is 3.0% on the changed design. In ``signoff run
+       signoff/bandpass.toml`` on commit 9401fc4 the match bench over 30
+       samples at tt gives sigma over mean of f0 of 3.32% at the 1 kHz
+       setting and 2.49% at the 8 kHz setting, so f0_sigma_1k and
+       f0_sigma_8k are met on the schematic (band-pass datasheet, section 7).
+       Over 300 samples of ``signoff sim signoff/bandpass.toml match
+       --schematic --samples 300`` on the same design they are 3.5% and
+       2.9%.
    * - R6
      - The lowest f0 code pointed at code 0, the off state.
      - breaks f0_low, stable
@@ -135,8 +139,9 @@ run on the schematic (doc/crossings.rst).
        amplitude and log THD, and 320 mV printed as a lower bound.
      - The thd bench runs 10, 32, 100 and 320 mV and interpolates the 1%
        level in log amplitude and log THD. The level lies between grid
-       points at every corner, 69 to 92 mV at the 1 kHz setting and 77 to
-       110 mV at the 8 kHz setting on the schematic. tests/thd_measure.test
+       points at every corner, 59.9 to 88.2 mV at the 1 kHz setting and
+       71.0 to 103 mV at the 8 kHz setting on the schematic, in ``signoff run
+       signoff/bandpass.toml`` on commit 9401fc4. tests/thd_measure.test
        holds the interpolation and the bound on a stand-in with a known
        cubic law.
    * - R9
@@ -308,19 +313,22 @@ shortest simulation that would show it once the block exists.
      - The ringdown bench runs f0 codes 1, 2, 4, 8, 16 and 31 at Q code 15
        and prints the worst growth. The match bench tests the phase at Q code
        15 at every f0 code from 1 to 31 in each of 30 mismatch samples at tt,
-       and every sample is stable (least damping 0.028, at f0 code 2), so
-       stable_mc is met on the schematic. tests/match_measure.test holds the
+       and every sample is stable, so stable_mc is met on the schematic. The
+       least damping is 0.0524 (sample 2, f0 code 4) in ``signoff run
+       signoff/bandpass.toml`` on commit 9401fc4, and 0.028 (sample 208, f0
+       code 1) over the 300 samples of ``signoff sim signoff/bandpass.toml
+       match --schematic --samples 300`` on the same design. tests/match_measure.test holds the
        test on stand-ins that grow at one code only.
 
 6. Review of the Layout Plan
 ============================
 
 The findings L1 to L5 below were raised against the plan's block layout
-(its section 5) before the layout work of step 4 began, and L6 was raised by
+(its section 5) before the layout work of step 4 began, and A1 was raised by
 the area budget of the first part. Step 4 follows the order of the plan's
 section 5.6. Its first part (tiles and budget, with the dense arrays and the
 merged extraction of the tail tiles) and its second part (the design change
-that fits the budget, signed off again on the schematic) cover L4 and L6,
+that fits the budget, signed off again on the schematic) cover L4 and A1,
 and L1, L2 and L5 in part. The rest waits for the block layout.
 
 .. list-table::
@@ -406,7 +414,7 @@ and L1, L2 and L5 in part. The rest waits for the block layout.
        reference device, and the merged extraction joins transistors only.
        Step 4, block layout: LVS of each subcell and the bias testbench on
        the extracted reference and loop tail.
-   * - L6
+   * - A1
      - The schematic of step 3 (2727 tail and diode units of 1/2 um, 158 MIM
        units of 8 um) needed 77196 um2 on the drawn tiles, two to three times
        what the area row allows and 34696 um2 over the budget target.
@@ -426,3 +434,81 @@ and L1, L2 and L5 in part. The rest waits for the block layout.
        over 300 samples lies 5.0 sigma from oscillation. The stretch row
        q_top is missed, and the ringdown growth at the crossing of ff, 85 C
        and 0.95 V is 0.483 against the limit of 0.5 (doc/crossings.rst).
+
+7. Review of the Subcell and Top-Cell Plan
+==========================================
+
+The findings L6 to L10 below were raised against the plan's block layout
+after the design change, before the subcells were drawn. Step 4 draws the
+block in three parts after the design change: the bias region (the
+reference and the tail cells), the signal region (bp_caps, bp_core, the
+common-mode amplifiers and the followers) and the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L6
+     - The loads are interdigitated and Magic writes about half their fingers
+       with drain and source exchanged, so a common-mode loop bench that
+       moves only the devices with the drain on a line leaves the other half
+       on pga or pgb, and the loop stays closed around the break.
+     - cm_margin fails wrongly after extraction
+     - The bench moves every PMOS with the gate on pga or pgb and one
+       diffusion on a line of that node and the other on vdd, in either
+       order, and fails unless the moved units equal MA1 and MA2 (or MB1 and
+       MB2) of the sizes file.
+     - Step 4, signal region: a unit case on bp_core's merged netlist with
+       exchanged fingers, and cm_margin after extraction at every corner.
+   * - L7
+     - The schematic writer looks sizes up by cell and device, and the area
+       rules match only bp_core's capacitors, so moving them into bp_caps
+       leaves a row missing or outside every region.
+     - CI fails before sign-off
+     - The sizing script writes bp_caps rows, and the schematic writer, the
+       sizes check and the area rules follow. Every fault patch is checked to
+       apply and to be caught.
+     - Step 4, signal region: ``make area``, the sizes check and the faults
+       check of the commit that moves the capacitors.
+   * - L8
+     - Sign-off hands back the named netlist for a cell that names one, so
+       extracting a cell whose ``extracted`` points at its merged netlist
+       returns that netlist (missing on a clean clone, unpatched in a fault's
+       copy), and the merge refuses it or merges it again.
+     - every fault errors, a clean build makes no netlist
+     - Each merged cell names its netlist through a variable, and ``make``
+       and every fault build extract it with the variable set empty before
+       the merge, as the primitive sweep does.
+     - Step 4, bias region: ``make merged`` for the drawn bias cells and the
+       band-pass faults' builds. Top cell: the clean-clone CI run and the
+       faults check after extraction.
+   * - L9
+     - A capacitor lever that fires with less than 5000 um2 left fires only
+       above 45000 um2 of drawn cells. Six 20 um units a node give 3.67 pF,
+       f0 at code 31 near 15.2 kHz at tt, and a halved loop tail near
+       8.4 kHz at ss, so loop_mirror_halved would pass.
+     - risks area and the fault
+     - The lever fires when the drawn subcells exceed 36000 um2, keeps C
+       within 2% or rescales R1 or the gate-line diode so that f0 stays, and
+       is signed off again on the schematic with the code-31 window and the
+       fault.
+     - Step 4, signal region: ``make area`` from the drawn subcells and the
+       loop_mirror_halved fault.
+   * - L10
+     - The last two-core CI time in the plan left 420 s, and a merged netlist
+       with exchanged fingers kept apart has 1.3 to 1.7 times the schematic's
+       device lines, which adds 850 to 1200 s to the benches before the
+       rebuilds, DRC, LVS and extraction of the block.
+     - risks the 60-minute limit
+     - The merge joins exchanged fingers, the tune bench has a CI form that
+       finds its settings by bisection, the area tiles leave the sweep once
+       the subcells are signed off, and every step reports a two-core time
+       by part against the plan's estimate.
+     - Step 4, bias region: the merge of exchanged fingers and its unit case,
+       and the two-core CI table of the step. Signal region: the tune bench's
+       CI form and the retired tiles, with their two-core table.
