@@ -120,6 +120,29 @@ proc merge::transistor {name nets model params} {
     return [dict create name $name nets $nets model $model params $params values $values]
 }
 
+# Nets d g s b with d and s in sorted order. The kit's transistors are
+# symmetric, so fingers written with d and s exchanged join one group.
+proc merge::channel {nets} {
+    lassign $nets drain gate source body
+    if {[string compare $drain $source] > 0} {
+        return [list $source $gate $drain $body]
+    }
+    return $nets
+}
+
+# Values of a finger as seen from the nets of its group's first finger:
+# ad with as and pd with ps exchanged when its d is the first finger's s
+proc merge::oriented {device first} {
+    set values [dict get $device values]
+    set drain [lindex [dict get $device nets] 0]
+    if {$drain eq [lindex [dict get $first nets] 0]} {
+        return $values
+    }
+    return [dict merge $values [dict create \
+        ad [dict get $values as] as [dict get $values ad] \
+        pd [dict get $values ps] ps [dict get $values pd]]]
+}
+
 # Reads a netlist into a list of items: {text PHYSICAL-LINES} for a line that
 # is copied, {device KEY TRANSISTOR} for a transistor.
 proc merge::parse {text} {
@@ -178,10 +201,8 @@ proc merge::parse {text} {
                     } else {
                         set device [transistor $name $nets $model $params]
                         set values [dict get $device values]
-                        # Fingers with d and s exchanged stay apart, because
-                        # their ad and as would have to be exchanged too.
                         set key [list $count [string tolower $model] \
-                            [dict get $values w] [dict get $values l] {*}$nets]
+                            [dict get $values w] [dict get $values l] {*}[channel $nets]]
                         lappend items [list device $key $device]
                     }
                 }
@@ -236,10 +257,11 @@ proc merge::merge {items} {
         set count [llength $members]
 
         set params [dict get $device params]
+        set oriented [lmap member $members {oriented $member $device}]
         foreach name $junction {
             set total 0.0
-            foreach member $members {
-                set total [expr {$total + [dict get $member values $name]}]
+            foreach values $oriented {
+                set total [expr {$total + [dict get $values $name]}]
             }
             dict set params $name [format_value [expr {$total / $count}]]
         }

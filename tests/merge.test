@@ -79,6 +79,15 @@ proc total {text} {
     return $sum
 }
 
+# Junction terms of a merged device keyed by the net each side is on
+proc sides {device} {
+    lassign $device name nets model params
+    lassign $nets drain gate source
+    dict create \
+        a$drain [dict get $params ad] p$drain [dict get $params pd] \
+        a$source [dict get $params as] p$source [dict get $params ps]
+}
+
 proc near {value expected} {
     expr {abs($value - $expected) <= 1e-9 * max(1.0, abs($expected))}
 }
@@ -208,8 +217,8 @@ test merge-5.1 {every garbled netlist fails with its line and writes nothing} -b
 } -cleanup {
     removeDirectory merged
 } -result [lmap name {
-    garbled_capacitor garbled_continuation garbled_ends garbled_extra garbled_line
-    garbled_missing garbled_nets garbled_parameter garbled_value
+    garbled_capacitor garbled_continuation garbled_ends garbled_exchanged garbled_extra
+    garbled_line garbled_missing garbled_nets garbled_parameter garbled_value
 } {list $name 1 1 0}]
 
 test merge-5.2 {a garbled line is named by its number} -body {
@@ -246,18 +255,18 @@ test merge-5.5 {a wrong argument count is refused} -body {
 # Simulation
 # -----------------------------------------------------------------------------
 
-# The separate fingers of means.spice and their merged device, side by side
-# at one bias, with a small signal on the drain to see the junction charge.
-test merge-6.1 {the merged device draws the current and charge of its fingers in ngspice} -setup {
+# The separate fingers of a case and their merged device, side by side at
+# one bias, with a small signal on the out net to see the junction charge.
+# Returns {exit-code current-drawn same-current same-charge}.
+proc compare_in_ngspice {name folder} {
+    global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set, so the kit cannot be read"
     }
-    set folder [makeDirectory simulated]
-} -body {
-    lassign [merge_case means] status message merged
-    set separate [read_text [file join $cases means.spice]]
-    regsub {\.subckt means } $merged {.subckt merged } merged
-    regsub {\.ends means} $merged {.ends merged} merged
+    lassign [merge_case $name] status message merged
+    set separate [read_text [file join $::cases $name.spice]]
+    regsub ".subckt $name " $merged {.subckt merged } merged
+    regsub ".ends $name" $merged {.ends merged} merged
     set deck [file join $folder deck.spice]
     set channel [open $deck w]
     puts $channel "* merged and separate fingers"
@@ -268,7 +277,7 @@ test merge-6.1 {the merged device draws the current and charge of its fingers in
     puts $channel "Vref ref 0 0.6"
     puts $channel "Va a 0 0.5 ac 1"
     puts $channel "Vb b 0 0.5 ac 1"
-    puts $channel "Xa a ref 0 means"
+    puts $channel "Xa a ref 0 $name"
     puts $channel "Xb b ref 0 merged"
     puts $channel ".control"
     puts $channel "op"
@@ -288,9 +297,78 @@ test merge-6.1 {the merged device draws the current and charge of its fingers in
     }
     list $status [expr {$i_a < 0}] \
         [expr {abs($i_b / $i_a - 1) < 1e-6}] [expr {abs($c_b / $c_a - 1) < 1e-6}]
+}
+
+test merge-6.1 {the merged device draws the current and charge of its fingers in ngspice} -body {
+    compare_in_ngspice means [makeDirectory simulated]
 } -cleanup {
     removeDirectory merged
     removeDirectory simulated
 } -result {0 1 1 1}
+
+test merge-6.2 {exchanged fingers merged draw the current and charge of the separate ones} -body {
+    compare_in_ngspice exchanged [makeDirectory simulated]
+} -cleanup {
+    removeDirectory merged
+    removeDirectory simulated
+} -result {0 1 1 1}
+
+# -----------------------------------------------------------------------------
+# Exchanged fingers
+# -----------------------------------------------------------------------------
+
+# Hand count over X0 to X3 of exchanged.spice, with ad, pd on out and as,
+# ps on vss. Without the exchange the means would be 0.5075, 4.0075,
+# 0.90625 and 6.83.
+set exchanged {
+    ad 0.7975
+    pd 6.08
+    as 0.61625
+    ps 4.7575
+}
+
+test merge-7.1 {fingers with drain and source exchanged join one group} -body {
+    lassign [merge_case exchanged] status message text
+    list $status [counts $text]
+} -cleanup {
+    removeDirectory merged
+} -result [list 0 [lsort {
+    {{out ref vss vss} sky130_fd_pr__nfet_01v8_lvt 2 2 4 4}
+    {{ref out vss vss} sky130_fd_pr__nfet_01v8_lvt 2 2 1 1}
+    {{vss ref out out} sky130_fd_pr__nfet_01v8_lvt 2 2 1 1}
+}]]
+
+test merge-7.2 {the exchanged fingers' ad and as, pd and ps are exchanged before the means} -body {
+    lassign [merge_case exchanged] status message text
+    set device [lindex [transistors $text] 0]
+    set params [lindex $device 3]
+    list $status [lindex $device 0] [lindex $device 1] \
+        [lmap {key value} $exchanged {near [dict get $params $key] $value}]
+} -cleanup {
+    removeDirectory merged
+} -result {0 X0 {out ref vss vss} {1 1 1 1}}
+
+test merge-7.3 {with an exchanged finger first, the group takes its nets and the same sides} -body {
+    lassign [merge_case exchanged] status message forward
+    lassign [merge_case exchanged_reversed] status message reversed
+    set forward [lindex [transistors $forward] 0]
+    set reversed [lsearch -inline -index 0 [transistors $reversed] X3]
+    set same {}
+    dict for {key value} [sides $forward] {
+        lappend same [near [dict get [sides $reversed] $key] $value]
+    }
+    list $status [lindex $reversed 1] [dict get [lindex $reversed 3] m] $same
+} -cleanup {
+    removeDirectory merged
+} -result {0 {vss ref out vss} 4 {1 1 1 1}}
+
+test merge-7.4 {the counts of the exchanged case do not depend on the order of the fingers} -body {
+    lassign [merge_case exchanged] status message forward
+    lassign [merge_case exchanged_reversed] status message reversed
+    list [lsort [lmap device [transistors $forward] {dict get [lindex $device 3] m}]] \
+        [lsort [lmap device [transistors $reversed] {dict get [lindex $device 3] m}]] [total $reversed]
+} -cleanup {
+    removeDirectory merged
+} -result {{1 1 4} {1 1 4} 6}
 
 cleanupTests
