@@ -16,7 +16,7 @@ export PDK_ROOT PDK
 # Build
 # -----------------------------------------------------------------------------
 
-.PHONY: all layout netlist bench merged bias sizing sizes schematic check-sizes area config datasheet drc lvs signoff summary crossings unit test clean
+.PHONY: all layout netlist bench merged merged-bandpass bias sizing sizes schematic check-sizes area config datasheet drc lvs signoff summary crossings unit test clean
 
 all: layout bench sizing check-sizes area signoff summary
 
@@ -66,11 +66,25 @@ ifneq ($(.SHELLSTATUS),0)
 $(error layout/sweep.tcl gives no merged list)
 endif
 
-merged: $(MERGED_CELLS:%=build/merged/%.spice)
+# Every drawn band-pass subcell, from the [[cell]] tables of its configuration
+DRAWN_CELLS := $(shell tclsh layout/cells.tcl signoff/bandpass.toml)
+ifneq ($(.SHELLSTATUS),0)
+$(error signoff/bandpass.toml gives no list of drawn cells)
+endif
 
-build/merged/%.spice: build/layout.stamp layout/merge.tcl
+merged: $(MERGED_CELLS:%=build/merged/%.spice) merged-bandpass
+
+merged-bandpass: $(DRAWN_CELLS:%=build/merged/%.spice)
+
+$(MERGED_CELLS:%=build/merged/%.spice): build/merged/%.spice: build/layout.stamp layout/merge.tcl
 	@mkdir -p build/merged
 	@signoff extract signoff/primitives.toml $* -D merged_$*= > build/merged/$*.out 2>&1 \
+	    || { cat build/merged/$*.out; exit 1; }
+	tclsh layout/merge.tcl build/extracted/$*.spice $@
+
+$(DRAWN_CELLS:%=build/merged/%.spice): build/merged/%.spice: build/bandpass.stamp build/netlist/bandpass.spice layout/merge.tcl
+	@mkdir -p build/merged
+	@signoff extract signoff/bandpass.toml $* -D merged_$*= > build/merged/$*.out 2>&1 \
 	    || { cat build/merged/$*.out; exit 1; }
 	tclsh layout/merge.tcl build/extracted/$*.spice $@
 

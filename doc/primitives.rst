@@ -431,7 +431,10 @@ of ``signoff/primitives.toml``. ``make merged`` runs ``signoff
 extract`` on the cell with that entry set empty, so that Magic extracts it,
 and ``layout/merge.tcl`` joins the transistors that share model, W, L and all
 four nets into one device with ``m`` and ``mult`` set to the count and AD,
-AS, PD and PS set to the mean. MIM devices, capacitors and resistors pass
+AS, PD and PS set to the mean. Magic writes about half the fingers of an
+interdigitated cell with drain and source exchanged. The kit's transistors
+are symmetric, so such fingers join the group of their first finger, with
+their AD and AS, and PD and PS, exchanged before the mean. MIM devices, capacitors and resistors pass
 through unchanged, and a line that cannot be read stops the script with
 nothing written. ``m`` scales the current and the junction charge, and the
 kit divides the mismatch sigma by the square root of ``l w mult``, so a merged
@@ -441,9 +444,13 @@ multiplying them, so it is not used. Every fault's build makes the merged
 netlist again, because signoff compares it with the patched schematic. The
 loop tail of the earlier sweep (1 by 2 um units, weights 10 to 160) went
 from 345 devices to 16. In the present sweep arr_loop_tail goes from 197
-extracted devices to 17, arr_cm_tail from 53 to 16, arr_negative_tail from
-287 to 22, and mid_plvt_2to4 and mid_nlvt_1to8 from 32 and 22 to 5 each
-(``make merged`` on a working tree after commit 7721ca2).
+extracted devices to 12, arr_cm_tail from 53 to 12, arr_negative_tail from
+287 to 15, and mid_plvt_2to4 and mid_nlvt_1to8 from 32 and 22 to 3 each
+(``make merged`` on a working tree after commit dfc1d59). Before fingers with
+drain and source exchanged were joined, the counts were 17, 16, 22 and 5.
+The band-pass subcells listed in ``signoff/bandpass.toml`` are merged by the
+same target, and the loop tail ``bp_tail_loop1`` goes from 197 extracted
+devices to 12, as many as the device lines of its subcircuit.
 
 The two mirror tiles and arr_cm_tail are merged for bench run time only. An
 array bench run took 13.0 s with arr_cm_tail unmerged against 9.2 s merged,

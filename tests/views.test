@@ -162,8 +162,42 @@ test config-1.11 {make merged extracts and merges every merged cell} -body {
     list [lmap cell $merged {
         list [count_lines $plan "^signoff extract signoff/primitives.toml $cell -D merged_$cell= "] \
              [count_lines $plan "^tclsh layout/merge.tcl build/extracted/$cell.spice build/merged/$cell.spice\$"]
-    }] [count_lines $plan {^signoff extract }]
+    }] [count_lines $plan {^signoff extract signoff/primitives.toml }]
 } -result [list [lrepeat [llength $merged] {1 1}] [llength $merged]]
+
+source [file join $root layout cells.tcl]
+set drawn [lmap cell [cells::read_cells [file join $root signoff bandpass.toml]] {dict get $cell name}]
+
+test config-1.12 {every drawn band-pass cell has its variable and its own extracted netlist} -body {
+    set text [read_text [file join $root signoff bandpass.toml]]
+    list [lmap cell [cells::read_cells [file join $root signoff bandpass.toml]] {
+        set name [dict get $cell name]
+        list [regexp -line "^merged_$name +\= \"build/merged/$name.spice\"\$" $text] \
+             [expr {[dict exists $cell extracted] && [dict get $cell extracted] eq "\$merged_$name"}]
+    }] [count_lines $text {^merged_}] [expr {[llength $drawn] > 0}]
+} -result [list [lrepeat [llength $drawn] {1 1}] [llength $drawn] 1]
+
+test config-1.13 {make merged extracts and merges every drawn band-pass cell} -body {
+    set here [pwd]
+    cd $root
+    try {
+        set plan [exec make -n -B merged 2>@1]
+    } finally {
+        cd $here
+    }
+    list [lmap cell $drawn {
+        list [count_lines $plan "^signoff extract signoff/bandpass.toml $cell -D merged_$cell= "] \
+             [count_lines $plan "^tclsh layout/merge.tcl build/extracted/$cell.spice build/merged/$cell.spice\$"]
+    }] [count_lines $plan {^signoff extract signoff/bandpass.toml }] [count_lines $plan {^signoff extract }]
+} -result [list [lrepeat [llength $drawn] {1 1}] [llength $drawn] [expr {[llength $merged] + [llength $drawn]}]]
+
+test config-1.14 {every band-pass fault build makes the layout and the merged netlists again} -body {
+    set text [read_text [file join $root signoff bandpass.toml]]
+    set faults [count_lines $text {^\[\[fault\]\]$}]
+    list [expr {$faults > 0}] [expr {[count_lines $text \
+        {^build = "make -B schematic build/netlist/bandpass.spice build/bandpass.stamp merged-bandpass"$}] == $faults}] \
+        [expr {[count_lines $text {^build = }] == $faults}]
+} -result {1 1 1}
 
 # -----------------------------------------------------------------------------
 # Mirror bench

@@ -1,0 +1,7 @@
+# =============================================================================
+# none.toml    No drawn cell yet
+# =============================================================================
+
+[library]
+cells     = ["bandpass"]
+layout    = ""

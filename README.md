@@ -21,7 +21,7 @@ The first two commands start from a fresh clone and do all set-up and work.
 | `make schematic` | rewrites the band-pass schematics and testbenches under `xschem/` from the sizes |
 | `make netlist`   | netlists the band-pass schematic and testbenches with xschem into `build/`   |
 | `make datasheet` | rewrites doc/primitives_results.rst and doc/bandpass_results.rst from the last whole sign-off runs, after `make bias` |
-| `make merged`    | the merged extractions of the tiles listed in `layout/sweep.tcl` under `build/merged`, which their sign-off simulates (doc/primitives.rst) |
+| `make merged`    | the merged extractions under `build/merged` of the tiles listed in `layout/sweep.tcl` and of the band-pass subcells listed in `signoff/bandpass.toml`, on which they are signed off (doc/primitives.rst) |
 | `make area`      | measures the band-pass tiles drawn by `make layout` and writes the block's area budget to `build/area/budget.txt` (band-pass datasheet, section 12) |
 | `make bias`      | runs the band-pass reference with mismatch in 30 copies and prints sigma over mean of the unit current |
 | `make crossings` | runs the band-pass tune, ringdown and lines benches at four corner crossings, outside CI, and rewrites doc/crossings_results.rst |
@@ -51,6 +51,10 @@ sweep in `layout/sweep.tcl`. The tiles that `layout/sweep.tcl` lists under
 
 The band-pass filter has no layout yet, so its rows are held on the schematic
 and stand in `signoff/pending` for their extracted items (doc/bandpass.rst).
+Its subcells drawn so far are the [[cell]]s of `signoff/bandpass.toml`, each
+signed off on its merged extraction from `make merged`. A subcell added there
+needs its `merged_CELL` entry in [vars] and `extracted = "$merged_CELL"`, and
+`make merged` and `make area` take it from that list.
 
 ## 3. Schematics
 
