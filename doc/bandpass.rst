@@ -558,7 +558,19 @@ the tile's devices over its box, dummies left out). The reference's two
 res_xhigh_po_0p35 resistors are drawn with the kit's generator at the
 lengths of the sizes file, as serpentines near a square, and measured. The
 array tiles hold one switch a weight and their own substrate ring, so the
-switches are counted in their unit area.
+switches and the dummies are counted in their unit area.
+
+The subcells listed as ``[[cell]]`` in ``signoff/bandpass.toml`` are drawn,
+and Magic measures the bounding box of each one's GDS. Its box times its
+instances in the schematic replaces the tile estimate of its devices, and it
+is placed in the region where that estimate is largest. A drawn subcell holds
+its own rings and wiring, so the top cell adds 15% of the drawn subcells for
+placement and the wiring between them, while the tile estimates keep the 29%
+share below. The drawn subcells of the tail and reference regions are
+compared with the two regions' joint budget of 14000 um2. A subcell that is
+listed but not measured, or measured but not listed, stops ``make area``
+rather than falling back to its tiles. Each region row of the report names
+its drawn subcells and the tiles that remain.
 
 Guard rings, wiring and spacing are taken as 29% of the four device regions,
 the proportion of the plan's own budget (9500 um2 against 33000 um2),

@@ -1,11 +1,12 @@
 # =============================================================================
-# area.tcl    Area budget of the band-pass block from drawn tiles
+# area.tcl    Area budget of the band-pass block from drawn cells
 # =============================================================================
 
 # Run from the project root after layout/area_measure.tcl:
-#   tclsh layout/area.tcl RUN ?-measurements F? ?-sizes F? ?-schematic F? ?-netlists DIR?
+#   tclsh layout/area.tcl RUN ?-measurements F? ?-sizes F? ?-schematic F? ?-netlists DIR? ?-cells CONFIG?
 
 source [file join [file dirname [file normalize [info script]]] .. sizing sizes.tcl]
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
 namespace eval area {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -18,6 +19,14 @@ namespace eval area {
     # because no part of the block is placed yet to measure it from.
     variable share 0.29
 
+    # A drawn subcell holds its own rings and wiring, and the top cell adds
+    # placement space and the wiring between subcells, taken as this share
+    # of the drawn subcells until the top cell is drawn.
+    variable placement_share 0.15
+
+    # Regions whose drawn subcells are held to their joint budget
+    variable bias_regions {tails reference}
+
     # Regions with the plan's own budget, in the plan's order
     variable regions {
         capacitors  14000  {capacitor arrays of A and B}
@@ -29,8 +38,8 @@ namespace eval area {
 
     # Every device of the sizes file falls under the first rule whose
     # pattern matches cell/device and whose model pattern matches its model.
-    # units: count times the tile's area a unit. switch: inside the unit area
-    # of its array tile. gate: gate area over the tile's gate density.
+    # units: count times the tile's area a unit. inside: switches and dummies
+    # within the unit area of their array tile. gate: gate area over the tile's gate density.
     # resistor: drawn by area_measure.tcl.
     variable rules {
         capacitors  {bp_core/CA*}                            *       units     cap_node            {node A}
@@ -45,7 +54,8 @@ namespace eval area {
         tails       {bp_tail_negative/MT* bp_tail_negative/MU*}
                                                              *       units     arr_negative_tail   {negative pair's product tail}
         tails       {bp_reference/MDX}                       *       units     arr_negative_tail   {product gate-line diode}
-        tails       {bp_tail_*/MS* bp_tail_negative/M[FQ]*}  *       switch    -                   {switches}
+        tails       {bp_tail_*/MS* bp_tail_negative/M[FQ]*}  *       inside    -                   {switches}
+        tails       {bp_tail_*/MDUMMY*}                      *       inside    -                   {dummies}
         reference   {bp_reference/R*}                        *       resistor  -                   {resistors}
         reference   {bp_reference/M*}                        pfet_*  gate      mid_plvt_2to4       {reference PMOS}
         reference   {bp_reference/M*}                        nfet_*  gate      mid_nlvt_1to8       {reference NMOS}
@@ -115,9 +125,11 @@ proc area::segments {length} {
 
 # Lines of area_measure.tcl:
 #   tile NAME WIDTH HEIGHT
+#   cell NAME WIDTH HEIGHT
 #   resistor CELL/DEVICE WIDTH HEIGHT SEGMENTS LENGTH
 proc area::read_measurements {path} {
     set tiles [dict create]
+    set cells [dict create]
     set resistors [dict create]
     set line_number 0
     foreach line [split [read_text $path measurements] \n] {
@@ -129,10 +141,10 @@ proc area::read_measurements {path} {
         set where "$path:$line_number"
         set fields [regexp -all -inline {\S+} $line]
         set kind [lindex $fields 0]
-        if {$kind ni {tile resistor}} {
-            fail GARBLED "$where: neither a tile nor a resistor line"
+        if {$kind ni {tile cell resistor}} {
+            fail GARBLED "$where: neither a tile, a cell nor a resistor line"
         }
-        if {[llength $fields] != ($kind eq "tile" ? 4 : 6)} {
+        if {[llength $fields] != ($kind eq "resistor" ? 6 : 4)} {
             fail GARBLED "$where: $kind line of [llength $fields] fields"
         }
         if {$kind eq "resistor"} {
@@ -147,18 +159,40 @@ proc area::read_measurements {path} {
             }
         }
         set name [lindex $fields 1]
-        if {[dict exists $tiles $name] || [dict exists $resistors $name]} {
+        if {[dict exists $tiles $name] || [dict exists $cells $name] || [dict exists $resistors $name]} {
             fail GARBLED "$where: $name is measured twice"
         }
         lassign [lrange $fields 2 3] width height
         if {$kind eq "tile"} {
             dict set tiles $name [dict create width $width height $height]
+        } elseif {$kind eq "cell"} {
+            dict set cells $name [dict create width $width height $height]
         } else {
             dict set resistors $name [dict create width $width height $height \
                 segments $segments length $length]
         }
     }
-    return [dict create tiles $tiles resistors $resistors]
+    return [dict create tiles $tiles cells $cells resistors $resistors]
+}
+
+# Drawn subcells of the configuration, each of which must be measured
+proc area::drawn_cells {config measurements} {
+    if {[catch {cells::read_cells $config} cells]} {
+        fail GARBLED $cells
+    }
+    set names [lmap cell $cells {dict get $cell name}]
+    set measured [dict get $measurements cells]
+    foreach name $names {
+        if {![dict exists $measured $name]} {
+            fail MISSING "cell $name is listed as drawn in $config but has no measurement"
+        }
+    }
+    foreach name [dict keys $measured] {
+        if {$name ni $names} {
+            fail STALE "cell $name is measured but not listed as drawn in $config"
+        }
+    }
+    return $names
 }
 
 # Instance count of every symbol of the top schematic, by cell name
@@ -280,20 +314,39 @@ proc area::rule_of {key model} {
     fail RULE "$key ($model) of the sizes file falls under no region"
 }
 
-# Parts of every region, each with its figure and derivation
-proc area::budget {measurements sizes instances netlists} {
+proc area::estimate {measurements netlists method tile label devices} {
+    switch -- $method {
+        units    {return [units_part $measurements $netlists $tile $label $devices]}
+        gate     {return [gate_part $measurements $netlists $tile $label $devices]}
+        resistor {return [resistor_part $measurements $label $devices]}
+        inside   {return [inside_part $label $devices]}
+    }
+}
+
+# Parts of every region, each with its figure and derivation. A drawn
+# subcell takes the place of its devices' tile estimates.
+proc area::budget {measurements sizes instances netlists {drawn {}}} {
     variable regions
     variable share
+    variable placement_share
 
-    # Devices grouped by part
+    # Devices grouped by part, or by drawn subcell
     set groups [dict create]
+    set cells [dict create]
+    set held {}
     dict for {key device} $sizes {
         set cell [lindex [split $key /] 0]
         if {![dict exists $instances $cell]} {
             fail INSTANCE "cell $cell of the sizes file has no instance in the schematic"
         }
-        dict lappend groups [rule_of $key [dict get $device model]] \
-            [dict merge $device [dict create key $key copies [dict get $instances $cell]]]
+        set rule [rule_of $key [dict get $device model]]
+        lappend held [lindex $rule 1]
+        set device [dict merge $device [dict create key $key copies [dict get $instances $cell]]]
+        if {$cell in $drawn} {
+            dict lappend cells $cell [list $rule $device]
+        } else {
+            dict lappend groups $rule $device
+        }
     }
 
     set parts [dict create]
@@ -301,31 +354,81 @@ proc area::budget {measurements sizes instances netlists} {
         dict set parts $region {}
     }
     foreach group [lsort -integer -index 0 [dict keys $groups]] {
-        set devices [dict get $groups $group]
         lassign $group index region method tile label
-        switch -- $method {
-            units    {set part [units_part $measurements $netlists $tile $label $devices]}
-            gate     {set part [gate_part $measurements $netlists $tile $label $devices]}
-            resistor {set part [resistor_part $measurements $label $devices]}
-            switch   {set part [switch_part $label $devices]}
+        dict lappend parts $region [estimate $measurements $netlists $method $tile $label \
+            [dict get $groups $group]]
+    }
+    foreach cell $drawn {
+        if {![dict exists $cells $cell]} {
+            fail INSTANCE "drawn cell $cell has no device in the sizes file"
         }
-        dict lappend parts $region $part
+        set part [drawn_part $measurements $netlists $cell [dict get $cells $cell]]
+        dict lappend parts [dict get $part region] $part
     }
 
     # Rings, wiring and spacing on the device regions
-    set devices_total 0.0
+    set tiled 0.0
+    set placed 0.0
     foreach {region plan title} $regions {
-        if {$region ne "rings" && [region_area $parts $region] <= 0} {
+        if {$region ne "rings" && $region ni $held} {
             fail EMPTY "no device of the sizes file falls in the region $title"
         }
         foreach part [dict get $parts $region] {
-            set devices_total [expr {$devices_total + [dict get $part area]}]
+            if {[dict exists $part cell]} {
+                set placed [expr {$placed + [dict get $part area]}]
+            } else {
+                set tiled [expr {$tiled + [dict get $part area]}]
+            }
         }
     }
-    dict set parts rings [list [dict create label "share of the device regions" tiles {} \
-        area [expr {$share * $devices_total}] \
-        derivation [format "%.0f%% of %.0f um2" [expr {100 * $share}] $devices_total]]]
+    set rings [list [dict create label "share of the device regions" tiles {} \
+        area [expr {$share * $tiled}] \
+        derivation [format "%.0f%% of %.0f um2 on tiles" [expr {100 * $share}] $tiled]]]
+    if {$placed > 0} {
+        lappend rings [dict create label "placement of the drawn subcells" tiles {} \
+            area [expr {$placement_share * $placed}] \
+            derivation [format "%.0f%% of %.0f um2 of drawn subcells" [expr {100 * $placement_share}] $placed]]
+    }
+    dict set parts rings $rings
     return $parts
+}
+
+# A drawn subcell as a part of the region where its tile estimate is
+# largest, the earlier region in the plan's order on a tie
+proc area::drawn_part {measurements netlists cell entries} {
+    variable regions
+    set groups [dict create]
+    foreach entry $entries {
+        lassign $entry rule device
+        dict lappend groups $rule $device
+    }
+    set estimates [dict create]
+    dict for {rule devices} $groups {
+        lassign $rule index region method tile label
+        set part [estimate $measurements $netlists $method $tile $label $devices]
+        if {![dict exists $estimates $region]} {
+            dict set estimates $region 0.0
+        }
+        dict set estimates $region [expr {[dict get $estimates $region] + [dict get $part area]}]
+    }
+    set chosen ""
+    foreach {region plan title} $regions {
+        if {[dict exists $estimates $region]
+                && ($chosen eq "" || [dict get $estimates $region] > [dict get $estimates $chosen])} {
+            set chosen $region
+        }
+    }
+    set estimate [tcl::mathop::+ {*}[dict values $estimates]]
+
+    set size [dict get $measurements cells $cell]
+    set copies [dict get [lindex $entries 0 1] copies]
+    set width [dict get $size width]
+    set height [dict get $size height]
+    set area [expr {$width * $height * $copies}]
+    return [dict create label "$cell (drawn)" tiles {} cell $cell region $chosen \
+        area $area estimate $estimate \
+        derivation [format "%d x %.2f by %.2f um, against %.0f um2 on tiles" \
+            $copies $width $height $estimate]]
 }
 
 proc area::copies {devices} {
@@ -402,9 +505,9 @@ proc area::resistor_part {measurements label devices} {
         derivation "drawn with the kit generator: [join $pieces {, }]"]
 }
 
-proc area::switch_part {label devices} {
+proc area::inside_part {label devices} {
     return [dict create label $label tiles {} area 0.0 \
-        derivation [format "%d switches, inside the array tiles' unit area" [copies $devices]]]
+        derivation [format "%d %s, inside the array tiles' unit area" [copies $devices] $label]]
 }
 
 # -----------------------------------------------------------------------------
@@ -461,28 +564,80 @@ proc area::lever {measurements sizes instances netlists parts} {
         [expr {100 * $density}] $dense_tile $plate [expr {$plate / $density}] $drawn [expr {100 * $plate / $drawn}]]
 }
 
+# Drawn subcells of the bias regions against the regions' joint budget
+proc area::bias {parts} {
+    variable regions
+    variable bias_regions
+    set budget 0
+    set titles {}
+    set drawn {}
+    set drawn_area 0.0
+    set tiled_area 0.0
+    foreach {region plan title} $regions {
+        if {$region ni $bias_regions} {
+            continue
+        }
+        incr budget $plan
+        foreach part [dict get $parts $region] {
+            if {[dict exists $part cell]} {
+                lappend drawn [dict get $part cell]
+                set drawn_area [expr {$drawn_area + [dict get $part area]}]
+            } else {
+                set tiled_area [expr {$tiled_area + [dict get $part area]}]
+            }
+        }
+    }
+    if {[llength $drawn] == 0} {
+        return [format "bias: no subcell of the tail and reference regions is drawn yet (budget %d um2)" $budget]
+    }
+    set drawn_area [expr {round($drawn_area)}]
+    if {$drawn_area > $budget} {
+        set verdict [format "%d um2 over" [expr {$drawn_area - $budget}]]
+    } else {
+        set verdict [format "%d um2 below" [expr {$budget - $drawn_area}]]
+    }
+    return [format "bias: the drawn %s take %d um2 against the %d um2 of the tail and reference regions, %s, and %.0f um2 more is still on tiles" \
+        [join $drawn {, }] $drawn_area $budget $verdict $tiled_area]
+}
+
+# Drawn subcells and tiles of a region, as the report names them
+proc area::sources {parts region} {
+    set cells {}
+    set tiles {}
+    foreach part [dict get $parts $region] {
+        if {[dict exists $part cell]} {
+            lappend cells [dict get $part cell]
+        }
+        foreach tile [dict get $part tiles] {
+            if {$tile ni $tiles} {
+                lappend tiles $tile
+            }
+        }
+    }
+    set pieces {}
+    if {[llength $cells] > 0} {
+        lappend pieces "drawn [join $cells {, }]"
+    }
+    if {[llength $tiles] > 0} {
+        lappend pieces "tiles [join $tiles {, }]"
+    }
+    if {[llength $pieces] == 0} {
+        return "no tile"
+    }
+    return [join $pieces {; }]
+}
+
 proc area::report {parts run {lever ""}} {
     variable regions
     set lines {}
-    lappend lines "Area budget of bandpass from drawn tiles, $run" ""
-    lappend lines [format "%-52s %9s %9s  %s" region area_um2 plan_um2 "tiles and run"]
+    lappend lines "Area budget of bandpass from drawn cells and tiles, $run" ""
+    lappend lines [format "%-52s %9s %9s  %s" region area_um2 plan_um2 "cells, tiles and run"]
 
     set total 0.0
     foreach {region plan title} $regions {
         set area [region_area $parts $region]
         set total [expr {$total + $area}]
-        set tiles {}
-        foreach part [dict get $parts $region] {
-            foreach tile [dict get $part tiles] {
-                if {$tile ni $tiles} {
-                    lappend tiles $tile
-                }
-            }
-        }
-        if {[llength $tiles] == 0} {
-            set tiles [list "no tile"]
-        }
-        lappend lines [format "%-52s %9.0f %9d  %s, %s" $title $area $plan [join $tiles {, }] $run]
+        lappend lines [format "%-52s %9.0f %9d  %s, %s" $title $area $plan [sources $parts $region] $run]
         foreach part [dict get $parts $region] {
             lappend lines [format "    %-48s %9.0f            %s" [dict get $part label] \
                 [dict get $part area] [dict get $part derivation]]
@@ -494,6 +649,7 @@ proc area::report {parts run {lever ""}} {
     if {$lever ne ""} {
         lappend lines $lever
     }
+    lappend lines [bias $parts]
     lappend lines [verdict $total]
     lappend lines "area_budget_um2 = $total"
     return $lines
@@ -506,13 +662,14 @@ proc area::report {parts run {lever ""}} {
 proc area::main {arguments} {
     variable root
     if {[llength $arguments] % 2 == 0} {
-        fail USAGE "usage: tclsh layout/area.tcl RUN ?-measurements F? ?-sizes F? ?-schematic F? ?-netlists DIR?"
+        fail USAGE "usage: tclsh layout/area.tcl RUN ?-measurements F? ?-sizes F? ?-schematic F? ?-netlists DIR? ?-cells CONFIG?"
     }
     set options [dict create \
         -measurements [file join $root build area tiles.txt] \
         -sizes        [file join $root sizing bandpass.sizes] \
         -schematic    [file join $root xschem bandpass.sch] \
-        -netlists     [file join $root build netlist]]
+        -netlists     [file join $root build netlist] \
+        -cells        [file join $root signoff bandpass.toml]]
     set run [lindex $arguments 0]
     foreach {key value} [lrange $arguments 1 end] {
         if {![dict exists $options $key]} {
@@ -525,7 +682,8 @@ proc area::main {arguments} {
     set measurements [read_measurements [dict get $options -measurements]]
     set instances [read_instances [dict get $options -schematic]]
     set netlists [dict get $options -netlists]
-    set parts [budget $measurements $sizes $instances $netlists]
+    set drawn [drawn_cells [dict get $options -cells] $measurements]
+    set parts [budget $measurements $sizes $instances $netlists $drawn]
     set lever [lever $measurements $sizes $instances $netlists $parts]
     foreach line [report $parts $run $lever] {
         puts $line

@@ -1,5 +1,5 @@
 # =============================================================================
-# area.magic.test    Tile and resistor measurement in Magic
+# area.magic.test    Tile, cell and resistor measurement in Magic
 # =============================================================================
 
 # tests/run.tcl sources this file in Magic from an empty folder, where the
@@ -53,8 +53,51 @@ set status [catch {
         set message
     } -match glob -result {tile cap_node: * holds no cell cap_node}
 
+    # Configuration of drawn cells in the test folder, each {name layout}
+    proc write_config {name args} {
+        set channel [open [file join [pwd] $name.toml] w]
+        foreach cell $args {
+            puts $channel "\[\[cell\]\]\nname   = \"[lindex $cell 0]\"\nlayout = \"[lindex $cell 1]\"\n"
+        }
+        close $channel
+        return [file join [pwd] $name.toml]
+    }
+
+    test cells-1.1 {every drawn cell of the configuration is measured from its GDS} -body {
+        draw_box area_cell 12.5 20
+        draw_box area_other 40 3
+        area::measure_cells $here [write_config two {area_other area_other.gds} {area_cell area_cell.gds}]
+    } -result [list [format "cell      %-22s %10.3f %10.3f" area_other 40 3] \
+        [format "cell      %-22s %10.3f %10.3f" area_cell 12.5 20]]
+
+    test cells-1.2 {a drawn cell whose GDS is missing fails rather than falling back to tiles} -body {
+        catch {area::measure_cells $here [write_config missing {area_box area_box.gds} {area_gone area_gone.gds}]} message
+        set message
+    } -match glob -result {cell area_gone: */area_gone.gds is missing, run make layout}
+
+    test cells-1.3 {a garbled GDS of a drawn cell fails} -body {
+        set channel [open [file join $here area_garbled.gds] w]
+        puts $channel "no stream data"
+        close $channel
+        catch {area::measure_cells $here [write_config garbled {area_garbled area_garbled.gds}]} message
+        set message
+    } -match glob -result {cell area_garbled: */area_garbled.gds holds no cell area_garbled}
+
+    test cells-1.4 {a drawn cell whose layout is no GDS named as the cell fails} -body {
+        list [catch {area::measure_cells $here [write_config mag {area_box area_box.mag}]} message] $message \
+            [catch {area::measure_cells $here [write_config renamed {area_box area_wide.gds}]} message] $message
+    } -result {1 {cell area_box: area_box.mag is no GDS named as the cell} 1 {cell area_box: area_wide.gds is no GDS named as the cell}}
+
+    test cells-1.5 {a garbled configuration of drawn cells fails} -body {
+        set channel [open [file join $here broken.toml] w]
+        puts $channel "\[\[cell\]\]\nname = \"area_box\""
+        close $channel
+        catch {area::measure_cells $here [file join $here broken.toml]} message
+        set message
+    } -match glob -result {*broken.toml: a cell has no layout}
+
     test measure-1.1 {a project without its tiles fails before writing} -body {
-        set code [catch {area::measure $here [file join $here tiles.txt]} message]
+        set code [catch {area::measure $here [file join $here tiles.txt] [write_config none]} message]
         regexp {^tile (\S+): .*/build/gds/(\S+)\.gds is missing} $message -> tile file
         list $code [expr {$tile in [area::tiles] && $file eq $tile}] [file exists [file join $here tiles.txt]]
     } -result {1 1 0}
@@ -72,6 +115,7 @@ set status [catch {
         list $segments [format %.2f $length] [expr {$height > $width}]
     } -result {1 0.60 1}
 
+    file delete {*}[glob -directory $here area_cell.gds area_other.gds area_garbled.gds *.toml]
     cleanupTests
 } message]
 if {$status} {

@@ -42,7 +42,8 @@ proc entry {args} {
         -measurements [file join $::cases tiles.txt] \
         -sizes        [file join $::cases bandpass.sizes] \
         -schematic    [file join $::cases bandpass.sch] \
-        -netlists     [file join $::cases netlist]]
+        -netlists     [file join $::cases netlist] \
+        -cells        [file join $::cases undrawn.toml]]
     set options [dict merge $options $args]
     if {[catch {exec tclsh $::script "make area on a working tree" {*}$options 2>@1} output details]} {
         lassign [dict get $details -errorcode] kind process status
@@ -370,6 +371,130 @@ test garbled-2.9 {a tile without units of the budget's size fails} -body {
 test garbled-2.10 {a region without devices fails rather than counting zero} -body {
     lassign [entry -sizes [edit bandpass.sizes no_caps.sizes {^bp_core\s+C[AB][1-4]\s.*\n} ""]] status output
     list $status [string match "*no device of the sizes file falls in the region capacitor arrays of A and B*" $output]
+} -result {1 1}
+
+# -----------------------------------------------------------------------------
+# Drawn cells
+# -----------------------------------------------------------------------------
+
+# Measurements with drawn cells added, each {name width height}
+proc drawn_at {name args} {
+    set channel [open [file join $::cases tiles.txt] r]
+    set text [read $channel]
+    close $channel
+    foreach cell $args {
+        append text [format "cell      %-22s %10.3f %10.3f\n" {*}$cell]
+    }
+    return [write_text $name.txt $text]
+}
+
+proc drawn_entry {config args} {
+    entry -cells [file join $::cases $config.toml] -measurements [drawn_at drawn {*}$args]
+}
+
+# The loop tail's 155 units at 10 um2 and four common-mode tails of 31
+# units at 12 um2 give way to 62 by 26.5 um and four times 26 by 12.5 um.
+test drawn-1.1 {a drawn cell replaces its tile estimate by its box times its instances} -body {
+    lassign [entry] - output
+    lassign [drawn_entry drawn {bp_tail_loop1 62 26.5} {bp_tail_cm 26 12.5}] status drawn
+    set tails {tail arrays, gate-line diodes and switches}
+    set hand [expr {[figure $output $tails] - 155 * 10.0 - 4 * 31 * 12.0 + 62 * 26.5 + 4 * 26 * 12.5}]
+    list $status [expr {abs([figure $drawn $tails] - $hand) <= 1}] \
+        [figure $drawn {bp_tail_loop1 (drawn)}] [figure $drawn {bp_tail_cm (drawn)}]
+} -result {0 1 1643 1300}
+
+test drawn-1.2 {the region rows say which cells are drawn and which tiles remain} -body {
+    lassign [drawn_entry drawn {bp_tail_loop1 62 26.5} {bp_tail_cm 26 12.5}] status output
+    list $status \
+        [regexp -line {^tail arrays, gate-line diodes and switches +[0-9]+ +9000  drawn bp_tail_loop1, bp_tail_cm; tiles arr_loop_tail, arr_cm_tail, arr_negative_tail, make area on a working tree$} $output] \
+        [regexp -line {^capacitor arrays of A and B +[0-9]+ +14000  tiles cap_node, make area on a working tree$} $output]
+} -result {0 1 1}
+
+test drawn-1.3 {drawn cells take 15% for placement and tiles 29% for rings and wiring} -body {
+    lassign [drawn_entry drawn {bp_tail_loop1 62 26.5} {bp_tail_cm 26 12.5}] status output
+    set drawn [expr {62 * 26.5 + 4 * 26 * 12.5}]
+    set tiled [expr {[figure $output total] - [figure $output {guard rings, wiring and spacing}] - $drawn}]
+    list $status [expr {abs([figure $output {placement of the drawn subcells}] - 0.15 * $drawn) <= 1}] \
+        [expr {abs([figure $output {share of the device regions}] - 0.29 * $tiled) <= 1}]
+} -result {0 1 1}
+
+test drawn-1.4 {the bias line holds the drawn cells to the tail and reference budget} -body {
+    lassign [drawn_entry drawn {bp_tail_loop1 62 26.5} {bp_tail_cm 26 12.5}] status output
+    set rest [expr {[figure $output {tail arrays, gate-line diodes and switches}] - 2943
+        + [figure $output {reference and its resistors}]}]
+    regexp {^bias: the drawn bp_tail_loop1, bp_tail_cm take 2943 um2 against the 14000 um2 of the tail and reference regions, 11057 um2 below, and ([0-9]+) um2 more is still on tiles$} \
+        [lindex [split $output \n] end-2] -> tiled
+    list $status [expr {abs($tiled - $rest) <= 1}]
+} -result {0 1}
+
+test drawn-1.5 {the budget line stays last with cells drawn} -body {
+    lassign [drawn_entry drawn {bp_tail_loop1 62 26.5} {bp_tail_cm 26 12.5}] status output
+    list $status [regexp {^area_budget_um2 = [0-9]+$} [lindex [split $output \n] end]]
+} -result {0 1}
+
+test drawn-1.6 {with nothing drawn the bias line says so} -body {
+    lassign [entry] status output
+    list $status [lindex [split $output \n] end-2]
+} -result {0 {bias: no subcell of the tail and reference regions is drawn yet (budget 14000 um2)}}
+
+test drawn-2.1 {drawn bias cells just past the joint budget are over} -body {
+    lindex [split [lindex [drawn_entry drawn_loop {bp_tail_loop1 100 140.01}] 1] \n] end-2
+} -match glob -result {bias: the drawn bp_tail_loop1 take 14001 um2 against the 14000 um2 of the tail and reference regions, 1 um2 over, *}
+
+test drawn-2.2 {drawn bias cells just below the joint budget are below} -body {
+    lindex [split [lindex [drawn_entry drawn_loop {bp_tail_loop1 100 139.99}] 1] \n] end-2
+} -match glob -result {bias: the drawn bp_tail_loop1 take 13999 um2 against the 14000 um2 of the tail and reference regions, 1 um2 below, *}
+
+# The reference's own gate and resistors outweigh its three gate-line
+# diodes, until the main diode takes 1000 units.
+test drawn-3.1 {a drawn cell goes to the region of its larger tile estimate, either way} -body {
+    lassign [drawn_entry drawn_reference {bp_reference 80 70}] status_reference reference
+    set sizes [edit bandpass.sizes big_diode.sizes {^bp_reference\s+MD\s.*$} \
+        "bp_reference       MD      nfet_01v8_lvt              2        2    1  1000"]
+    lassign [entry -sizes $sizes -cells [file join $cases drawn_reference.toml] \
+        -measurements [drawn_at drawn {bp_reference 80 70}]] status_tails tails
+    list $status_reference \
+        [regexp -line {^reference and its resistors +5600 +5000  drawn bp_reference, } $reference] \
+        [regexp -line {^tail arrays, gate-line diodes and switches +[0-9]+ +9000  tiles } $reference] \
+        $status_tails \
+        [regexp -line {^tail arrays, gate-line diodes and switches +[0-9]+ +9000  drawn bp_reference; } $tails] \
+        [regexp -line {^reference and its resistors +0 +5000  no tile, } $tails]
+} -result {0 1 1 0 1 1}
+
+test drawn-4.1 {a cell listed as drawn without a measurement fails, with no fallback to tiles} -body {
+    lassign [drawn_entry drawn {bp_tail_loop1 62 26.5}] status output
+    list $status [string match "*cell bp_tail_cm is listed as drawn in */drawn.toml but has no measurement*" $output]
+} -result {1 1}
+
+test drawn-4.2 {a measured cell that is not listed as drawn fails} -body {
+    lassign [drawn_entry drawn_loop {bp_tail_loop1 62 26.5} {bp_tail_cm 26 12.5}] status output
+    list $status [string match "*cell bp_tail_cm is measured but not listed as drawn*" $output]
+} -result {1 1}
+
+test drawn-4.3 {a garbled cell measurement fails} -body {
+    lassign [drawn_entry drawn_loop {bp_tail_loop1 62 -26.5}] status output
+    list $status [string match "*drawn.txt:*: -26.5* is not a positive size in um*" $output]
+} -result {1 1}
+
+test drawn-4.4 {a cell measurement of three fields fails} -body {
+    set path [edit tiles.txt short.txt {^(tile      cap_node .*)$} "\\1\ncell      bp_tail_loop1   62.0"]
+    lassign [entry -cells [file join $cases drawn_loop.toml] -measurements $path] status output
+    list $status [string match "*short.txt:*: cell line of 3 fields*" $output]
+} -result {1 1}
+
+test drawn-4.5 {a garbled configuration of drawn cells fails} -body {
+    lassign [drawn_entry drawn_garbled {bp_tail_loop1 62 26.5}] status output
+    list $status [string match "*drawn_garbled.toml: a cell has no layout*" $output]
+} -result {1 1}
+
+test drawn-4.6 {a missing configuration of drawn cells fails} -body {
+    lassign [entry -cells [file join $cases absent.toml]] status output
+    list $status [string match "*configuration */absent.toml is missing*" $output]
+} -result {1 1}
+
+test drawn-4.7 {a drawn cell that the sizes file does not hold fails} -body {
+    lassign [drawn_entry drawn_stray {bp_spare 10 10}] status output
+    list $status [string match "*drawn cell bp_spare has no device in the sizes file*" $output]
 } -result {1 1}
 
 test tiles-1.1 {every tile of the rules is a sweep cell} -body {

@@ -1,0 +1,6 @@
+# =============================================================================
+# drawn_garbled.toml    A drawn cell with no layout
+# =============================================================================
+
+[[cell]]
+name   = "bp_tail_loop1"

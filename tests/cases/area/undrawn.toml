@@ -1,0 +1,7 @@
+# =============================================================================
+# undrawn.toml    No band-pass subcell drawn yet
+# =============================================================================
+
+[library]
+cells     = ["bandpass"]
+layout    = ""

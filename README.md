@@ -22,7 +22,7 @@ The first two commands start from a fresh clone and do all set-up and work.
 | `make netlist`   | netlists the band-pass schematic and testbenches with xschem into `build/`   |
 | `make datasheet` | rewrites doc/primitives_results.rst and doc/bandpass_results.rst from the last whole sign-off runs, after `make bias` |
 | `make merged`    | the merged extractions under `build/merged` of the tiles listed in `layout/sweep.tcl` and of the band-pass subcells listed in `signoff/bandpass.toml`, on which they are signed off (doc/primitives.rst) |
-| `make area`      | measures the band-pass tiles drawn by `make layout` and writes the block's area budget to `build/area/budget.txt` (band-pass datasheet, section 12) |
+| `make area`      | measures the band-pass tiles and the drawn subcells built by `make layout` and writes the block's area budget to `build/area/budget.txt` (band-pass datasheet, section 12) |
 | `make bias`      | runs the band-pass reference with mismatch in 30 copies and prints sigma over mean of the unit current |
 | `make crossings` | runs the band-pass tune, ringdown and lines benches at four corner crossings, outside CI, and rewrites doc/crossings_results.rst |
 
