@@ -202,6 +202,15 @@ test count-1.8 {units that stay on in the loss tail count with its weights} -bod
     list $status [expr {[figure $added {loss tail}] - [figure $output {loss tail}]}]
 } -result {0 60}
 
+test count-1.9 {the tails' dummies count inside the array tiles' unit area} -body {
+    lassign [entry] - output
+    set sizes [edit bandpass.sizes dummies.sizes {^(bp_tail_loop1\s+MT4\s.*)$} \
+        "\\1\nbp_tail_loop1      MDUMMY  nfet_01v8_lvt              2        2    1    36"]
+    lassign [entry -sizes $sizes] status added
+    list $status [expr {[figure $added total] - [figure $output total]}] \
+        [regexp -line {^    dummies +0 +36 dummies, inside the array tiles' unit area$} $added]
+} -result {0 0 1}
+
 # -----------------------------------------------------------------------------
 # Rules by model
 # -----------------------------------------------------------------------------
