@@ -41,7 +41,7 @@ failed is on the list of open rows in `signoff/pending`, which CI prints.
 | Configuration            | Contents                                    |
 |--------------------------|---------------------------------------------|
 | `signoff/primitives.toml`| the primitive sweep cells, among them the band-pass tiles, their mirror, pair, capacitor and array benches and planted faults |
-| `signoff/bandpass.toml`  | the band-pass filter, its tune, supply, ringdown, thd, noise, match and cmloop benches and its planted faults |
+| `signoff/bandpass.toml`  | the band-pass filter and its subcells, its tune, supply, ringdown, thd, noise, match, tail and cmloop benches and its planted faults |
 | `signoff/crossings.toml` | the band-pass corner crossings, used by `make crossings` with `signoff sim` only |
 
 `signoff/*.limits.toml` are locked copies of the specification and never
@@ -49,12 +49,16 @@ change here. `signoff/primitives.toml` is written by `make config` from the
 sweep in `layout/sweep.tcl`. The tiles that `layout/sweep.tcl` lists under
 `merged` are signed off on their merged extraction from `make merged`.
 
-The band-pass filter has no layout yet, so its rows are held on the schematic
-and stand in `signoff/pending` for their extracted items (doc/bandpass.rst).
-Its subcells drawn so far are the [[cell]]s of `signoff/bandpass.toml`, each
-signed off on its merged extraction from `make merged`. A subcell added there
-needs its `merged_CELL` entry in [vars] and `extracted = "$merged_CELL"`, and
-`make merged` and `make area` take it from that list.
+The band-pass top cell has no layout yet, so its rows are held on the
+schematic and stand in `signoff/pending` for their extracted items
+(doc/bandpass.rst). Its subcells are drawn from `sizing/bandpass.sizes` by
+`layout/bandpass/build.tcl`. Those drawn so far are [[cell]]s of
+`signoff/bandpass.toml` with a layout, each signed off in DRC, LVS and
+extraction and simulated on its merged extraction from `make merged`. A
+subcell added there needs its `merged_CELL` entry in [vars] and `extracted =
+"$merged_CELL"`, and `make merged` and `make area` take it from that list.
+Subcells not drawn yet are listed with `layout = ""`, so that the tail bench,
+which instantiates them by name, gets their schematic.
 
 ## 3. Schematics
 
@@ -65,6 +69,10 @@ with `PDK_ROOT` and `PDK` set, and descend into the cells with `e`. The
 testbenches are `xschem/*_tb.sch`; their ngspice control scripts are
 `benches/*.ctl`. The cmloop bench is a command, `benches/cmloop.tcl`, which
 breaks each common-mode loop in a copy of the netlist that sign-off supplies.
+The tail bench is written as a deck by `benches/tail.tcl` from the sizes
+file, because it instantiates the reference and the tail cells by name. The
+tail arrays' dummies sit on their gate line, so the sizing script writes them
+into the sizes file as MDUMMY rows, and the schematic holds them.
 
 ## 4. Tools
 
@@ -89,6 +97,7 @@ The folders are listed below.
 |---------------------|---------------------------------------------------------|
 | layout/primitives/  | the Magic Tcl primitive library                         |
 | layout/             | the sweep list, its Magic build, the configuration writer, the merge of extracted netlists and the area budget |
+| layout/bandpass/    | the band-pass subcells drawn from the sizes file, and their Magic build |
 | xschem/             | band-pass schematics, symbols and testbenches           |
 | benches/            | testbench writers and ngspice control scripts           |
 | sizing/             | the gm/ID tables, width queries, block sizes and the sizes check |
