@@ -11,6 +11,7 @@ proc build_block {root} {
     source [file join $root layout primitives primitives.tcl]
     source [file join $root sizing sizes.tcl]
     source [file join $root layout bandpass arrays.tcl]
+    source [file join $root layout bandpass reference.tcl]
     set sizes [sizes::read_sizes [file join $root sizing bandpass.sizes]]
 
     # Magic loads a cell from disk when one is there, so old views are cleared.
@@ -37,6 +38,20 @@ proc build_block {root} {
             set failed 1
         } else {
             puts "build: $cell"
+        }
+    }
+    if {$wanted eq "" || "bp_reference" in $wanted} {
+        if {[catch {
+            reference::draw bp_reference $sizes
+            load bp_reference
+            select top cell
+            save bp_reference
+            gds write [file join $folder gds bp_reference.gds]
+        } message]} {
+            puts stderr "build: bp_reference: $message"
+            set failed 1
+        } else {
+            puts "build: bp_reference"
         }
     }
     return $failed
