@@ -52,20 +52,26 @@ namespace eval reference {
     # places in the rows below, and D is a dummy tied to the ring.
     variable folds {MP1 2 MP2 2 MP3 2 MP4 2 MR 2}
     variable groups {
-        bp_reference_pmos {
+        bp_reference_pmos_a {
             {MS1 MP1 MP2 MP3 MP5 MP4}
+        }
+        bp_reference_pmos_b {
             {MP4 MP6 MP3 MP2 MP1 MS3}
         }
-        bp_reference_nmos {
+        bp_reference_mirror {
             {D MN2 MN2 MN2 MN2 MN1 MN2 MN2 MN2 MN2 D}
+            {MDC MS MSX MSC MS2}
+        }
+        bp_reference_diode {
             {MD}
             {MD}
             {MDX}
             {MDX}
+        }
+        bp_reference_diodex {
             {MDX}
             {MDX}
             {MC MCX MCC MR}
-            {MDC MS MSX MSC MS2}
         }
     }
 
@@ -116,49 +122,68 @@ proc reference::unit {sizes device} {
         fingers [expr {$fold * [dict get $row mult]}]
 }
 
-# Grid, unit map, rail and ports of one group
-proc reference::group_plan {sizes cell} {
+# Places of every device over all groups, and its unit record
+proc reference::records {sizes} {
     variable devices
     variable groups
-    set rows [dict get $groups $cell]
-
-    # places of every device in the rows
     set places [dict create]
-    foreach row $rows {
-        foreach token $row {
-            if {$token ne "D" && ![dict exists $devices $token]} {
-                fail "$cell: $token is not a device of bp_reference"
+    dict for {cell rows} $groups {
+        foreach row $rows {
+            foreach token $row {
+                if {$token eq "D"} {
+                    continue
+                }
+                if {![dict exists $devices $token]} {
+                    fail "$cell: $token is not a device of bp_reference"
+                }
+                dict incr places $token
             }
-            dict incr places $token
         }
     }
-
-    set kind ""
     set records [dict create]
-    dict for {device count} $places {
-        if {$device eq "D"} {
-            continue
+    foreach device [dict keys $devices] {
+        if {![dict exists $places $device]} {
+            fail "$device is placed in no group"
         }
         set record [unit $sizes $device]
-        set here [string index [dict get $record type] 0]
-        if {$kind eq ""} {
-            set kind $here
-        } elseif {$here ne $kind} {
-            fail "$cell: $device is not of the group's kind"
-        }
+        set count [dict get $places $device]
         if {[dict get $record fingers] < $count} {
-            fail "$cell: $device has [dict get $record fingers] fingers for $count places"
+            fail "$device has [dict get $record fingers] fingers for $count places"
         }
-        dict set records $device $record
+        dict set records $device [dict merge $record [dict create places $count]]
+    }
+    return $records
+}
+
+# Grid, unit map, rail and ports of one group. Seen counts the places
+# already drawn, so that a device's fingers are shared out over groups.
+proc reference::group_plan {cell records seenVar} {
+    variable devices
+    variable groups
+    upvar 1 $seenVar seen
+    set rows [dict get $groups $cell]
+
+    set kind ""
+    foreach row $rows {
+        foreach token $row {
+            if {$token eq "D"} {
+                continue
+            }
+            set here [string index [dict get $records $token type] 0]
+            if {$kind eq ""} {
+                set kind $here
+            } elseif {$here ne $kind} {
+                fail "$cell: $token is not of the group's kind"
+            }
+        }
     }
     set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
     set ring [expr {$kind eq "n" ? "p" : "n"}]
 
-    # units, fingers shared out in row order
     set grid {}
     set unitmap [dict create]
-    set seen [dict create]
     set nets {}
+    set dummies 0
     foreach row $rows {
         set names {}
         set first ""
@@ -168,16 +193,17 @@ proc reference::group_plan {sizes cell} {
             }
         }
         foreach token $row {
-            set index [dict incr seen $token]
-            set name ${token}_$index
             if {$token eq "D"} {
+                set name D_[incr dummies]
                 set record [dict get $records $first]
                 set device [prim::params::device [dict create type [dict get $record type] \
                     w [dict get $record w] l [dict get $record l] nf 1]]
                 dict set unitmap $name [dict create device $device g $rail d $rail s $rail]
             } else {
+                set index [dict incr seen $token]
+                set name ${token}_$index
                 set record [dict get $records $token]
-                set count [dict get $places $token]
+                set count [dict get $record places]
                 set total [dict get $record fingers]
                 set nf [expr {$total / $count + ($index <= $total % $count ? 1 : 0)}]
                 set device [prim::params::device [dict create type [dict get $record type] \
@@ -200,30 +226,16 @@ proc reference::group_plan {sizes cell} {
         lappend ports $net inout
     }
     lappend ports $rail inout
-    dict create grid $grid units $unitmap rail $rail ring $ring ports $ports \
-        devices [dict keys $records]
+    dict create grid $grid units $unitmap rail $rail ring $ring ports $ports
 }
 
-# Every transistor of the topology sits in exactly one group.
 proc reference::plan {sizes} {
-    variable devices
     variable groups
-    set placed {}
+    set records [records $sizes]
+    set seen [dict create]
     set plans [dict create]
     foreach cell [dict keys $groups] {
-        set plan [group_plan $sizes $cell]
-        foreach device [dict get $plan devices] {
-            if {$device in $placed} {
-                fail "$device is placed in two groups"
-            }
-            lappend placed $device
-        }
-        dict set plans $cell $plan
-    }
-    foreach device [dict keys $devices] {
-        if {$device ni $placed} {
-            fail "$device is placed in no group"
-        }
+        dict set plans $cell [group_plan $cell $records seen]
     }
     return $plans
 }
