@@ -2,10 +2,10 @@
 # reference.tcl    Band-pass reference cell from the sizes file
 # =============================================================================
 
-# The transistors are drawn as two groups of kit units with the library's
-# array router, one in an n-well ring and one in a substrate ring, and the
-# resistors with the kit's generator. Every size and unit count comes from
-# sizing/bandpass.sizes; the tables below hold topology and layout choices.
+# The transistors are drawn as strips of kit units, each strip in its own
+# n-well or substrate ring, and the resistors with the kit's generator.
+# Every size and unit count comes from sizing/bandpass.sizes; the tables
+# below hold topology and layout choices only.
 
 namespace eval reference {
 
@@ -60,28 +60,48 @@ namespace eval reference {
         }
         bp_reference_mirror {
             {D MN2 MN2 MN2 MN2 MN1 MN2 MN2 MN2 MN2 D}
-            {MDC MS MSX MSC MS2}
+            {MD}
+            {MD}
         }
         bp_reference_diode {
-            {MD}
-            {MD}
+            {MDX}
+            {MDX}
             {MDX}
             {MDX}
         }
-        bp_reference_diodex {
-            {MDX}
-            {MDX}
+        bp_reference_cascode {
             {MC MCX MCC MR}
+            {MS MSX MSC MS2 MDC}
         }
     }
 
-    # Resistor finger length (um) and routing pitches
+    # Strips and the resistor block (R) in lines from the top, left to right.
+    # Only two fit a line: the first reaches the channel on metal2, the
+    # second on metal4 over it.
+    variable floorplan {
+        {bp_reference_pmos_a bp_reference_pmos_b}
+        {bp_reference_mirror bp_reference_cascode}
+        {R bp_reference_diode}
+    }
+
+    # Resistor finger length and spacings (um)
     variable resistor_height 40.0
     variable resistor_gap    1.5
     variable cell_gap        1.5
-    variable channel_pitch   0.6
-    variable channel_width   0.28
-    variable wire_width      0.33
+
+    # Strip pitches (um)
+    variable track_width  0.32
+    variable track_pitch  0.70
+    variable stub_width   0.26
+    variable unit_gap     0.50
+    variable track_gap    0.40
+    variable row_gap      0.40
+    variable ring_margin  0.60
+    variable ring_width   0.50
+    variable column_width 0.38
+    variable column_pitch 0.70
+    variable wire_width   0.33
+
     variable types {nfet_01v8_lvt nlvt pfet_01v8_lvt plvt}
 }
 
@@ -262,26 +282,8 @@ proc reference::resistor_plan {sizes device} {
 }
 
 # -----------------------------------------------------------------------------
-# Geometry read back from saved cells
+# Painting
 # -----------------------------------------------------------------------------
-
-proc reference::labels {path} {
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set scale 0.01
-    set result [dict create]
-    foreach line $lines {
-        if {[regexp {^magscale\s+(\d+)\s+(\d+)} $line -> numerator denominator]} {
-            set scale [expr {0.01 * $numerator / double($denominator)}]
-        } elseif {[regexp {^rlabel\s+\S+\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+\d+\s+(\S+)} \
-                $line -> x1 y1 x2 y2 name]} {
-            dict set result $name [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
-                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
-        }
-    }
-    return $result
-}
 
 proc reference::bbox {cell} {
     load $cell -silent
@@ -289,81 +291,201 @@ proc reference::bbox {cell} {
     lmap value [box values] {expr {$value * 0.005}}
 }
 
-# Saved rectangles are cut into tiles, so touching pieces are joined first.
-proc reference::joined {rects} {
-    set result {}
-    foreach rect [lsort -real -index 0 $rects] {
-        lassign $rect x1 y1 x2 y2
-        set merged 0
-        set index 0
-        foreach other $result {
-            lassign $other ox1 oy1 ox2 oy2
-            if {$x1 <= $ox2 + 1e-6 && $x2 >= $ox1 - 1e-6 && $y1 <= $oy2 + 1e-6 && $y2 >= $oy1 - 1e-6} {
-                lset result $index [list [expr {min($x1, $ox1)}] [expr {min($y1, $oy1)}] \
-                    [expr {max($x2, $ox2)}] [expr {max($y2, $oy2)}]]
-                set merged 1
-                break
-            }
-            incr index
-        }
-        if {!$merged} {
-            lappend result $rect
-        }
-    }
-    return $result
+proc reference::horizontal {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    prim::draw::rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
 }
 
-# Via1 centres on the pin of every net: bus ends and, for the rail, the
-# taps on the ring's left side, whose label Magic trims to the inner edge.
-proc reference::exits {cell rail} {
-    set shapes [prim::draw::read_shapes $cell.mag]
-    set vias [joined [dict get $shapes via1]]
-    set result [dict create]
-    dict for {net rect} [labels $cell.mag] {
-        lassign $rect x1 y1 x2 y2
-        if {$net eq $rail} {
-            set x [expr {$x1 + 0.25}]
-        } else {
-            set x [expr {($x1 + $x2) / 2.0}]
-        }
-        set points {}
-        foreach via $vias {
-            set vx [expr {([lindex $via 0] + [lindex $via 2]) / 2.0}]
-            set vy [expr {([lindex $via 1] + [lindex $via 3]) / 2.0}]
-            if {abs($vx - $x) < 0.01 && $vy >= $y1 && $vy <= $y2} {
-                lappend points [list $vx $vy]
-            }
-        }
-        if {$points eq ""} {
-            error "$cell: no via on the pin of $net"
-        }
-        dict set result $net [lsort -real -index 1 $points]
-    }
-    return $result
+proc reference::vertical {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    prim::draw::rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-# -----------------------------------------------------------------------------
-# Painting
-# -----------------------------------------------------------------------------
-
-# Via2 as Magic draws it: the cut with its metal2 enclosure, metal3 around
+# Magic draws a via2 cut with its metal2 enclosure (0.28 um) and a via3 cut
+# with its metal3 enclosure (0.32 um); the wider metal takes the rest.
 proc reference::via2 {x y} {
     prim::draw::rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
     prim::draw::square via2 $x $y 0.28
-    prim::draw::square metal3 $x $y 0.33
 }
 
-# Local interconnect up to metal3 at one point
+proc reference::via3 {x y} {
+    prim::draw::square via3 $x $y 0.32
+    prim::draw::square metal4 $x $y 0.33
+}
+
+# Metal2 up to metal4 at one point. The metal3 pad is long enough for the
+# metal3 minimum area and low enough for tracks 0.65 um apart.
+proc reference::lift {x y} {
+    via2 $x $y
+    prim::draw::rect metal3 [expr {$x - 0.38}] [expr {$y - 0.165}] [expr {$x + 0.38}] [expr {$y + 0.165}]
+    via3 $x $y
+}
+
+# Local interconnect up to metal2 at one point
 proc reference::stack {x y} {
     prim::draw::rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
     prim::draw::square viali $x $y 0.17
     prim::draw::rect metal1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     prim::draw::via1 $x $y
-    via2 $x $y
 }
 
 # -----------------------------------------------------------------------------
-# Drawing
+# Strips
+# -----------------------------------------------------------------------------
+
+# Side tracks of one row. Units stand on one diffusion edge (y = 0 here);
+# track i runs over the diffusion at 0.2 + i pitches and is reached by every
+# stripe at least that high. Nets of the lowest units take the lowest
+# tracks, and a net that no free track over the diffusion suits runs below.
+proc reference::side_tracks {units} {
+    variable track_pitch
+    set lowest [dict create]
+    foreach unit $units {
+        set height [dict get $unit height]
+        foreach net [list [dict get $unit s] [dict get $unit d]] {
+            if {![dict exists $lowest $net] || $height < [dict get $lowest $net]} {
+                dict set lowest $net $height
+            }
+        }
+    }
+    set order [lsort -stride 2 -index 1 -real [lsort -stride 2 -index 0 $lowest]]
+    set tracks [dict create]
+    set over 0
+    set under 0
+    foreach {net height} $order {
+        set y [expr {0.2 + $over * $track_pitch}]
+        if {$y <= $height - 0.17} {
+            dict set tracks $net $y
+            incr over
+        } else {
+            dict set tracks $net [expr {-0.45 - $under * $track_pitch}]
+            incr under
+        }
+    }
+    return $tracks
+}
+
+# Draws one strip: rows of units from the top down, gate tracks above each
+# row, side tracks over and below it, all on metal2 and running out through
+# the ring's left side. Returns the tracks as {net y} and the exit x.
+proc reference::strip {cell plan} {
+    variable track_width
+    variable track_pitch
+    variable stub_width
+    variable unit_gap
+    variable track_gap
+    variable row_gap
+    variable ring_margin
+    variable ring_width
+
+    set rail [dict get $plan rail]
+    set unitmap [dict get $plan units]
+    set geometry [dict create]
+    dict for {name entry} $unitmap {
+        dict set geometry $name [prim::draw::unit [dict get $entry device]]
+    }
+
+    load $cell -silent
+    set tracks {}
+    set cursor 0.0
+    set right -1e9
+    set bottom_edge 0.0
+    foreach row [dict get $plan grid] {
+        # units with their diffusion height
+        set units {}
+        set gate_nets {}
+        set top 0.0
+        foreach name $row {
+            set entry [dict get $unitmap $name]
+            set unit [dict get $geometry $name]
+            lassign [dict get $unit diff] dy1 dy2
+            lappend units [dict merge $entry $unit [dict create height [expr {$dy2 - $dy1}]]]
+            set top [expr {max($top, [lindex [dict get $unit box] 3] - $dy1)}]
+            if {[dict get $entry g] ni $gate_nets} {
+                lappend gate_nets [dict get $entry g]
+            }
+        }
+        set side [side_tracks $units]
+
+        # row origin: the diffusion edge sits below the gate tracks
+        set gate_count [llength $gate_nets]
+        set base [prim::draw::snap [expr {$cursor - $track_width / 2.0 \
+            - ($gate_count - 1) * $track_pitch - $track_width / 2.0 - $track_gap - $top}]]
+        set gate_y [dict create]
+        set k 0
+        foreach net $gate_nets {
+            dict set gate_y $net [expr {$base + $top + $track_gap + $track_width / 2.0 \
+                + ($gate_count - 1 - $k) * $track_pitch}]
+            incr k
+        }
+
+        set vias [dict create]
+        set x 0.0
+        set lowest $base
+        foreach unit $units {
+            lassign [dict get $unit box] bx1 by1 bx2 by2
+            lassign [dict get $unit diff] dy1 dy2
+            set origin_x [prim::draw::snap [expr {$x - $bx1}]]
+            set origin_y [prim::draw::snap [expr {$base - $dy1}]]
+            box 0 0 0 0
+            getcell [dict get $unit name] child 0 0 parent [prim::draw::um $origin_x] [prim::draw::um $origin_y]
+            set lowest [expr {min($lowest, $origin_y + $by1)}]
+
+            # gate stubs up to the gate track
+            set net [dict get $unit g]
+            set ty [dict get $gate_y $net]
+            foreach gx [dict get $unit gates] {
+                set xs [expr {$origin_x + $gx}]
+                vertical metal1 $xs [expr {$origin_y + [dict get $unit gate_y]}] $ty $stub_width
+                prim::draw::via1 $xs $ty
+                dict lappend vias [list $net $ty] $xs
+            }
+
+            # stripes, source first, to their side tracks
+            set index 0
+            foreach sx [dict get $unit stripes] {
+                set net [dict get $unit [expr {$index % 2 ? "d" : "s"}]]
+                set ty [expr {$base + [dict get $side $net]}]
+                set xs [expr {$origin_x + $sx}]
+                if {$ty < $base + 0.17} {
+                    vertical metal1 $xs [expr {$base + 0.1}] $ty $stub_width
+                }
+                prim::draw::via1 $xs $ty
+                dict lappend vias [list $net $ty] $xs
+                incr index
+            }
+            set x [expr {$origin_x + $bx2 + $unit_gap}]
+            set right [expr {max($right, $origin_x + $bx2)}]
+        }
+        dict for {key xs} $vias {
+            lappend tracks [list {*}$key [tcl::mathfunc::max {*}$xs]]
+            set lowest [expr {min($lowest, [lindex $key 1] - $track_width / 2.0)}]
+        }
+        set cursor [expr {$lowest - $row_gap}]
+        set bottom_edge $lowest
+    }
+
+    # ring, rail taps on its left side, tracks out through it
+    set inner [lmap value [list [expr {-$ring_margin}] [expr {$bottom_edge - $ring_margin}] \
+        [expr {$right + $ring_margin}] $ring_margin] {prim::draw::snap $value}]
+    set tap_x [expr {[lindex $inner 0] - $ring_width / 2.0}]
+    set exit [prim::draw::snap [expr {[lindex $inner 0] - $ring_width - 0.5}]]
+    set result {}
+    foreach track $tracks {
+        lassign $track net y xmax
+        if {$net eq $rail} {
+            prim::draw::via1 $tap_x $y
+        }
+        horizontal metal2 $y $exit [expr {$xmax + 0.17}] $track_width
+        lappend result [list $net $y]
+    }
+    prim::ring::outline [dict get $plan ring] $inner $ring_width $rail 1
+    save $cell
+    return [dict create tracks $result exit $exit]
+}
+
+# -----------------------------------------------------------------------------
+# Resistors
 # -----------------------------------------------------------------------------
 
 proc reference::resistor {cell plan} {
@@ -381,133 +503,188 @@ proc reference::resistor {cell plan} {
     return $heads
 }
 
-proc reference::draw {cell sizes} {
-    variable groups
+# Resistors side by side with their tops at y = 0, each head taken up to
+# metal2 on a wire of its own: the lower heads share vss, the upper ones
+# are lifted by one pitch more for each resistor.
+proc reference::resistor_block {cell sizes} {
     variable resistors
-    variable ports
-    variable probes
     variable resistor_gap
-    variable cell_gap
-    variable channel_pitch
-    variable channel_width
-    variable wire_width
-
-    # plans first, so that a bad sizes file draws nothing
-    set plans [plan $sizes]
-    set resistor_plans [dict create]
-    foreach device [dict keys $resistors] {
-        dict set resistor_plans $device [resistor_plan $sizes $device]
-    }
-
-    # groups and resistors as cells of their own
+    variable track_pitch
+    variable track_width
     set placed {}
-    foreach group [dict keys $groups] {
-        set plan [dict get $plans $group]
-        prim::draw::array $group [dict get $plan grid] [dict get $plan units] \
-            [dict get $plan rail] [dict get $plan ring] [dict get $plan ports]
-        save $group
-        lappend placed $group [exits $group [dict get $plan rail]]
-    }
-    set heads [dict create]
     foreach device [dict keys $resistors] {
         set name ${cell}_[string tolower $device]
-        dict set heads $device [resistor $name [dict get $resistor_plans $device]]
+        set heads [resistor $name [resistor_plan $sizes $device]]
+        lappend placed $device $name $heads [bbox $name]
     }
 
-    # groups stacked downwards from the top, left edges aligned
-    load $cell -silent
-    set points {}
-    set top 0.0
-    foreach {group exits} $placed {
-        lassign [bbox $group] x1 y1 x2 y2
-        load $cell -silent
-        set dx [expr {-$x1}]
-        set dy [prim::draw::snap [expr {$top - $y2}]]
-        box 0 0 0 0
-        getcell $group child 0 0 parent [prim::draw::um $dx] [prim::draw::um $dy]
-        dict for {net spots} $exits {
-            lassign [lindex $spots end] x y
-            lappend points [list $net [expr {$x + $dx}] [expr {$y + $dy}]]
-        }
-        set top [expr {$dy + $y1 - $cell_gap}]
-    }
-
-    # resistors side by side below, each head lifted to its own wire
+    load ${cell}_resistors -silent
     set left 0.0
     set lift 0.6
-    foreach device [dict keys $resistors] {
-        set name ${cell}_[string tolower $device]
-        lassign [bbox $name] x1 y1 x2 y2
-        load $cell -silent
+    set tracks {}
+    set ends {}
+    foreach {device name heads box} $placed {
+        lassign $box x1 y1 x2 y2
         set dx [prim::draw::snap [expr {$left - $x1}]]
-        set dy [prim::draw::snap [expr {$top - $y2 - 2.0}]]
+        set dy [prim::draw::snap [expr {-$y2}]]
         box 0 0 0 0
         getcell $name child 0 0 parent [prim::draw::um $dx] [prim::draw::um $dy]
-        lassign [dict get $resistors $device] low high
-        lassign [dict get $heads $device] bottom upper
-        foreach head [list $bottom $upper] net [list $low $high] side {-1 1} {
+        foreach head $heads net [dict get $resistors $device] side {-1 1} {
             lassign $head hx1 hy1 hx2 hy2
             set x [expr {($hx1 + $hx2) / 2.0 + $dx}]
             set end [expr {($side < 0 ? $hy1 : $hy2) + $dy}]
-            set inner [expr {$end - $side * 0.3}]
-            set y [expr {$side < 0 ? $end - 0.6 : $end + $lift}]
-            prim::draw::rect locali [expr {$x - 0.085}] $inner [expr {$x + 0.085}] $y
+            set y [prim::draw::snap [expr {$side < 0 ? $end - 0.6 : $end + $lift}]]
+            prim::draw::rect locali [expr {$x - 0.085}] [expr {$end - $side * 0.3}] [expr {$x + 0.085}] $y
             stack $x $y
-            lappend points [list $net $x $y]
+            lappend ends [list $net $y $x]
         }
-        set lift [expr {$lift + 0.8}]
+        set lift [expr {$lift + $track_pitch}]
         set left [expr {$dx + $x2 + $resistor_gap}]
     }
+    set exit -0.5
+    set nets [dict create]
+    foreach end $ends {
+        lassign $end net y x
+        horizontal metal2 $y $exit [expr {$x + 0.17}] $track_width
+        dict set nets [list $net $y] 1
+    }
+    save ${cell}_resistors
+    return [dict create tracks [dict keys $nets] exit $exit]
+}
 
-    # channel at the left: one metal2 line a net, metal3 wires to it
-    set nets {}
-    foreach point $points {
-        set net [lindex $point 0]
-        if {$net ni $nets} {
-            lappend nets $net
+# -----------------------------------------------------------------------------
+# Cell
+# -----------------------------------------------------------------------------
+
+# Channel columns at the left, one metal3 line a net; nets whose spans do
+# not meet share a column.
+proc reference::columns {spans} {
+    variable column_pitch
+    variable cell_gap
+    variable column_width
+    set order [lsort -real -index 1 [lmap {net span} $spans {list $net {*}$span}]]
+    set ends {}
+    set result [dict create]
+    foreach entry $order {
+        lassign $entry net low high
+        set column -1
+        for {set c 0} {$c < [llength $ends]} {incr c} {
+            if {[lindex $ends $c] < $low - 1.2} {
+                set column $c
+                break
+            }
+        }
+        if {$column < 0} {
+            set column [llength $ends]
+            lappend ends $high
+        } else {
+            lset ends $column $high
+        }
+        dict set result $net [expr {-$cell_gap - $column_width / 2.0 - $column * $column_pitch}]
+    }
+    return $result
+}
+
+proc reference::draw {cell sizes} {
+    variable groups
+    variable floorplan
+    variable ports
+    variable probes
+    variable cell_gap
+    variable column_width
+    variable wire_width
+
+    # every plan before any drawing
+    set plans [plan $sizes]
+    foreach device [dict keys $reference::resistors] {
+        resistor_plan $sizes $device
+    }
+    set drawn [dict create]
+    foreach line $floorplan {
+        foreach part $line {
+            if {$part eq "R"} {
+                set name ${cell}_resistors
+                dict set drawn $name [resistor_block $cell $sizes]
+            } elseif {[dict exists $plans $part]} {
+                dict set drawn $part [strip $part [dict get $plans $part]]
+            } else {
+                fail "floorplan: $part is neither a strip nor R"
+            }
         }
     }
-    set channel [dict create]
-    set x [expr {-$cell_gap - $channel_width / 2.0}]
-    foreach net $nets {
-        dict set channel $net $x
-        set x [expr {$x - $channel_pitch}]
+
+    # lines from the top down, each part right of the one before
+    load $cell -silent
+    set points {}
+    set top 0.0
+    foreach line $floorplan {
+        set left 0.0
+        set lowest $top
+        set layer metal2
+        foreach part $line {
+            set name [expr {$part eq "R" ? "${cell}_resistors" : $part}]
+            lassign [bbox $name] x1 y1 x2 y2
+            load $cell -silent
+            set dx [prim::draw::snap [expr {$left - $x1}]]
+            set dy [prim::draw::snap [expr {$top - $y2}]]
+            box 0 0 0 0
+            getcell $name child 0 0 parent [prim::draw::um $dx] [prim::draw::um $dy]
+            set exit [expr {[dict get $drawn $name exit] + $dx}]
+            foreach track [dict get $drawn $name tracks] {
+                lassign $track net y
+                lappend points [list $net [expr {$y + $dy}] $exit $layer]
+            }
+            set left [expr {$dx + $x2 + $cell_gap}]
+            set lowest [expr {min($lowest, $dy + $y1)}]
+            set layer metal4
+        }
+        set top [expr {$lowest - $cell_gap}]
     }
+
+    # channel
     set spans [dict create]
     foreach point $points {
-        lassign $point net x y
-        set cx [dict get $channel $net]
-        via2 $x $y
-        via2 $cx $y
-        prim::draw::rect metal3 $cx [expr {$y - $wire_width / 2.0}] $x [expr {$y + $wire_width / 2.0}]
-        dict lappend spans $net $y
+        lassign $point net y
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+        } else {
+            dict set spans $net [list $y $y]
+        }
     }
-    dict for {net ys} $spans {
+    set channel [columns $spans]
+    foreach point $points {
+        lassign $point net y exit layer
         set cx [dict get $channel $net]
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.14}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.14}]
-        set half [expr {$channel_width / 2.0}]
-        prim::draw::rect metal2 [expr {$cx - $half}] $y1 [expr {$cx + $half}] $y2
+        if {$layer eq "metal2"} {
+            horizontal metal2 $y $cx $exit 0.32
+            via2 $cx $y
+        } else {
+            lift $exit $y
+            horizontal metal4 $y $cx $exit $wire_width
+            via3 $cx $y
+        }
+    }
+    dict for {net span} $spans {
+        lassign $span low high
+        vertical metal3 [dict get $channel $net] [expr {$low - 0.35}] [expr {$high + 0.35}] $column_width
     }
 
     # ports in the subcircuit's order, then the probed nets
     set index 1
-    foreach net $ports {
+    foreach net [concat $ports $probes] {
         if {![dict exists $spans $net]} {
-            error "port $net reaches no cell"
+            error "net $net reaches no strip"
         }
         set cx [dict get $channel $net]
-        set y [tcl::mathfunc::max {*}[dict get $spans $net]]
-        prim::draw::pin $net $index metal2 [expr {$cx - 0.14}] [expr {$y - 0.14}] \
-            [expr {$cx + 0.14}] [expr {$y + 0.14}]
-        incr index
-    }
-    foreach net $probes {
-        set cx [dict get $channel $net]
-        set y [tcl::mathfunc::max {*}[dict get $spans $net]]
-        box [prim::draw::um [expr {$cx - 0.14}]] [prim::draw::um [expr {$y - 0.14}]] \
-            [prim::draw::um [expr {$cx + 0.14}]] [prim::draw::um [expr {$y + 0.14}]]
-        label $net c metal2
+        set y [lindex [dict get $spans $net] 1]
+        box [prim::draw::um [expr {$cx - 0.15}]] [prim::draw::um [expr {$y - 0.15}]] \
+            [prim::draw::um [expr {$cx + 0.15}]] [prim::draw::um [expr {$y + 0.15}]]
+        label $net c metal3
+        if {$net in $ports} {
+            port make $index
+            incr index
+        }
     }
     return $ports
 }
