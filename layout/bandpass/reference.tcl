@@ -68,6 +68,8 @@ namespace eval reference {
             {MDX}
             {MDX}
             {MDX}
+            {MDX}
+            {MDX}
         }
         bp_reference_cascode {
             {MC MCX MCC MR}
@@ -85,9 +87,9 @@ namespace eval reference {
     }
 
     # Resistor finger length and spacings (um)
-    variable resistor_height 40.0
+    variable resistor_height 19.2
     variable resistor_gap    1.5
-    variable cell_gap        1.5
+    variable cell_gap        1.0
 
     # Strip pitches (um)
     variable track_width  0.32
@@ -134,7 +136,7 @@ proc reference::unit {sizes device} {
     }
     set fold [expr {[dict exists $folds $device] ? [dict get $folds $device] : 1}]
     set w [dict get $row w]
-    set finger [prim::draw::snap [expr {double($w) / $fold}]]
+    set finger [format %g [prim::draw::snap [expr {double($w) / $fold}]]]
     if {abs($finger * $fold - $w) > 0.005 * $w} {
         fail "bp_reference/$device: W = $w um in $fold fingers is off the grid by more than 0.5%"
     }
@@ -220,7 +222,8 @@ proc reference::group_plan {cell records seenVar} {
                     w [dict get $record w] l [dict get $record l] nf 1]]
                 dict set unitmap $name [dict create device $device g $rail d $rail s $rail]
             } else {
-                set index [dict incr seen $token]
+                dict incr seen $token
+                set index [dict get $seen $token]
                 set name ${token}_$index
                 set record [dict get $records $token]
                 set count [dict get $record places]
@@ -249,13 +252,26 @@ proc reference::group_plan {cell records seenVar} {
     dict create grid $grid units $unitmap rail $rail ring $ring ports $ports
 }
 
+# LVS holds W only to 1%, so every device's drawn fingers are counted here.
 proc reference::plan {sizes} {
     variable groups
     set records [records $sizes]
     set seen [dict create]
     set plans [dict create]
+    set drawn [dict create]
     foreach cell [dict keys $groups] {
-        dict set plans $cell [group_plan $cell $records seen]
+        set plan [group_plan $cell $records seen]
+        dict for {name entry} [dict get $plan units] {
+            if {![string match D_* $name]} {
+                dict incr drawn [lindex [split $name _] 0] [dict get $entry device nf]
+            }
+        }
+        dict set plans $cell $plan
+    }
+    dict for {device record} $records {
+        if {[dict get $drawn $device] != [dict get $record fingers]} {
+            fail "$device: [dict get $drawn $device] fingers drawn for [dict get $record fingers]"
+        }
     }
     return $plans
 }
@@ -503,53 +519,60 @@ proc reference::resistor {cell plan} {
     return $heads
 }
 
-# Resistors side by side with their tops at y = 0, each head taken up to
-# metal2 on a wire of its own: the lower heads share vss, the upper ones
-# are lifted by one pitch more for each resistor.
+# Resistors side by side with their tops at y = 0. Each head is taken up to
+# metal2 on a wire of its own, one pitch further out for each resistor, so
+# that the wires of the later resistors pass the heads of the earlier ones.
 proc reference::resistor_block {cell sizes} {
     variable resistors
     variable resistor_gap
     variable track_pitch
     variable track_width
     set placed {}
+    set left 0.0
+    set lowest 0.0
     foreach device [dict keys $resistors] {
         set name ${cell}_[string tolower $device]
         set heads [resistor $name [resistor_plan $sizes $device]]
-        lappend placed $device $name $heads [bbox $name]
+        lassign [bbox $name] x1 y1 x2 y2
+        set dx [prim::draw::snap [expr {$left - $x1}]]
+        set dy [prim::draw::snap [expr {-$y2}]]
+        lappend placed $device $name $heads $dx $dy
+        set left [expr {$dx + $x2 + $resistor_gap}]
+        set lowest [expr {min($lowest, [lindex [lindex $heads 0] 1] + $dy)}]
     }
 
     load ${cell}_resistors -silent
-    set left 0.0
-    set lift 0.6
-    set tracks {}
     set ends {}
-    foreach {device name heads box} $placed {
-        lassign $box x1 y1 x2 y2
-        set dx [prim::draw::snap [expr {$left - $x1}]]
-        set dy [prim::draw::snap [expr {-$y2}]]
+    set step 0
+    foreach {device name heads dx dy} $placed {
         box 0 0 0 0
         getcell $name child 0 0 parent [prim::draw::um $dx] [prim::draw::um $dy]
         foreach head $heads net [dict get $resistors $device] side {-1 1} {
             lassign $head hx1 hy1 hx2 hy2
             set x [expr {($hx1 + $hx2) / 2.0 + $dx}]
-            set end [expr {($side < 0 ? $hy1 : $hy2) + $dy}]
-            set y [prim::draw::snap [expr {$side < 0 ? $end - 0.6 : $end + $lift}]]
+            if {$side < 0} {
+                set end [expr {$hy1 + $dy}]
+                set y [expr {$lowest - 0.6 - $step * $track_pitch}]
+            } else {
+                set end [expr {$hy2 + $dy}]
+                set y [expr {$end + 0.6 + $step * $track_pitch}]
+            }
+            set y [prim::draw::snap $y]
             prim::draw::rect locali [expr {$x - 0.085}] [expr {$end - $side * 0.3}] [expr {$x + 0.085}] $y
             stack $x $y
             lappend ends [list $net $y $x]
         }
-        set lift [expr {$lift + $track_pitch}]
-        set left [expr {$dx + $x2 + $resistor_gap}]
+        incr step
     }
     set exit -0.5
-    set nets [dict create]
+    set tracks {}
     foreach end $ends {
         lassign $end net y x
         horizontal metal2 $y $exit [expr {$x + 0.17}] $track_width
-        dict set nets [list $net $y] 1
+        lappend tracks [list $net $y]
     }
     save ${cell}_resistors
-    return [dict create tracks [dict keys $nets] exit $exit]
+    return [dict create tracks $tracks exit $exit]
 }
 
 # -----------------------------------------------------------------------------
