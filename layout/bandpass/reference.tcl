@@ -112,10 +112,19 @@ proc reference::fail {message} {
 }
 
 proc reference::row {sizes device} {
-    if {![dict exists $sizes bp_reference/$device]} {
+    if {[catch {dict exists $sizes bp_reference/$device} found] || !$found} {
         fail "sizing/bandpass.sizes has no bp_reference/$device"
     }
-    dict get $sizes bp_reference/$device
+    set row [dict get $sizes bp_reference/$device]
+    foreach key {model w l nf mult} {
+        if {[catch {dict get $row $key} value]} {
+            fail "bp_reference/$device has no $key"
+        }
+        if {$key ne "model" && !([string is double -strict $value] && $value > 0)} {
+            fail "bp_reference/$device has $key '$value'"
+        }
+    }
+    return $row
 }
 
 # -----------------------------------------------------------------------------
