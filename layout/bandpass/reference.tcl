@@ -285,6 +285,12 @@ proc reference::plan {sizes} {
     return $plans
 }
 
+# The kit draws a snake about its centre, so a finger length off the 0.01 um
+# grid leaves half-grid edges that Magic extracts several um long.
+proc reference::even {value} {
+    format %.2f [expr {round($value * 100.0) / 100.0}]
+}
+
 # Finger count and finger length of one resistor: the bends count one
 # width each, as in the kit's value formula.
 proc reference::resistor_plan {sizes device} {
@@ -299,7 +305,7 @@ proc reference::resistor_plan {sizes device} {
     if {$fingers % 2 == 0} {
         incr fingers
     }
-    set finger [prim::draw::snap [expr {($length - ($fingers - 1) * $w) / $fingers}]]
+    set finger [even [expr {($length - ($fingers - 1) * $w) / $fingers}]]
     if {$finger < 2 * $w} {
         fail "bp_reference/$device: L = $length um is too short to fold"
     }
@@ -513,7 +519,7 @@ proc reference::strip {cell plan} {
 # Resistors
 # -----------------------------------------------------------------------------
 
-proc reference::resistor {cell plan} {
+proc reference::snake {cell plan} {
     load $cell -silent
     box values 0 0 0 0
     sky130::sky130_fd_pr__res_xhigh_po_0p35_draw [dict merge \
@@ -521,6 +527,33 @@ proc reference::resistor {cell plan} {
         w [dict get $plan w] l [dict get $plan l] nx [dict get $plan fingers] \
         snake 1 guard 0]]
     save $cell
+}
+
+# Body length of a drawn resistor as Magic extracts it
+proc reference::extracted_length {cell} {
+    load $cell -silent
+    extract all
+    ext2spice lvs
+    ext2spice
+    set channel [open $cell.spice r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {res_xhigh_po_0p35\s+l=([0-9.]+)} $text -> length]} {
+        error "$cell: no resistor in the extracted netlist"
+    }
+    return $length
+}
+
+# Magic counts the bends of a snake by its own rule, so a trial is drawn
+# and extracted first, and the finger length is corrected by the length
+# missed over all fingers. The extracted length grows by the finger count
+# for each um of finger length.
+proc reference::resistor {cell plan length} {
+    snake ${cell}_trial $plan
+    set missed [expr {$length - [extracted_length ${cell}_trial]}]
+    set fingers [dict get $plan fingers]
+    dict set plan l [even [expr {[dict get $plan l] + $missed / $fingers}]]
+    snake $cell $plan
     set heads [lsort -real -index 1 [dict get [prim::draw::read_shapes $cell.mag] xpolycontact]]
     if {[llength $heads] != 2} {
         error "$cell: the kit drew [llength $heads] resistor heads"
@@ -541,7 +574,7 @@ proc reference::resistor_block {cell sizes} {
     set lowest 0.0
     foreach device [dict keys $resistors] {
         set name ${cell}_[string tolower $device]
-        set heads [resistor $name [resistor_plan $sizes $device]]
+        set heads [resistor $name [resistor_plan $sizes $device] [dict get [row $sizes $device] l]]
         lassign [bbox $name] x1 y1 x2 y2
         set dx [prim::draw::snap [expr {$left - $x1}]]
         set dy [prim::draw::snap [expr {-$y2}]]
