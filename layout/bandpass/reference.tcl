@@ -305,11 +305,11 @@ proc reference::resistor_plan {sizes device} {
     if {$fingers % 2 == 0} {
         incr fingers
     }
-    set finger [even [expr {($length - ($fingers - 1) * $w) / $fingers}]]
-    if {$finger < 2 * $w} {
+    set finger [expr {($length - ($fingers - 1) * $w) / $fingers}]
+    if {$finger < 2 * $w - 1e-9} {
         fail "bp_reference/$device: L = $length um is too short to fold"
     }
-    dict create fingers $fingers l $finger w $w
+    dict create fingers $fingers l [even $finger] w $w
 }
 
 # -----------------------------------------------------------------------------
