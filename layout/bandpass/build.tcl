@@ -40,6 +40,8 @@ proc build_block {root} {
             puts "build: $cell"
         }
     }
+
+    # reference cell
     if {$wanted eq "" || "bp_reference" in $wanted} {
         if {[catch {
             reference::draw bp_reference $sizes

@@ -104,6 +104,7 @@ namespace eval reference {
     variable column_pitch 0.70
     variable wire_width   0.33
 
+    # Unit types of the kit models
     variable types {nfet_01v8_lvt nlvt pfet_01v8_lvt plvt}
 }
 
@@ -186,7 +187,7 @@ proc reference::records {sizes} {
     return $records
 }
 
-# Grid, unit map, rail and ports of one group. Seen counts the places
+# Grid, unit map, rail and ring of one group. Seen counts the places
 # already drawn, so that a device's fingers are shared out over groups.
 proc reference::group_plan {cell records seenVar} {
     variable devices
@@ -213,7 +214,6 @@ proc reference::group_plan {cell records seenVar} {
 
     set grid {}
     set unitmap [dict create]
-    set nets {}
     set dummies 0
     foreach row $rows {
         set names {}
@@ -242,23 +242,13 @@ proc reference::group_plan {cell records seenVar} {
                     w [dict get $record w] l [dict get $record l] nf $nf]]
                 lassign [dict get $devices $token] d g s
                 dict set unitmap $name [dict create device $device g $g d $d s $s]
-                foreach net [list $g $d $s] {
-                    if {$net ne $rail && $net ni $nets} {
-                        lappend nets $net
-                    }
-                }
             }
             lappend names $name
         }
         lappend grid $names
     }
 
-    set ports {}
-    foreach net $nets {
-        lappend ports $net inout
-    }
-    lappend ports $rail inout
-    dict create grid $grid units $unitmap rail $rail ring $ring ports $ports
+    dict create grid $grid units $unitmap rail $rail ring $ring
 }
 
 # LVS holds W only to 1%, so every device's drawn fingers are counted here.
@@ -316,6 +306,7 @@ proc reference::resistor_plan {sizes device} {
 # Painting
 # -----------------------------------------------------------------------------
 
+# Bounding box in um; the sky130A internal unit is 5 nm.
 proc reference::bbox {cell} {
     load $cell -silent
     select top cell
