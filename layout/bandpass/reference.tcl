@@ -641,6 +641,26 @@ proc reference::columns {spans} {
     return $result
 }
 
+# A net of one part is joined on metal3 just inside the part's ring, one
+# column a net, clear of the metal3 pads at the part's exit.
+proc reference::local_columns {local exit} {
+    variable column_pitch
+    variable wire_width
+    set x [expr {$exit + 1.0}]
+    dict for {net ys} $local {
+        if {[llength $ys] < 2} {
+            continue
+        }
+        foreach y $ys {
+            horizontal metal2 $y $exit [expr {$x + 0.2}] 0.32
+            via2 $x $y
+        }
+        vertical metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] \
+            [expr {[tcl::mathfunc::max {*}$ys] + 0.165}] $wire_width
+        set x [expr {$x + $column_pitch}]
+    }
+}
+
 proc reference::draw {cell sizes} {
     variable groups
     variable floorplan
@@ -669,6 +689,17 @@ proc reference::draw {cell sizes} {
         }
     }
 
+    # nets that stay inside one part
+    set owners [dict create]
+    dict for {name part} $drawn {
+        foreach track [dict get $part tracks] {
+            set net [lindex $track 0]
+            if {![dict exists $owners $net] || $name ni [dict get $owners $net]} {
+                dict lappend owners $net $name
+            }
+        }
+    }
+
     # lines from the top down, each part right of the one before
     load $cell -silent
     set points {}
@@ -686,10 +717,17 @@ proc reference::draw {cell sizes} {
             box 0 0 0 0
             getcell $name child 0 0 parent [prim::draw::um $dx] [prim::draw::um $dy]
             set exit [expr {[dict get $drawn $name exit] + $dx}]
+            set local [dict create]
             foreach track [dict get $drawn $name tracks] {
                 lassign $track net y
-                lappend points [list $net [expr {$y + $dy}] $exit $layer]
+                set y [expr {$y + $dy}]
+                if {[llength [dict get $owners $net]] == 1 && $net ni [concat $ports $probes]} {
+                    dict lappend local $net $y
+                } else {
+                    lappend points [list $net $y $exit $layer]
+                }
             }
+            local_columns $local $exit
             set left [expr {$dx + $x2 + $cell_gap}]
             set lowest [expr {min($lowest, $dy + $y1)}]
             set layer metal4
