@@ -86,10 +86,12 @@ namespace eval reference {
         {R bp_reference_diode}
     }
 
-    # Resistor finger length and spacings (um)
+    # Resistor finger length and spacings (um). Parts of a line stand further
+    # apart than lines, for the n-well spacing of two PMOS strips.
     variable resistor_height 19.2
     variable resistor_gap    1.5
-    variable cell_gap        1.0
+    variable cell_gap        0.7
+    variable part_gap        1.0
 
     # Strip pitches (um)
     variable track_width  0.32
@@ -667,6 +669,7 @@ proc reference::draw {cell sizes} {
     variable ports
     variable probes
     variable cell_gap
+    variable part_gap
     variable column_width
     variable wire_width
 
@@ -728,7 +731,7 @@ proc reference::draw {cell sizes} {
                 }
             }
             local_columns $local $exit
-            set left [expr {$dx + $x2 + $cell_gap}]
+            set left [expr {$dx + $x2 + $part_gap}]
             set lowest [expr {min($lowest, $dy + $y1)}]
             set layer metal4
         }
