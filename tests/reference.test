@@ -9,7 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
-foreach part {params draw} {
+foreach part {params pattern draw} {
     source [file join $root layout primitives $part.tcl]
 }
 source [file join $root sizing sizes.tcl]
@@ -85,12 +85,17 @@ test plan-1.4 {dummies are tied to the ring's rail} -body {
     list [dict get $entry d] [dict get $entry g] [dict get $entry s] [dict get $entry device nf]
 } -result {vss vss vss 1}
 
-test plan-1.5 {a folded W keeps its total} -body {
+test plan-1.5 {the mirror row follows the ratio of the sizes file} -body {
+    set plans [reference::plan [with MN2 mult 4]]
+    dict get $plans bp_reference_mirror grid
+} -result {{D_1 MN2_1 MN2_2 MN1_1 MN2_3 MN2_4 D_2} MD_1 MD_2}
+
+test plan-1.6 {a folded W keeps its total} -body {
     set entry [dict get [reference::plan $sizes] bp_reference_pmos_a units MP1_1]
     list [dict get $entry device w] [dict get $entry device nf]
 } -result {19 1}
 
-test plan-1.6 {resistors fold into an odd finger count of the drawn length} -body {
+test plan-1.7 {resistors fold into an odd finger count of the drawn length} -body {
     set plan [reference::resistor_plan $sizes R1]
     set fingers [dict get $plan fingers]
     list [expr {$fingers % 2}] \
@@ -120,7 +125,7 @@ test refuse-1.4 {a missing device row} -body {
 } -result {{REFERENCE SIZES} {sizing/bandpass.sizes has no bp_reference/MR}}
 
 test refuse-1.5 {a garbled device row} -body {
-    list [failure {reference::plan [with MC w abc]}] [failure {reference::plan {bp_reference/MP1 model}}]
+    list [failure {reference::plan [with MC w abc]}] [failure {reference::plan [dict replace $sizes bp_reference/MP1 w]}]
 } -result {{{REFERENCE SIZES} {bp_reference/MC has w 'abc'}} {{REFERENCE SIZES} {bp_reference/MP1 has no model}}}
 
 test refuse-1.6 {a PMOS device among NMOS units} -body {
@@ -136,7 +141,11 @@ test refuse-1.8 {a resistor of another model or in parallel} -body {
          [lindex [failure {reference::resistor_plan [with R2 mult 2] R2}] 0]
 } -result {{REFERENCE SIZES} {REFERENCE SIZES}}
 
-test refuse-1.9 {a missing sizes file} -body {
+test refuse-1.9 {a mirror of two odd counts has no one-row centroid, just past the limit} -body {
+    list [catch {reference::plan [with MN2 mult 8]}] [lindex [failure {reference::plan [with MN2 mult 7]}] 0]
+} -result {0 {REFERENCE SIZES}}
+
+test refuse-1.10 {a missing sizes file} -body {
     lindex [failure {sizes::read_sizes [file join $root sizing no.sizes]}] 0
 } -result {SIZES MISSING}
 

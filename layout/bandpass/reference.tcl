@@ -49,7 +49,9 @@ namespace eval reference {
 
     # Fingers that one device of W is folded into; every other device keeps
     # W in one finger. A device's fingers are shared out evenly over its
-    # places in the rows below, and D is a dummy tied to the ring.
+    # places in the rows below, and D is a dummy tied to the ring. A row
+    # {mirror A B} is the library's interdigitated mirror row of A and B,
+    # one finger a place.
     variable folds {MP1 2 MP2 2 MP3 2 MP4 2 MR 2}
     variable groups {
         bp_reference_pmos_a {
@@ -59,7 +61,7 @@ namespace eval reference {
             {MP4 MP6 MP3 MP2 MP1 MS3}
         }
         bp_reference_mirror {
-            {D MN2 MN2 MN2 MN2 MN1 MN2 MN2 MN2 MN2 D}
+            {mirror MN1 MN2}
             {MD}
             {MD}
         }
@@ -156,13 +158,34 @@ proc reference::unit {sizes device} {
         fingers [expr {$fold * [dict get $row mult]}]
 }
 
+# Rows of one group with the mirror rows laid out from the sizes
+proc reference::rows_of {sizes cell} {
+    variable groups
+    set result {}
+    foreach row [dict get $groups $cell] {
+        if {[lindex $row 0] ne "mirror"} {
+            lappend result $row
+            continue
+        }
+        lassign $row - reference output
+        set ratio [lmap device [list $reference $output] {dict get [unit $sizes $device] fingers}]
+        if {[catch {prim::pattern::mirror_row [dict create ratio $ratio dummies 1]} pattern]} {
+            fail "$cell: $reference and $output: $pattern"
+        }
+        lappend result [lmap token [lindex $pattern 0] {
+            string map [list R $reference O $output] $token
+        }]
+    }
+    return $result
+}
+
 # Places of every device over all groups, and its unit record
 proc reference::records {sizes} {
     variable devices
     variable groups
     set places [dict create]
-    dict for {cell rows} $groups {
-        foreach row $rows {
+    foreach cell [dict keys $groups] {
+        foreach row [rows_of $sizes $cell] {
             foreach token $row {
                 if {$token eq "D"} {
                     continue
@@ -191,11 +214,9 @@ proc reference::records {sizes} {
 
 # Grid, unit map, rail and ring of one group. Seen counts the places
 # already drawn, so that a device's fingers are shared out over groups.
-proc reference::group_plan {cell records seenVar} {
+proc reference::group_plan {cell rows records seenVar} {
     variable devices
-    variable groups
     upvar 1 $seenVar seen
-    set rows [dict get $groups $cell]
 
     set kind ""
     foreach row $rows {
@@ -261,7 +282,7 @@ proc reference::plan {sizes} {
     set plans [dict create]
     set drawn [dict create]
     foreach cell [dict keys $groups] {
-        set plan [group_plan $cell $records seen]
+        set plan [group_plan $cell [rows_of $sizes $cell] $records seen]
         dict for {name entry} [dict get $plan units] {
             if {![string match D_* $name]} {
                 dict incr drawn [lindex [split $name _] 0] [dict get $entry device nf]
