@@ -63,8 +63,15 @@ proc units_of {plans device} {
 
 test plan-1.1 {every finger of the sizes file is drawn} -body {
     set drawn [fingers [reference::plan $sizes]]
-    lmap device {MD MDX MDC MN1 MN2 MP1 MP4 MR} {dict get $drawn $device}
-} -result {54 165 3 1 8 2 2 2}
+    set wrong {}
+    foreach device [dict keys $reference::devices] {
+        set fold [expr {[dict exists $reference::folds $device] ? [dict get $reference::folds $device] : 1}]
+        if {[dict get $drawn $device] != $fold * [dict get $sizes bp_reference/$device mult]} {
+            lappend wrong $device
+        }
+    }
+    list [dict size $drawn] $wrong
+} -result {21 {}}
 
 test plan-1.2 {a third of the diode units reaches the plan} -body {
     set patched [with MD mult 18]
@@ -77,8 +84,9 @@ test plan-1.2 {a third of the diode units reaches the plan} -body {
 test plan-1.3 {units take the nets of their device} -body {
     set plans [reference::plan $sizes]
     set entry [dict get $plans bp_reference_mirror units MN2_1]
-    list [dict get $entry d] [dict get $entry g] [dict get $entry s] [dict get $entry device w]
-} -result {n2 n1 ns 9.5}
+    list [dict get $entry d] [dict get $entry g] [dict get $entry s] \
+        [expr {[dict get $entry device w] == [dict get $sizes bp_reference/MN2 w]}]
+} -result {n2 n1 ns 1}
 
 test plan-1.4 {dummies are tied to the ring's rail} -body {
     set entry [dict get [reference::plan $sizes] bp_reference_mirror units D_1]
@@ -91,7 +99,7 @@ test plan-1.5 {the mirror row follows the ratio of the sizes file} -body {
 } -result {{D_1 MN2_1 MN2_2 MN1_1 MN2_3 MN2_4 D_2} MD_1 MD_2}
 
 test plan-1.6 {a folded W keeps its total} -body {
-    set entry [dict get [reference::plan $sizes] bp_reference_pmos_a units MP1_1]
+    set entry [dict get [reference::plan [with MP1 w 38]] bp_reference_pmos_a units MP1_1]
     list [dict get $entry device w] [dict get $entry device nf]
 } -result {19 1}
 
@@ -99,7 +107,8 @@ test plan-1.7 {resistors fold into an odd finger count of the drawn length} -bod
     set plan [reference::resistor_plan $sizes R1]
     set fingers [dict get $plan fingers]
     list [expr {$fingers % 2}] \
-        [expr {abs($fingers * [dict get $plan l] + ($fingers - 1) * 0.35 - 479.4) < 0.005 * $fingers}]
+        [expr {abs($fingers * [dict get $plan l] + ($fingers - 1) * 0.35
+            - [dict get $sizes bp_reference/R1 l]) < 0.005 * $fingers}]
 } -result {1 1}
 
 # -----------------------------------------------------------------------------
