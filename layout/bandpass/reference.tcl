@@ -685,7 +685,7 @@ proc reference::local_columns {local exit} {
 }
 
 proc reference::draw {cell sizes} {
-    variable groups
+    variable resistors
     variable floorplan
     variable ports
     variable probes
@@ -696,7 +696,7 @@ proc reference::draw {cell sizes} {
 
     # every plan before any drawing
     set plans [plan $sizes]
-    foreach device [dict keys $reference::resistors] {
+    foreach device [dict keys $resistors] {
         resistor_plan $sizes $device
     }
     set drawn [dict create]
