@@ -41,7 +41,7 @@ namespace eval reference {
         R2 {vss shift}
     }
     variable ports {vdd vss gate gatex gatec vcm}
-    variable probes {n1 n2 ns}
+    variable probes {n1 n2 ns diode diodex diodec}
 
     # -------------------------------------------------------------------------
     # Arrangement
