@@ -177,7 +177,7 @@ proc area::read_measurements {path} {
 
 # Drawn subcells of the configuration, each of which must be measured
 proc area::drawn_cells {config measurements} {
-    if {[catch {cells::read_cells $config} cells]} {
+    if {[catch {cells::drawn $config} cells]} {
         fail GARBLED $cells
     }
     set names [lmap cell $cells {dict get $cell name}]

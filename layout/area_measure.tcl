@@ -34,7 +34,7 @@ proc area::measure_gds {path {kind tile}} {
 
 # Lines of the drawn cells of a configuration, from their GDS
 proc area::measure_cells {root config} {
-    if {[catch {cells::read_cells $config} cells]} {
+    if {[catch {cells::drawn $config} cells]} {
         fail GARBLED $cells
     }
     set lines {}

@@ -86,19 +86,28 @@ proc cells::read_cells {path} {
     return $result
 }
 
+# Cells of a configuration that have a layout
+proc cells::drawn {path} {
+    set result {}
+    foreach cell [read_cells $path] {
+        if {[dict get $cell layout] ne ""} {
+            lappend result $cell
+        }
+    }
+    return $result
+}
+
 proc cells::main {arguments} {
     if {[llength $arguments] != 1} {
         puts stderr "usage: tclsh layout/cells.tcl CONFIG"
         exit 2
     }
-    if {[catch {read_cells [lindex $arguments 0]} cells]} {
+    if {[catch {drawn [lindex $arguments 0]} cells]} {
         puts stderr "cells.tcl: $cells"
         exit 1
     }
     foreach cell $cells {
-        if {[dict get $cell layout] ne ""} {
-            puts [dict get $cell name]
-        }
+        puts [dict get $cell name]
     }
 }
 

@@ -94,7 +94,7 @@ set status [catch {
         close $channel
         catch {area::measure_cells $here [file join $here broken.toml]} message
         set message
-    } -match glob -result {*broken.toml: a cell has no layout}
+    } -match glob -result {*broken.toml: cell area_box has no layout}
 
     test measure-1.1 {a project without its tiles fails before writing} -body {
         set code [catch {area::measure $here [file join $here tiles.txt] [write_config none]} message]

@@ -493,7 +493,7 @@ test drawn-4.4 {a cell measurement of three fields fails} -body {
 
 test drawn-4.5 {a garbled configuration of drawn cells fails} -body {
     lassign [drawn_entry drawn_garbled {bp_tail_loop1 62 26.5}] status output
-    list $status [string match "*drawn_garbled.toml: a cell has no layout*" $output]
+    list $status [string match "*drawn_garbled.toml: cell * has no layout*" $output]
 } -result {1 1}
 
 test drawn-4.6 {a missing configuration of drawn cells fails} -body {

@@ -46,9 +46,10 @@ test cells-1.3 {the command prints the names one a line} -body {
 } -result {0 {bp_tail_cm
 bp_tail_loop1}}
 
-test cells-1.5 {a cell with an empty layout is read but not printed} -body {
-    list [llength [cells::read_cells [case undrawn]]] [entry [case undrawn]]
-} -result {2 {0 bp_tail_cm}}
+test cells-1.5 {a cell with an empty layout is read but neither drawn nor printed} -body {
+    list [llength [cells::read_cells [case undrawn]]] \
+        [lmap cell [cells::drawn [case undrawn]] {dict get $cell name}] [entry [case undrawn]]
+} -result {2 bp_tail_cm {0 bp_tail_cm}}
 
 test cells-1.4 {the project's band-pass configuration names its drawn tail cells} -body {
     lmap cell [cells::read_cells [file join $root signoff bandpass.toml]] {
