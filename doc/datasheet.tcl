@@ -153,15 +153,32 @@ proc datasheet::mirror_rows {sweep folder csv} {
     return $rows
 }
 
+# Whether each weight of an array is stacked: a weight is a unit count or a
+# dictionary that may say stacked 1.
+proc datasheet::stacked_flags {params} {
+    lmap weight [dict get $params weights] {
+        expr {[llength $weight] > 1 && [dict exists $weight stacked] && [dict get $weight stacked]}
+    }
+}
+
+# Weights of an array as the table shows them, stacked ones marked s
+proc datasheet::weight_text {params} {
+    join [lmap weight [dict get $params weights] stacked [stacked_flags $params] {
+        set units [expr {[llength $weight] > 1 ? [dict get $weight units] : $weight}]
+        expr {$stacked ? "${units}s" : $units}
+    }] :
+}
+
 # The array bench steps the selected weight and prints, at each current, the
-# error of every array that has that weight.
+# error of every array that has that weight, stacked weights apart.
 proc datasheet::array_rows {sweep folder csv} {
     variable corners
     set arrays [cells $sweep mirror_array]
-    set counts [lmap entry $arrays {llength [dict get [lindex $entry 1] weights]}]
+    set flags [lmap entry $arrays {stacked_flags [lindex $entry 1]}]
+    set counts [lmap entry $flags {llength $entry}]
     set total 0
-    foreach count $counts {
-        incr total $count
+    foreach entry $flags {
+        incr total [llength [lsearch -all -exact $entry 0]]
     }
     if {$total == 0} {
         return {}
@@ -175,8 +192,8 @@ proc datasheet::array_rows {sweep folder csv} {
     set owners {}
     for {set k 0} {$k < [tcl::mathfunc::max 0 {*}$counts]} {incr k} {
         set index 0
-        foreach count $counts {
-            if {$k < $count} {
+        foreach entry $flags {
+            if {$k < [llength $entry] && ![lindex $entry $k]} {
                 lappend owners $index
             }
             incr index
@@ -197,7 +214,7 @@ proc datasheet::array_rows {sweep folder csv} {
     set index 0
     foreach entry $arrays {
         lassign $entry cell params
-        set row [list $cell [join [dict get $params weights] :]]
+        set row [list $cell [weight_text $params]]
         set positions [lsearch -all -exact [concat $owners $owners] $index]
         foreach corner $corners {
             set values [dict get $by_corner $corner]

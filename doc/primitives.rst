@@ -243,27 +243,63 @@ earlier node capacitor cap_node_a stays in the sweep because
 ----------------
 
 A weighted current array of NMOS units, each weight behind its own NMOS
-switch in series, as the tails of the band-pass block are built. ``weights``
-lists the unit counts of the outputs (1 to 8 weights, 4096 units in all),
-``rows`` is an even row count (2 to 32), ``switch`` is ``{w l}`` of the
-switches (default 0.42 by 1 um), and ``dummies`` (1 to 4, default 1) is the
-number of dummy fingers at each row end. Only ``nlvt`` is accepted, and each
-unit is one finger of width ``w``. The array holds outputs only: the
-gate-line diode belongs to the cell that biases it, so that every array
-matches its own subcircuit in LVS. The ports are ``out``, ``gate``, ``vss``
-and the code inputs ``f``\ *n-1* to ``f0``, in the order of the block's tail
-subcircuits. The drains of the weights are labelled ``d0`` upwards.
+switches in series, as the tails of the band-pass block are built. ``weights``
+lists the outputs (1 to 32 weights, 4096 units in all), ``rows`` is an even
+row count (2 to 32), ``switch`` is ``{w l}`` of the switches (default 0.42 by
+1 um), and ``dummies`` (1 to 4, default 1) is the number of dummy fingers at
+each row end. Only ``nlvt`` is accepted, and each unit is one finger of
+width ``w``. The array holds outputs only: the gate-line diode belongs to the
+cell that biases it, so that every array matches its own subcircuit in LVS.
+
+Each weight is a unit count, or a dictionary ``{units N ?stacked 0|1?
+?gates {NET ...}?}``. A stacked weight has N units ``MTk`` (drain ``dk``,
+source ``uk``) in series over N units ``MUk`` (drain ``uk``, source ``vss``),
+so it carries about the current of N/2 plain units; N must be even.
+``gates`` names the switches from the weight's drain to ``out``, nearest the
+drain first, by their gate nets (1 to 4 switches); the default is one switch
+on ``f``\ *k*, *k* being the weight's place in the list, so a list of unit
+counts is the old form. Gate nets are lower-case names other than ``out``,
+``gate``, ``vss`` and the array's own nets ``d``\ *k*, ``u``\ *k* and
+``s``\ *k*\ ``_``\ *j* (the nets between switches). Several switches may
+share a gate net, which is then one port. The ports are ``out``, ``gate``,
+``vss`` and the gate nets: those of the first switches by falling name, then
+those of the second ones, so that one switch a weight gives ``f``\ *n-1* to
+``f0`` in the order of the block's tail subcircuits, and the product tail's
+two switches give ``f4`` to ``f0`` and ``q3`` to ``q0``. Every key is checked
+in ``plan`` before anything is drawn, and a bad weight is refused by the name
+``weights`` with its place in the list.
 
 Each row is one device of the kit's generator whose fingers share their
 diffusion. Stripes alternate between source (``vss``) and drain, so each drain
-stripe (a slot) carries two units of one weight. Rows come in pairs that share
-one line of gate contacts on local interconnect: the upper row of a pair is
-the mirror image of the lower one. Every source stripe lies at the same x in
-every row and runs through the whole array as a metal1 column up to the
-ring. Each drain stripe drops a via onto a metal2 track of its own row, laid
-over the row's diffusion and away from the gate line, and the tracks end on
-metal1 buses at the left. Each drain bus runs down to its switch below the
-array, and the switches' drains join on the ``out`` track.
+stripe (a slot) carries two units of one weight. A stacked slot is four
+fingers with the stripes ``vss``, ``uk``, ``dk``, ``uk``, ``vss``, and holds
+two pairs. Rows come in pairs that share one line of gate contacts on local
+interconnect: the upper row of a pair is the mirror image of the lower one.
+Every source stripe lies at the same x in every row and runs through the
+whole array as a metal1 column up to the ring, so stacked and plain slots
+cannot share a column: the stacked weights are mapped apart into stacked
+columns set in the middle of the plain ones (section below). Each drain and
+stack stripe drops a via onto a metal2 track of its own row, laid over the
+row's diffusion and away from the gate line, and the tracks end on metal1
+buses at the left, so all ``uk`` stripes of a weight are one net. Each drain
+bus runs down to its first switch below the array. The switches of one
+weight stand side by side, each drain joined to the next one's source on
+metal1, and the last drains join on the ``out`` track. A gate net of one
+switch is a pin on its gate contact; a gate net shared by several switches
+is a metal2 track between the switches and the array, with its pin on the
+track. A row of single switches starts below the middle of the array, as the
+tiles signed off before were drawn; a row of chains moves left as far as it
+must to end with the array.
+
+The kit's gate contact of a switch of L = 0.35 um has 0.071 um2 of metal1,
+below the 0.083 um2 of met1.6, so the generator raises the contact's metal1
+to 0.09 um2 wherever the kit's is smaller (``arr_short_switch``).
+
+An array whose n-diffusion would lie 14 um or more from the ring's contacts
+(the latch-up rule LU.2 allows 15 um) gets a substrate tap strip in the middle
+of every gap between two row pairs, widened for it where needed, and one below
+the lowest row, each tied to the source columns. The product tail needs them;
+no tile drawn before does, so their geometry is unchanged.
 
 The block's three tail tiles reach the gate density below, taken from the
 figure CELL.area_um2 of the sign-off run of the tile change (section 6). The
@@ -278,18 +314,33 @@ arr_cm_tail       31     31           343          11.1 um2 (9.0% gate)
 arr_negative_tail 254    254          1249         4.92 um2 (20.3% gate)
 ================= ====== ============ ============ ============
 
-The negative pair's product tail in the block is built from 20 cells of
-2\ :sup:`i+j` units, each behind two switches in series. The generator
-gives every output one switch, so it cannot draw that tail, and
-arr_negative_tail stands for it with the binary weights 2 to 128. The
-block's single-unit weight is left out, because it failed array_ratio in
-the array bench. arr_cm_tail draws its switches 0.42 by 1.5 um against the
-block's 0.42 by 1 um, for the reason given in section 7. The switches sit
-on a fixed pitch of 2.6 um, so the longer switch does not add to the area.
+The negative pair's product tail in the block is built from 20 weights of
+2\ :sup:`i+j` units, each behind two switches in series, its f0 weights
+stacked. arr_negative_tail stands for it with the binary weights 2 to 128
+behind one switch each, and arr_product_tail with a 3 by 3 corner of it at
+twice the block's units, stacked f0 weights and two switches each. The
+block's single-unit weight is left out of both, because it failed
+array_ratio in the array bench. arr_loss_tail is the block's loss tail,
+with its two least weights stacked. arr_cm_tail draws its switches 0.42 by
+1.5 um against the block's 0.42 by 1 um, for the reason given in section 7.
+The switches sit on a fixed pitch of 2.6 um, so the longer switch does not
+add to the area.
 
-Each row carries up to five drain tracks, so the space between pairs of rows
-grows with the weights a row holds. Rows of fewer weights would be denser
-and have not been tried.
+A stacked weight prints its bench error as ``array_stacked_error`` against
+half its unit count, under the stretch row array_stacked_ratio, and not as
+``array_error``: two units in series carry more than half a unit, 2.5 to
+3.5% more for the 2 by 2 um units of arr_loss_tail and 0.1 to 1.9% for the 1
+by 1 um units of arr_product_tail, at tt, ss and ff and 0.3 and 3 nA a unit
+(``signoff sim signoff/primitives.toml array`` on a working tree after commit
+87e9f38). That is the device's doing and not the layout's, but the band-pass
+sizing counts a stacked pair as exactly half a unit, so the loss tail's two
+least weights are about 3% heavy.
+
+Each row carries a track for every drain and stack net it holds, so the space
+between pairs of rows grows with the weights a row holds. The slots are
+dealt along every row, so in the product tail each row holds 14 to 17 nets
+and its tracks take most of the area (bp_tail_negative: 510 units of 1 um2
+in 7546 um2). Rows of fewer weights would be denser and have not been tried.
 
 The slots are placed in pairs mirrored through the array's centre and dealt
 out in proportion along the rows, so a weight with an even slot count has its
@@ -300,6 +351,13 @@ shorted on that weight's drain, and every row then has one stripe more at
 each end. Spare slots and end fingers are dummies on ``vss``. The dummies
 keep their gates on the gate line and are written into the netlist, because
 their source and drain are one net but their gate is not.
+
+Stacked weights are mapped the same way on a grid of their own, with no half
+slots; a spare stacked slot is four dummy fingers on ``vss``. The stacked
+columns sit in the middle of the plain ones, and when both column counts are
+odd the plain grid takes one column more, so that both grids are mirrored
+through the array's centre. A stacked and a plain weight therefore share the
+centroid, but not the columns.
 
 4. Sweep
 ========
@@ -348,6 +406,9 @@ arr_loop_tail     mirror_array          nlvt, w 2, l 2, 5:10:20:40:80, 8 rows (l
 arr_cm_tail       mirror_array          nlvt, w 1, l 1, 1:2:4:8:16, 4 rows, switches 0.42 x 1.5 (common-mode tail)
 arr_negative_tail mirror_array          nlvt, w 1, l 1, 2:4:8:16:32:64:128, 10 rows (product tail)
 arr_odd_min       mirror_array          nlvt, w 0.42, l 0.5, 1:2:3, 2 rows, 2 dummies
+arr_loss_tail     mirror_array          nlvt, w 2, l 2, 6s:12s:12:24:48, 6 rows (loss tail; s stacked)
+arr_product_tail  mirror_array          nlvt, w 1, l 1, 9 weights 2^(f+q+1), f, q 0 to 2, f0 stacked, two switches on f and q, 4 rows
+arr_short_switch  mirror_array          nlvt, w 2, l 2, 8:16, 2 rows, switches 0.42 x 0.35
 ================= ===================== ================================================
 
 5. Benches

@@ -143,6 +143,27 @@ if {[llength $array_cells]} {
     puts {max    = 0.01}
     puts {about  = "relative error of each output of each current array over its weight, 0.3 and 3 nA per unit, drains at the diode's voltage"}
     puts ""
+    set stacked 0
+    foreach {cell generator params} $sweep {
+        if {$generator eq "mirror_array"} {
+            foreach weight [dict get $params weights] {
+                if {[llength $weight] > 1 && [dict exists $weight stacked] && [dict get $weight stacked]} {
+                    set stacked 1
+                }
+            }
+        }
+    }
+    if {$stacked} {
+        puts "# A stacked weight's pairs in series carry a few percent more than half a"
+        puts "# unit each, which is the device's doing; the row prints that error."
+        puts {[[spec]]}
+        puts {name    = "array_stacked_ratio"}
+        puts {figure  = "array.array_stacked_error"}
+        puts {max     = 0.01}
+        puts {stretch = true}
+        puts {about   = "relative error of each stacked output of each current array over half its unit count, 0.3 and 3 nA per unit"}
+        puts ""
+    }
     set number 0
     foreach {cell generator params} $sweep {
         if {$generator ne "mirror_array"} {

@@ -29,6 +29,15 @@ set sweep {
     arr_cm_tail       mirror_array          {type nlvt w 1    l 1    weights {1 2 4 8 16} rows 4 switch {0.42 1.5}}
     arr_negative_tail mirror_array          {type nlvt w 1    l 1    weights {2 4 8 16 32 64 128} rows 10}
     arr_odd_min       mirror_array          {type nlvt w 0.42 l 0.5  weights {1 2 3} rows 2 dummies 2}
+    arr_loss_tail     mirror_array          {type nlvt w 2    l 2    rows 6 weights {
+                                                 {units 6 stacked 1} {units 12 stacked 1} 12 24 48}}
+    arr_product_tail  mirror_array          {type nlvt w 1    l 1    rows 4 weights {
+                                                 {units 4 stacked 1 gates {f0 q0}} {units 8 stacked 1 gates {f0 q1}}
+                                                 {units 16 stacked 1 gates {f0 q2}} {units 4 gates {f1 q0}}
+                                                 {units 8 gates {f1 q1}} {units 16 gates {f1 q2}}
+                                                 {units 8 gates {f2 q0}} {units 16 gates {f2 q1}}
+                                                 {units 32 gates {f2 q2}}}}
+    arr_short_switch  mirror_array          {type nlvt w 2    l 2    weights {8 16} rows 2 switch {0.42 0.35}}
 
     pair_nlvt_min     pair                  {type nlvt w 0.42 l 0.35 nf 1 tail 0}
     pair_nlvt_tail    pair                  {type nlvt w 2    l 1    nf 2 tail 1 tail_units 2 tail_nf 4}
@@ -66,7 +75,13 @@ set sweep {
 # a 1/1 um unit at 0.3 nA. The common-mode tile's switches are therefore
 # 1.5 um long, against 1 um in the block, and the product tile leaves out
 # the block's single-unit weight, so that array_ratio holds every output.
+# arr_loss_tail is the block's loss tail, its two least weights stacked (a
+# stacked weight of N units carries N/2 units' current). arr_product_tail
+# is a 3 by 3 corner of the block's product tail, each weight behind two
+# switches in series on shared gate nets, at twice the block's units for
+# the reason above. arr_short_switch draws switches of the least length,
+# whose gate contact alone is below the metal1 area rule.
 
 # Cells signed off on their own merged extraction from 'make merged', whose
 # benches run far faster than on one device a finger
-set merged {mid_plvt_2to4 mid_nlvt_1to8 arr_loop_tail arr_cm_tail arr_negative_tail}
+set merged {mid_plvt_2to4 mid_nlvt_1to8 arr_loop_tail arr_cm_tail arr_negative_tail arr_loss_tail arr_product_tail}

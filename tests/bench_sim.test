@@ -213,21 +213,29 @@ proc planted_array {} {
     }
 }
 
+# Whether each weight of an array is stacked
+proc stacked_flags {params} {
+    lmap weight [dict get $params weights] {
+        expr {[llength $weight] > 1 && [dict exists $weight stacked] && [dict get $weight stacked]}
+    }
+}
+
 # Position of an output among the printed errors at one current: the bench
-# steps the selected weight and prints every array that has it.
+# steps the selected weight and prints every array that has it. Stacked
+# weights print array_stacked_error, so they hold no position.
 proc array_position {array weight} {
-    set counts {}
+    set flags {}
     foreach {cell generator params} $::sweep {
         if {$generator eq "mirror_array"} {
-            lappend counts [llength [dict get $params weights]]
+            lappend flags [stacked_flags $params]
         }
     }
     set position 0
-    for {set k 0} {$k < [tcl::mathfunc::max {*}$counts]} {incr k} {
+    for {set k 0} {$k < [tcl::mathfunc::max {*}[lmap entry $flags {llength $entry}]]} {incr k} {
         set a 0
-        foreach count $counts {
+        foreach entry $flags {
             incr a
-            if {$k >= $count} {
+            if {$k >= [llength $entry] || [lindex $entry $k]} {
                 continue
             }
             if {$a == $array && $k == $weight} {
@@ -243,7 +251,7 @@ proc array_outputs {} {
     set count 0
     foreach {cell generator params} $::sweep {
         if {$generator eq "mirror_array"} {
-            incr count [llength [dict get $params weights]]
+            incr count [llength [lsearch -all -exact [stacked_flags $params] 0]]
         }
     }
     return $count

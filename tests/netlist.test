@@ -83,8 +83,9 @@ proc placed_units {params} {
 }
 
 # Fingers of a current array from the stripe nets of its plan: a finger
-# between a source and a drain is a unit, one between two stripes of one net
-# a dummy; each weight adds its switch.
+# between a source and a drain or a stack net is a unit, one between a
+# stack net and its drain the upper unit of a stacked pair, one between two
+# stripes of one net a dummy; each weight adds its chain of switches.
 proc placed_array {params} {
     set plan [prim::mirror_array::plan $params]
     set device [dict get $plan device]
@@ -94,20 +95,32 @@ proc placed_array {params} {
     set l [dict get $device l]
     set fingers [dict create]
     foreach row [dict get $plan grid] {
-        set nets [prim::mirror_array::stripes $row [dict get $plan ends]]
+        set nets [prim::mirror_array::stripes $row [dict get $plan ends] [dict get $plan kinds]]
         foreach a [lrange $nets 0 end-1] b [lrange $nets 1 end] {
             if {$a eq $b} {
                 set key [list $a gate $a vss $model $w $l]
             } elseif {$a eq "vss" || $b eq "vss"} {
                 set key [list [expr {$a eq "vss" ? $b : $a}] gate vss vss $model $w $l]
+            } elseif {[regexp {^u(\d+)$} $a -> k] && $b eq "d$k" || [regexp {^u(\d+)$} $b -> k] && $a eq "d$k"} {
+                set key [list d$k gate u$k vss $model $w $l]
             } else {
                 error "a finger joins two drains, $a and $b"
             }
             dict incr fingers $key
         }
     }
-    for {set k 0} {$k < [llength [dict get $plan weights]]} {incr k} {
-        dict incr fingers [list out f$k d$k vss [dict get $switch model] [dict get $switch w] [dict get $switch l]]
+    set k 0
+    foreach record [dict get $plan records] {
+        set gates [dict get $record gates]
+        set from d$k
+        set j 0
+        foreach net $gates {
+            incr j
+            set to [expr {$j == [llength $gates] ? "out" : "s${k}_$j"}]
+            dict incr fingers [list $to $net $from vss [dict get $switch model] [dict get $switch w] [dict get $switch l]]
+            set from $to
+        }
+        incr k
     }
     return [sorted $fingers]
 }

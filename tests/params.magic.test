@@ -93,6 +93,37 @@ set status [catch {
         list [dict get $result code] [dict get $result created] [magic_ports ok_cap_strip]
     } -result {0 {ok_cap_strip prim_capm_w2p5_l3} {p n gnd}}
 
+    test draw-array-chain.1 {a product array of stacked weights behind chains of two switches} -body {
+        set params {type nlvt w 0.42 l 0.5 rows 2 weights {
+            {units 2 stacked 1 gates {f0 q0}} {units 2 gates {f1 q0}} {units 4 gates {f1 q1}}}}
+        set result [attempt mirror_array ok_arr_chain $params]
+        list [dict get $result code] [strays ok_arr_chain [dict get $result created]] \
+            [magic_ports ok_arr_chain] [lindex [prim::netlist::devices mirror_array $params] 0]
+    } -result {0 {} {out gate vss f1 f0 q1 q0} {out gate vss f1 f0 q1 q0}}
+
+    test draw-array-short.1 {switches of the least length draw without an error} -body {
+        set result [attempt mirror_array ok_arr_short {type nlvt w 1 l 0.5 weights {1 2 4} rows 2 switch {0.42 0.35}}]
+        list [dict get $result code] [magic_ports ok_arr_short]
+    } -result {0 {out gate vss f2 f1 f0}}
+
+    # The kit's gate contact of a 0.35 um switch has 0.071 um2 of metal1,
+    # below the 0.083 um2 of met1.6; the generator raises it to 0.09 um2.
+    test draw-array-short.2 {the gate contact of a short switch meets the metal1 area rule} -body {
+        set switch [prim::draw::unit [prim::params::device {type nlvt w 0.42 l 0.35 nf 1}]]
+        lassign [prim::mirror_array::gate_pad $switch] x1 y1 x2 y2
+        load ok_arr_short -silent
+        select top cell
+        drc check
+        drc catchup
+        set found {}
+        foreach {why boxes} [drc listall why] {
+            if {[string match *met1.6* $why]} {
+                lappend found $why
+            }
+        }
+        list [expr {($x2 - $x1) * ($y2 - $y1) < 0.083}] $found
+    } -result {1 {}}
+
     test draw-split.1 {ratio 1:3 with nf 2 draws units of one finger} -body {
         dict get [attempt mirror_interdigitated ok_split {type nlvt w 0.55 l 0.35 nf 2 ratio {1 3}}] created
     } -result {ok_split prim_nlvt_w0p55_l0p35_nf1}
@@ -192,6 +223,18 @@ set status [catch {
         arr-dummies-many        mirror_array           {type nlvt w 1.5 l 1 weights {2 4} rows 2 dummies 5}       dummies     "*out of range*"
         arr-thin-ring           mirror_array           {type nlvt w 1.5 l 1 weights {2 4} rows 2 ring_width 0.4}  ring_width  "*out of range*"
         arr-garbled             mirror_array           {type nlvt w}                                              params      "not a dictionary"
+        arr-weights-many        mirror_array           {type nlvt w 1.5 l 1 rows 2 weights {2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2}} weights "*list of 1 to 32 weights"
+        arr-weight-key          mirror_array           {type nlvt w 1.5 l 1 weights {{units 2 stack 1}} rows 2}   weights     "weight 0 has the unknown key 'stack'*"
+        arr-weight-no-units     mirror_array           {type nlvt w 1.5 l 1 weights {2 {stacked 1 gates f1}} rows 2} weights  "weight 1 has no units"
+        arr-weight-garbled      mirror_array           {type nlvt w 1.5 l 1 weights {{units 2 stacked}} rows 2}   weights     "*neither a unit count nor a dictionary"
+        arr-stacked-odd         mirror_array           {type nlvt w 1.5 l 1 weights {{units 3 stacked 1}} rows 2} weights     "weight 0 is stacked with 3 units*even"
+        arr-stacked-flag        mirror_array           {type nlvt w 1.5 l 1 weights {{units 2 stacked yes}} rows 2} weights   "weight 0: stacked is 'yes', not 0 or 1"
+        arr-gates-none          mirror_array           {type nlvt w 1.5 l 1 weights {{units 2 gates {}}} rows 2}  weights     "weight 0: gates '' is not a list of 1 to 4*"
+        arr-gates-many          mirror_array           {type nlvt w 1.5 l 1 weights {{units 2 gates {a b c d e}}} rows 2} weights "weight 0: gates 'a b c d e' is not a list of 1 to 4*"
+        arr-gate-name           mirror_array           {type nlvt w 1.5 l 1 weights {{units 2 gates {f0 Q0}}} rows 2} weights   "weight 0: gate net 'Q0' is not a lower-case name"
+        arr-gate-own-net        mirror_array           {type nlvt w 1.5 l 1 weights {2 {units 2 gates {f1 gate}}} rows 2} weights "weight 1: gate net 'gate' is a net of the array itself"
+        arr-gate-drain          mirror_array           {type nlvt w 1.5 l 1 weights {{units 2 gates d1} 2} rows 2} weights       "weight 0: gate net 'd1' is a net of the array itself"
+        arr-stacked-units       mirror_array           {type nlvt w 1.5 l 1 weights {{units 2048 stacked 1} 2} rows 32} weights  "4098 units, more than 4096"
     }
 
     foreach {id generator params key detail} $cases {

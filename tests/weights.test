@@ -128,8 +128,8 @@ test refuse-1.4 {units just past the limit} -body {
 } -result {0 {weights {weights: 4097 units, more than 4096}}}
 
 test refuse-1.5 {weight count just past the limit} -body {
-    list [catch {prim::weights::map {2 2 2 2 2 2 2 2} 2}] \
-         [lindex [failure {prim::weights::map {2 2 2 2 2 2 2 2 2} 2}] 0]
+    list [catch {prim::weights::map [lrepeat 32 2] 2}] \
+         [lindex [failure {prim::weights::map [lrepeat 33 2] 2}] 0]
 } -result {0 weights}
 
 test refuse-1.6 {more odd counts than row ends} -body {
@@ -153,6 +153,111 @@ test refuse-1.10 {a weight absent from a map has no centroid} -body {
 } -result index
 
 # -----------------------------------------------------------------------------
+# Weights in their full form
+# -----------------------------------------------------------------------------
+
+test records-1.1 {a unit count is a plain weight behind one switch on f<k>} -body {
+    prim::weights::records {3 {units 4}}
+} -result {{units 3 stacked 0 gates f0} {units 4 stacked 0 gates f1}}
+
+test records-1.2 {a dictionary gives stacking and switch gate nets} -body {
+    prim::weights::records {{units 2 stacked 1 gates {f0 q0}} {gates {f1 q0} units 4}}
+} -result {{units 2 stacked 1 gates {f0 q0}} {units 4 stacked 0 gates {f1 q0}}}
+
+test records-1.3 {stacked units count twice against the unit limit} -body {
+    list [catch {prim::weights::records {{units 2048 stacked 1}}}] \
+         [failure {prim::weights::records {{units 2048 stacked 1} 1}}]
+} -result {0 {weights {weights: 4097 units, more than 4096}}}
+
+set refused {
+    unknown-key   {{units 2 stack 1}}                 "weight 0 has the unknown key 'stack' (units, stacked, gates)"
+    no-units      {2 {stacked 1 gates f1}}            "weight 1 has no units"
+    garbled       {{units 2 stacked}}                 "weight 0, 'units 2 stacked', is neither a unit count nor a dictionary"
+    zero-units    {{units 0}}                         "'0' is not a unit count of at least 1"
+    stacked-odd   {{units 3 stacked 1}}               "weight 0 is stacked with 3 units; a stacked slot holds two, so the count must be even"
+    stacked-two   {{units 2 stacked 2}}               "weight 0: stacked is '2', not 0 or 1"
+    no-gates      {{units 2 gates {}}}                "weight 0: gates '' is not a list of 1 to 4 switch gate nets"
+    many-gates    {{units 2 gates {a b c d e}}}       "weight 0: gates 'a b c d e' is not a list of 1 to 4 switch gate nets"
+    gate-upper    {{units 2 gates F0}}                "weight 0: gate net 'F0' is not a lower-case name"
+    gate-out      {{units 2 gates out}}               "weight 0: gate net 'out' is a net of the array itself"
+    gate-drain    {2 {units 2 gates d0}}              "weight 1: gate net 'd0' is a net of the array itself"
+    gate-stack    {{units 2 gates u1}}                "weight 0: gate net 'u1' is a net of the array itself"
+    gate-chain    {{units 2 gates {f0 s0_1}}}         "weight 0: gate net 's0_1' is a net of the array itself"
+}
+foreach {id weights message} $refused {
+    test records-refuse-$id "weights refused: $id" -body [list failure [list prim::weights::records $weights]] \
+        -result [list weights "weights: $message"]
+}
+
+test records-refuse-count {33 weights are past the limit} -body {
+    list [llength [prim::weights::records [lrepeat 32 2]]] [failure {prim::weights::records [lrepeat 33 2]}]
+} -result [list 32 [list weights "weights: '[lrepeat 33 2]' is not a list of 1 to 32 weights"]]
+
+# -----------------------------------------------------------------------------
+# Arrangement of plain and stacked weights
+# -----------------------------------------------------------------------------
+
+proc arranged {weights rows} {
+    set records [prim::weights::records $weights]
+    prim::weights::arrange $records $rows
+}
+
+test arrange-1.1 {plain weights alone are the map itself} -body {
+    set a [arranged {10 20 40 80 160} 10]
+    list [expr {[dict get $a grid] eq [prim::weights::map {10 20 40 80 160} 10]}] \
+        [lsort -unique [dict get $a kinds]]
+} -result {1 plain}
+
+test arrange-1.2 {the block's loss tail: stacked columns between the plain halves} -body {
+    set a [arranged {{units 6 stacked 1} {units 12 stacked 1} 12 24 48} 6]
+    dict get $a kinds
+} -result {plain plain plain stacked plain stacked plain plain plain}
+
+test arrange-1.3 {every weight of the loss tail has its units} -body {
+    set grid [dict get [arranged {{units 6 stacked 1} {units 12 stacked 1} 12 24 48} 6] grid]
+    lmap k {0 1 2 3 4} {prim::weights::units $grid $k}
+} -result {6 12 12 24 48}
+
+test arrange-1.4 {stacked weights stay in stacked columns, plain ones in plain columns} -body {
+    set records [prim::weights::records {{units 6 stacked 1} {units 12 stacked 1} 12 24 48}]
+    set a [prim::weights::arrange $records 6]
+    set wrong 0
+    foreach row [dict get $a grid] {
+        foreach name [lindex $row 1] kind [dict get $a kinds] {
+            if {$name ne "D" && [dict get [lindex $records $name] stacked] != ($kind eq "stacked")} {
+                incr wrong
+            }
+        }
+    }
+    set wrong
+} -result 0
+
+test arrange-1.5 {two odd column counts: the plain map takes one column more} -body {
+    # 3 stacked slots on 2 rows take 2 columns, 6 plain slots 3, so the
+    # stacked count is even and the plain one stays odd; with 1 stacked
+    # slot both are odd and the plain map grows to 4 columns.
+    list [dict get [arranged {{units 6 stacked 1} 12} 2] kinds] \
+         [dict get [arranged {{units 2 stacked 1} 12} 2] kinds]
+} -result {{plain stacked plain stacked plain} {plain plain stacked plain plain}}
+
+test arrange-1.6 {weights with an even slot count share the centre of a mixed array} -body {
+    set a [arranged {{units 4 stacked 1} {units 8 stacked 1} 8 16 32} 4]
+    lmap k {0 1 2 3 4} {near [prim::weights::centroid [dict get $a grid] $k [dict get $a kinds]]}
+} -result {1 1 1 1 1}
+
+test arrange-1.7 {stacked weights alone} -body {
+    set a [arranged {{units 2 stacked 1} {units 4 stacked 1}} 2]
+    list [dict get $a kinds] [lmap k {0 1} {prim::weights::units [dict get $a grid] $k}]
+} -result {{stacked stacked} {2 4}}
+
+test arrange-1.8 {the centroid reads stacked columns four fingers wide} -body {
+    # one row pair: stacked slot of weight 0 in the middle, plain slots of
+    # weight 1 either side; weight 0's drain sits on the centre
+    set grid {{{} {1 0 1} {}} {{} {1 0 1} {}}}
+    prim::weights::centroid $grid 0 {plain stacked plain}
+} -result {0.0 0.0}
+
+# -----------------------------------------------------------------------------
 # Stripes
 # -----------------------------------------------------------------------------
 
@@ -163,6 +268,18 @@ test stripes-1.1 {sources alternate with drains and dummies end each row} -body 
 test stripes-1.2 {a half slot puts its weight's drain on the end stripes} -body {
     prim::mirror_array::stripes {2 {0 1} {}} 2
 } -result {d2 d2 vss d0 vss d1 vss vss vss}
+
+test stripes-1.5 {a stacked slot is vss u d u vss, a stacked spare all vss} -body {
+    prim::mirror_array::stripes {{} {0 D 1} {}} 1 {plain stacked stacked}
+} -result {vss vss d0 vss vss vss vss vss u1 d1 u1 vss vss}
+
+test stripes-1.6 {source columns skip the middle stripe of a stacked column} -body {
+    prim::mirror_array::sources 1 {plain stacked plain}
+} -result {1 3 7 9}
+
+test stripes-1.7 {a row's tracks are its drain and stack nets} -body {
+    prim::mirror_array::row_nets {vss vss d0 vss u1 d1 u1 vss d10 vss}
+} -result {d0 d1 d10 u1}
 
 test stripes-1.3 {every row of a plan has as many stripes as the row device} -body {
     set plan [prim::mirror_array::plan {type nlvt w 1 l 2 weights {9 18 36 72 144} rows 10}]
@@ -211,6 +328,37 @@ test netlist-1.3 {ports follow the block's order} -body {
 test netlist-1.4 {a pfet array is refused before any line is written} -body {
     failure {prim::netlist::spice mirror_array arr {type plvt w 1 l 2 weights {2 4} rows 2}}
 } -result {type {type: a current array is drawn in nlvt only, with NMOS switches}}
+
+test netlist-1.6 {a stacked weight is MT over MU on its own stack net} -body {
+    multipliers [prim::netlist::spice mirror_array arr {type nlvt w 2 l 2 weights {{units 6 stacked 1} {units 12 stacked 1} 12 24 48} rows 6}]
+} -result {MT4 {d4 gate vss} 48 MS4 {out f4 d4} 1 MT3 {d3 gate vss} 24 MS3 {out f3 d3} 1 MT2 {d2 gate vss} 12 MS2 {out f2 d2} 1 MT1 {d1 gate u1} 12 MU1 {u1 gate vss} 12 MS1 {out f1 d1} 1 MT0 {d0 gate u0} 6 MU0 {u0 gate vss} 6 MS0 {out f0 d0} 1 DUMMY {vss gate vss} 24}
+
+test netlist-1.7 {dummies of the loss tail, by hand} -body {
+    # 3 + 6 stacked slots on 6 rows take 2 columns with 3 spares of four
+    # fingers; 42 plain slots take 7 columns with none spare; 12 row ends
+    # of one finger
+    lrange [multipliers [prim::netlist::spice mirror_array arr {type nlvt w 2 l 2 weights {{units 6 stacked 1} {units 12 stacked 1} 12 24 48} rows 6}]] end-2 end
+} -result {DUMMY {vss gate vss} 24}
+
+test netlist-1.8 {a chain of switches, nearest the drain first} -body {
+    lrange [multipliers [prim::netlist::spice mirror_array arr {type nlvt w 1 l 1 weights {{units 2 stacked 1 gates {f0 q0}} {units 4 gates {f1 q0}}} rows 2}]] 0 8
+} -result {MT1 {d1 gate vss} 4 MS1_1 {s1_1 f1 d1} 1 MS1_2 {out q0 s1_1} 1}
+
+test netlist-1.9 {switch gate ports: first switches by falling name, then the second ones} -body {
+    set weights {}
+    foreach f {0 1 2 3 4} {
+        foreach q {0 1 2 3} {
+            lappend weights [list units 2 stacked [expr {$f == 0}] gates [list f$f q$q]]
+        }
+    }
+    lindex [prim::netlist::devices mirror_array [list type nlvt w 1 l 1 weights $weights rows 8]] 0
+} -result {out gate vss f4 f3 f2 f1 f0 q3 q2 q1 q0}
+
+test netlist-1.10 {the long form of plain weights writes the same deck as unit counts} -body {
+    expr {[prim::netlist::spice mirror_array arr {type nlvt w 1 l 2 weights {10 20 40 80 160} rows 10}] eq
+          [prim::netlist::spice mirror_array arr {type nlvt w 1 l 2 rows 10 weights {
+              {units 10 gates f0} {units 20 stacked 0} {units 40} {units 80 gates f3} {units 160}}}]}
+} -result 1
 
 test netlist-1.5 {a switch shorter than the project's least L is refused by the switch key} -body {
     lindex [failure {prim::netlist::spice mirror_array arr {type nlvt w 1 l 2 weights {2 4} rows 2 switch {0.42 0.3}}}] 0

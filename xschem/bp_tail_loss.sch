@@ -230,3 +230,21 @@ C {devices/lab_pin.sym} 1320 170 0 1 {name=l45 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l46 sig_type=std_logic lab=f0}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l47 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MDUMMY
+L=2
+W=2
+nf=1
+mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l52 sig_type=std_logic lab=vss}

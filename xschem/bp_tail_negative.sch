@@ -1170,3 +1170,21 @@ C {devices/lab_pin.sym} 800 1970 0 1 {name=l253 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 760 2000 0 0 {name=l254 sig_type=std_logic lab=q0}
 C {devices/lab_pin.sym} 800 2030 0 1 {name=l255 sig_type=std_logic lab=b00}
 C {devices/lab_pin.sym} 800 2000 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2000 0 0 {name=MDUMMY
+L=1
+W=1
+nf=1
+mult=34
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1970 0 1 {name=l257 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 2000 0 0 {name=l258 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1060 2030 0 1 {name=l259 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 2000 0 1 {name=l260 sig_type=std_logic lab=vss}

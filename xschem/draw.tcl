@@ -323,6 +323,7 @@ proc draw::tail {folder cell description} {
 proc draw::negative_tail {folder} {
     variable bits
     variable qbits
+    variable sizes
     begin bp_tail_negative
     foreach bit $bits {
         foreach qbit $qbits {
@@ -335,7 +336,13 @@ proc draw::negative_tail {folder} {
             }
             device MF$tag [list D b$tag G f$bit S a$tag B vss]
             device MQ$tag [list D out G q$qbit S b$tag B vss]
+            if {[dict exists $sizes bp_tail_negative/MDUMMY$tag]} {
+                device MDUMMY$tag [list D a$tag G gate S a$tag B vss]
+            }
         }
+    }
+    if {[dict exists $sizes bp_tail_negative/MDUMMY]} {
+        device MDUMMY {D vss G gate S vss B vss}
     }
     emit $folder bp_tail_negative [symbol_ports bp_tail_negative] "Negative pair tail, f0 code times Q code"
 }

@@ -131,34 +131,71 @@ proc prim::netlist::devices {generator params} {
         mirror_array {
             # Every row ends in dummy fingers on the gate line with both
             # sides on vss, or on the drain of a weight whose odd unit sits
-            # at that end; spare slots are two more such fingers on vss.
+            # at that end; spare slots are two more such fingers on vss, or
+            # four in a column of stacked slots. Stacked and plain slots
+            # fill columns of their own, and when both column counts are odd
+            # the plain ones take one column more.
             set device [prim::params::device [dict merge $params {nf 1}]]
             lassign [dict get $params switch] switch_w switch_l
             set switch [prim::params::device [dict create type nlvt w $switch_w l $switch_l nf 1]]
-            set weights [dict get $params weights]
+            set records [prim::weights::records [dict get $params weights]]
             set rows [dict get $params rows]
             set dummies [dict get $params dummies]
             set slots 0
+            set blocks 0
             set odd 0
-            foreach units $weights {
-                incr slots [expr {$units / 2}]
-                incr odd [expr {$units % 2}]
+            set plain 0
+            set stacked 0
+            foreach record $records {
+                set units [dict get $record units]
+                if {[dict get $record stacked]} {
+                    incr blocks [expr {$units / 2}]
+                    incr stacked
+                } else {
+                    incr slots [expr {$units / 2}]
+                    incr odd [expr {$units % 2}]
+                    incr plain
+                }
             }
-            set columns [expr {max(1, ($slots + $rows - 1) / $rows)}]
+            set stacked_columns [expr {$stacked ? max(1, ($blocks + $rows - 1) / $rows) : 0}]
+            set columns [expr {$plain ? max(1, ($slots + $rows - 1) / $rows) : 0}]
+            if {$columns % 2 && $stacked_columns % 2} {
+                incr columns
+            }
             set spare [expr {$rows * $columns - $slots}]
+            set spare_blocks [expr {$rows * $stacked_columns - $blocks}]
             set ends [expr {$dummies + ($odd > 0)}]
-            set ports {out gate vss}
+            set ports [list out gate vss {*}[prim::mirror_array::gate_ports $records]]
             set lines {}
-            for {set k [expr {[llength $weights] - 1}]} {$k >= 0} {incr k -1} {
-                lappend ports f$k
-                lappend lines [line MT$k d$k gate vss vss $device [lindex $weights $k]] \
-                    [line MS$k out f$k d$k vss $switch 1]
-                if {[lindex $weights $k] % 2} {
+            for {set k [expr {[llength $records] - 1}]} {$k >= 0} {incr k -1} {
+                set record [lindex $records $k]
+                set units [dict get $record units]
+                if {[dict get $record stacked]} {
+                    lappend lines [line MT$k d$k gate u$k vss $device $units] \
+                        [line MU$k u$k gate vss vss $device $units]
+                } else {
+                    lappend lines [line MT$k d$k gate vss vss $device $units]
+                }
+                set gates [dict get $record gates]
+                set stages [llength $gates]
+                if {$stages == 1} {
+                    lappend lines [line MS$k out $gates d$k vss $switch 1]
+                } else {
+                    set from d$k
+                    set j 0
+                    foreach net $gates {
+                        incr j
+                        set to [expr {$j == $stages ? "out" : "s${k}_$j"}]
+                        lappend lines [line MS${k}_$j $to $net $from vss $switch 1]
+                        set from $to
+                    }
+                }
+                if {![dict get $record stacked] && $units % 2} {
                     lappend lines [line DUMMY$k d$k gate d$k vss $device $dummies]
                 }
             }
             lappend lines [line DUMMY vss gate vss vss $device \
-                [expr {(2 * $rows - $odd) * $ends + 2 * $spare}]]
+                [expr {(2 * $rows - $odd) * $ends + 2 * $spare + 4 * $spare_blocks}]]
             return [list $ports $lines]
         }
         ring_substrate - ring_nwell {
