@@ -57,8 +57,6 @@ schematic and stand in `signoff/pending` for their extracted items
 extraction and simulated on its merged extraction from `make merged`. A
 subcell added there needs its `merged_CELL` entry in [vars] and `extracted =
 "$merged_CELL"`, and `make merged` and `make area` take it from that list.
-Subcells not drawn yet are listed with `layout = ""`, so that the tail bench,
-which instantiates them by name, gets their schematic.
 
 ## 3. Schematics
 
