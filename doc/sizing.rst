@@ -304,7 +304,18 @@ the common-mode amplifiers' diodes, 4 units of 1.26/8 um on node A against
 5 load units and 9 units of 0.42/8 um on node B against 5. The weights of
 the f0 bits listed as stacked (bits 0 and 1 of the loss tail, bit 0 of the
 negative pair's tail) are written as twice their units as MT over as many
-as MU, each pair in series, which carries the current of one unit.
+as MU, each pair in series, which carries the current of one unit. In the
+tail bench such pairs of 2/2 um units carry about 3% more than half a unit
+at tt, ss and ff, so the stacked weights of the loss tail run that much
+heavy (band-pass datasheet, section 13).
+
+The tail cells are drawn as current arrays whose row ends and spare slots
+hold dummy units with their gate on the gate line, which LVS keeps as
+devices. The sizing script therefore writes them into the sizes file as
+MDUMMY rows (both diffusions on vss) and MDUMMYk rows (both diffusions on the
+drain of weight k, beside its odd unit), with the counts that the array
+generator draws for the arrangement of ``layout/bandpass/arrays.tcl``. A
+change of unit counts or rows then changes the dummy rows with them.
 
 R1 is set from UT ln(K)/R times 1.098, the ratio that the reference gave on
 the schematic at tt with its earlier 19/4 um NMOS devices, and comes out at
