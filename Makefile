@@ -16,7 +16,7 @@ export PDK_ROOT PDK
 # Build
 # -----------------------------------------------------------------------------
 
-.PHONY: all layout netlist bench merged merged-bandpass bias sizing sizes schematic check-sizes area config datasheet drc lvs signoff summary crossings unit test clean
+.PHONY: all layout netlist bench merged merged-primitives merged-bandpass bias sizing sizes schematic check-sizes area config datasheet drc lvs signoff summary crossings unit test clean
 
 all: layout bench sizing check-sizes area signoff summary
 
@@ -72,7 +72,9 @@ ifneq ($(.SHELLSTATUS),0)
 $(error signoff/bandpass.toml gives no list of drawn cells)
 endif
 
-merged: $(MERGED_CELLS:%=build/merged/%.spice) merged-bandpass
+merged: merged-primitives merged-bandpass
+
+merged-primitives: $(MERGED_CELLS:%=build/merged/%.spice)
 
 merged-bandpass: $(DRAWN_CELLS:%=build/merged/%.spice)
 

@@ -197,6 +197,6 @@ foreach {fault row} $faults {
     puts {[[fault]]}
     puts "name  = \"$fault\""
     puts "patch = \"tests/faults/$fault.patch\""
-    puts {build = "make -B layout bench merged"}
+    puts {build = "make -B build/layout.stamp bench merged-primitives"}
     puts "fails = \"spec:$row\""
 }

@@ -137,7 +137,7 @@ test config-1.8 {every primitive fault build makes the merged netlists again} -b
     set text [read_text [file join $root signoff primitives.toml]]
     set faults [count_lines $text {^\[\[fault\]\]$}]
     list [expr {$faults > 0}] \
-        [expr {[count_lines $text {^build = "make -B layout bench merged"$}] == $faults}] \
+        [expr {[count_lines $text {^build = "make -B build/layout.stamp bench merged-primitives"$}] == $faults}] \
         [expr {[count_lines $text {^build = }] == $faults}]
 } -result {1 1 1}
 
