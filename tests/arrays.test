@@ -81,9 +81,16 @@ test params-1.5 {every array cell's dummy rows are those of the sizes file} -bod
     set wrong
 } -result {}
 
+# The product tail's 12 rows hold 24 row-end fingers, 3 spare plain slots
+# of two fingers and 9 spare stacked slots of four.
 test params-1.6 {the loss and product tails' dummies} -body {
     list [block::tail_dummies $sizes bp_tail_loss] [block::tail_dummies $sizes bp_tail_negative]
-} -result {{{bp_tail_loss MDUMMY nfet_01v8_lvt 2 2 1 24}} {{bp_tail_negative MDUMMY nfet_01v8_lvt 1 1 1 34}}}
+} -result {{{bp_tail_loss MDUMMY nfet_01v8_lvt 2 2 1 24}} {{bp_tail_negative MDUMMY nfet_01v8_lvt 1 1 1 66}}}
+
+test params-1.7 {the product tail is dealt in groups with its switches in columns} -body {
+    set params [block::tail_params $sizes bp_tail_negative]
+    list [dict get $params rows] [dict get $params deal] [dict get $params chains] [dict exists $params switches]
+} -result {12 grouped column 0}
 
 # -----------------------------------------------------------------------------
 # Refused sizes

@@ -101,6 +101,19 @@ set status [catch {
             [magic_ports ok_arr_chain] [lindex [prim::netlist::devices mirror_array $params] 0]
     } -result {0 {} {out gate vss f1 f0 q1 q0} {out gate vss f1 f0 q1 q0}}
 
+    test draw-array-column.1 {chains of two switches stand in columns, free of Magic's DRC errors} -body {
+        set params {type nlvt w 1 l 1 rows 4 deal grouped chains column weights {
+            {units 2 stacked 1 gates {f0 q0}} {units 4 stacked 1 gates {f0 q1}} {units 2 gates {f1 q0}}
+            {units 4 gates {f1 q1}} {units 8 gates {f2 q0}} {units 16 gates {f2 q1}} {units 6 gates {f3 q0}}}}
+        set result [attempt mirror_array ok_arr_column $params]
+        load ok_arr_column -silent
+        select top cell
+        drc check
+        drc catchup
+        list [dict get $result code] [magic_ports ok_arr_column] \
+            [lindex [prim::netlist::devices mirror_array $params] 0] [drc listall why]
+    } -result {0 {out gate vss f3 f2 f1 f0 q1 q0} {out gate vss f3 f2 f1 f0 q1 q0} {}}
+
     test draw-array-short.1 {switches of the least length draw without an error} -body {
         set result [attempt mirror_array ok_arr_short {type nlvt w 1 l 0.5 weights {1 2 4} rows 2 switch {0.42 0.35}}]
         list [dict get $result code] [magic_ports ok_arr_short]
@@ -234,6 +247,10 @@ set status [catch {
         arr-gate-name           mirror_array           {type nlvt w 1.5 l 1 weights {{units 2 gates {f0 Q0}}} rows 2} weights   "weight 0: gate net 'Q0' is not a lower-case name"
         arr-gate-own-net        mirror_array           {type nlvt w 1.5 l 1 weights {2 {units 2 gates {f1 gate}}} rows 2} weights "weight 1: gate net 'gate' is a net of the array itself"
         arr-gate-drain          mirror_array           {type nlvt w 1.5 l 1 weights {{units 2 gates d1} 2} rows 2} weights       "weight 0: gate net 'd1' is a net of the array itself"
+        arr-deal                mirror_array           {type nlvt w 1.5 l 1 weights {2 4} rows 2 deal group}      deal        "'group' is not one of spread, grouped"
+        arr-chains              mirror_array           {type nlvt w 1.5 l 1 weights {2 4} rows 2 chains "\{column"} chains     "*not row or column"
+        arr-column-three        mirror_array           {type nlvt w 1.5 l 1 weights {{units 2 gates {f0 q0 p0}}} rows 2 chains column} chains "a column holds two switches*"
+        arr-column-both-rows    mirror_array           {type nlvt w 1.5 l 1 weights {{units 2 gates {f0 q0}} {units 2 gates {q0 f1}}} rows 2 chains column} chains "gate net 'q0' drives switches in both rows*"
         arr-stacked-units       mirror_array           {type nlvt w 1.5 l 1 weights {{units 2048 stacked 1} 2} rows 32} weights  "4098 units, more than 4096"
     }
 

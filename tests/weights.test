@@ -107,6 +107,33 @@ test map-1.10 {spare slots are dummies at the outer corners} -body {
     list [lindex $grid 0 1 0] [lindex $grid 0 1 end] [lindex $grid end 1 0] [lindex $grid end 1 end]
 } -result {D D D D}
 
+# Distinct drains of the busiest row
+proc busiest {grid} {
+    tcl::mathfunc::max {*}[lmap row $grid {
+        lassign $row left slots right
+        llength [lsort -unique [lsearch -all -inline -not -exact [concat $left $slots $right] D]]
+    }]
+}
+
+test map-1.11 {a grouped deal places the weights exactly and mirrors them} -body {
+    set grid [prim::weights::map {10 20 40 80 160} 10 1 grouped]
+    set mirrored [prim::weights::map {12 24 48} 4 1 grouped]
+    set flat [concat {*}[lmap row $mirrored {lindex $row 1}]]
+    list [lmap k {0 1 2 3 4} {prim::weights::units $grid $k}] [expr {$flat eq [lreverse $flat]}] \
+        [lmap k {1 2 3 4} {near [prim::weights::centroid $grid $k]}]
+} -result {{10 20 40 80 160} 1 {1 1 1 1}}
+
+test map-1.12 {a grouped deal keeps fewer drains in a row than a spread one} -body {
+    set weights {2 4 8 16 4 8 16 32 8 16 32 64 16 32 64 128}
+    list [busiest [prim::weights::map $weights 12]] [busiest [prim::weights::map $weights 12 1 grouped]]
+} -result {11 7}
+
+test arrange-1.9 {a grouped deal reaches the stacked columns too} -body {
+    set records [prim::weights::records {{units 4 stacked 1} {units 8 stacked 1} 8 16}]
+    set grid [dict get [prim::weights::arrange $records 4 grouped] grid]
+    lmap k {0 1 2 3} {prim::weights::units $grid $k}
+} -result {4 8 8 16}
+
 # -----------------------------------------------------------------------------
 # Refused maps
 # -----------------------------------------------------------------------------
@@ -147,6 +174,10 @@ test refuse-1.8 {garbled weight list} -body {
 test refuse-1.9 {a weight that is no integer} -body {
     failure {prim::weights::map {2 4.5} 2}
 } -result {weights {weights: '4.5' is not a unit count of at least 1}}
+
+test refuse-1.11 {a deal that is neither spread nor grouped} -body {
+    list [catch {prim::weights::map {2 4} 2 1 spread}] [failure {prim::weights::map {2 4} 2 1 group}]
+} -result {0 {deal {deal: 'group' is not one of spread, grouped}}}
 
 test refuse-1.10 {a weight absent from a map has no centroid} -body {
     lindex [failure {prim::weights::centroid [prim::weights::map {2 4} 2] 5}] 0
@@ -359,6 +390,27 @@ test netlist-1.10 {the long form of plain weights writes the same deck as unit c
           [prim::netlist::spice mirror_array arr {type nlvt w 1 l 2 rows 10 weights {
               {units 10 gates f0} {units 20 stacked 0} {units 40} {units 80 gates f3} {units 160}}}]}
 } -result 1
+
+test netlist-1.11 {a column of two switches writes the same deck as a row} -body {
+    set weights {{units 2 stacked 1 gates {f0 q0}} {units 4 gates {f1 q0}} {units 8 gates {f1 q1}}}
+    expr {[prim::netlist::spice mirror_array arr [list type nlvt w 1 l 1 rows 2 weights $weights]] eq
+          [prim::netlist::spice mirror_array arr [list type nlvt w 1 l 1 rows 2 weights $weights chains column deal grouped]]}
+} -result 1
+
+test netlist-1.12 {a column holds two switches, not three} -body {
+    list [catch {prim::netlist::spice mirror_array arr {type nlvt w 1 l 1 rows 2 chains column weights {{units 2 gates {f0 q0}}}}}] \
+        [failure {prim::netlist::spice mirror_array arr {type nlvt w 1 l 1 rows 2 chains column weights {{units 2 gates {f0 q0 p0}}}}}]
+} -result {0 {chains {chains: a column holds two switches, not 'f0 q0 p0'}}}
+
+test netlist-1.13 {a gate net of both rows of a column is refused} -body {
+    failure {prim::netlist::spice mirror_array arr {type nlvt w 1 l 1 rows 2 chains column weights {
+        {units 2 gates {f0 q0}} {units 4 gates {q0 f1}}}}}
+} -result {chains {chains: gate net 'q0' drives switches in both rows of a column}}
+
+test netlist-1.14 {garbled chains and deal values are refused} -body {
+    list [lindex [failure {prim::netlist::spice mirror_array arr {type nlvt w 1 l 1 rows 2 weights {2 4} chains columns}}] 0] \
+         [lindex [failure {prim::netlist::spice mirror_array arr {type nlvt w 1 l 1 rows 2 weights {2 4} deal "\{grouped"}}] 0]
+} -result {chains deal}
 
 test netlist-1.5 {a switch shorter than the project's least L is refused by the switch key} -body {
     lindex [failure {prim::netlist::spice mirror_array arr {type nlvt w 1 l 2 weights {2 4} rows 2 switch {0.42 0.3}}}] 0

@@ -1174,7 +1174,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2000 0 0 {name=MDUMMY
 L=1
 W=1
 nf=1
-mult=34
+mult=66
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

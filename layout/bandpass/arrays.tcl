@@ -10,14 +10,17 @@ namespace eval block {
     # rows: the array's row count. switches: the switches in series from
     # each weight's drain to out, nearest the drain first, as pairs of the
     # device name's prefix in the sizes file and the gate net's prefix in
-    # the schematic; the default is one switch MS<tag> on f<tag>.
+    # the schematic; the default is one switch MS<tag> on f<tag>. deal and
+    # chains pass to the generator: the product tail deals each weight in
+    # one group and stands its two switches in a column, and 12 rows then
+    # give it the least area.
     variable arrangement {
         bp_tail_loop1    {rows 8}
         bp_tail_loop2    {rows 8}
         bp_tail_loss     {rows 6}
         bp_tail_input    {rows 4}
         bp_tail_cm       {rows 4}
-        bp_tail_negative {rows 8 switches {MF f MQ q}}
+        bp_tail_negative {rows 12 switches {MF f MQ q} deal grouped chains column}
     }
     variable switches {MS f}
     variable types {nfet_01v8_lvt nlvt pfet_01v8_lvt plvt nfet_03v3_nvt nnative}

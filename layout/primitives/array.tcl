@@ -37,7 +37,7 @@ namespace eval prim::mirror_array {
 # Every check runs here, before any cell is loaded.
 proc prim::mirror_array::plan {params} {
     set params [prim::with_defaults mirror_array $params]
-    prim::params::require $params {type w l weights rows switch dummies}
+    prim::params::require $params {type w l weights rows switch dummies deal chains}
     set device [prim::params::device [dict merge $params {nf 1}]]
     if {[dict get $device type] ne "nlvt"} {
         prim::params::fail type "a current array is drawn in nlvt only, with NMOS switches"
@@ -54,8 +54,27 @@ proc prim::mirror_array::plan {params} {
     prim::check_ring_width $params
 
     set records [prim::weights::records [dict get $params weights]]
+    set chains [dict get $params chains]
+    if {$chains ni {row column}} {
+        prim::params::fail chains "'$chains' is not row or column"
+    }
+    if {$chains eq "column"} {
+        set firsts {}
+        foreach record $records {
+            if {[llength [dict get $record gates]] > 2} {
+                prim::params::fail chains "a column holds two switches, not '[dict get $record gates]'"
+            }
+            lappend firsts [lindex [dict get $record gates] 0]
+        }
+        foreach record $records {
+            set net [lindex [dict get $record gates] 1]
+            if {$net ne "" && $net in $firsts} {
+                prim::params::fail chains "gate net '$net' drives switches in both rows of a column"
+            }
+        }
+    }
     set rows [dict get $params rows]
-    set arrangement [prim::weights::arrange $records $rows]
+    set arrangement [prim::weights::arrange $records $rows [dict get $params deal]]
     set grid [dict get $arrangement grid]
 
     # A row end that holds the odd unit of a weight needs one stripe more
@@ -416,6 +435,7 @@ proc prim::mirror_array::draw {cell plan} {
     variable tap_width
     variable tap_reach_limit
     variable contact
+    variable metal_space
 
     set device  [dict get $plan device]
     set dummies [dict get $plan ends]
@@ -485,21 +505,46 @@ proc prim::mirror_array::draw {cell plan} {
     # as wide as the array, so it moves left as far as it must to end with
     # the array, but not past the array's left end.
     lassign [dict get $switch box] sx1 sy1 sx2 sy2
+    lassign [dict get $switch stripes] source drain
     set switch_diff [dict get $switch diff]
-    set stage_pitch [expr {$sx2 - $sx1 + $stage_gap}]
     set array_right [expr {$xs1 + $stripe_width}]
-    set row_width [expr {($count - 1) * $switch_pitch + $sx2 - $sx1}]
-    set chains 0
-    foreach record $records {
-        set extra [expr {[llength [dict get $record gates]] - 1}]
-        set row_width [expr {$row_width + $extra * $stage_pitch}]
-        incr chains [expr {$extra > 0}]
-    }
-    set start 0.0
-    if {$chains && $row_width > $array_right} {
+    set column [expr {[dict get $plan params chains] eq "column"}]
+    if {$column} {
+        # The second switch of a chain stands in a lower row, flipped and
+        # moved right by one stripe pitch, so that the first one's drain
+        # drops straight onto its source. Three stripe lines of a chain
+        # cross the lanes between the two rows.
+        set stage_pitch [expr {$drain - $source}]
+        set chain_pitch [expr {ceil((2 * $stage_pitch + $bus_width + $metal_space) * 100.0 - 1e-6) / 100.0}]
+        set row_width [expr {($count - 1) * $chain_pitch + $stage_pitch + $sx2 - $sx1}]
         set start [prim::draw::snap [expr {max($dx1, $array_right - $row_width)}]]
+    } else {
+        set stage_pitch [expr {$sx2 - $sx1 + $stage_gap}]
+        set row_width [expr {($count - 1) * $switch_pitch + $sx2 - $sx1}]
+        set chains 0
+        foreach record $records {
+            set extra [expr {[llength [dict get $record gates]] - 1}]
+            set row_width [expr {$row_width + $extra * $stage_pitch}]
+            incr chains [expr {$extra > 0}]
+        }
+        set start 0.0
+        if {$chains && $row_width > $array_right} {
+            set start [prim::draw::snap [expr {max($dx1, $array_right - $row_width)}]]
+        }
     }
     set right_edge [expr {max($array_right, $start + $row_width)}]
+
+    # Gate tracks above the first switches, and in a column below the second
+    set below {}
+    if {$column} {
+        foreach record $records {
+            set net [lindex [dict get $record gates] 1]
+            if {$net in $shared && $net ni $below} {
+                lappend below $net
+            }
+        }
+        set shared [lmap net $shared {if {$net in $below} continue; set net}]
+    }
 
     # Placement, with tap strips across the rows if the ring alone is too
     # far away
@@ -524,6 +569,16 @@ proc prim::mirror_array::draw {cell plan} {
         set switch_bottom [expr {$switch_origin + $sy1}]
         set lane [expr {$switch_bottom - $switch_gap - $track_width / 2.0}]
         set lowest [expr {$lane - $count * $track_pitch - $track_width / 2.0}]
+        if {$column} {
+            set second_origin [expr {$lowest - $switch_gap + $sy1}]
+            set y [expr {$second_origin - $sy2 - $switch_gap - $track_width / 2.0}]
+            set lowest [expr {$second_origin - $sy2}]
+            foreach net $below {
+                dict set gate_track $net $y
+                set lowest [expr {$y - $track_width / 2.0}]
+                set y [expr {$y - $track_pitch}]
+            }
+        }
         set inner [lmap value [list [expr {$left_edge - $ring_margin}] [expr {$lowest - $ring_margin}] \
             [expr {$right_edge + $ring_margin}] [expr {$top_metal + $ring_margin}]] {prim::draw::snap $value}]
 
@@ -534,6 +589,10 @@ proc prim::mirror_array::draw {cell plan} {
         }
         lappend areas [list $start [expr {$switch_origin + [lindex $switch_diff 0]}] \
             [expr {$start + $row_width}] [expr {$switch_origin + [lindex $switch_diff 1]}]]
+        if {$column} {
+            lappend areas [list $start [expr {$second_origin - [lindex $switch_diff 1]}] \
+                [expr {$start + $row_width}] [expr {$second_origin - [lindex $switch_diff 0]}]]
+        }
         set spans [lmap strip [dict get $placement strips] {list $strip $strip_x1 $strip_x2}]
         set reach [tap_reach $areas $inner $ring_width $spans]
         if {$reach <= $tap_reach_limit} {
@@ -606,9 +665,8 @@ proc prim::mirror_array::draw {cell plan} {
     for {set k 0} {$k < $count} {incr k} {
         dict set lanes d$k [expr {$lane - ($k + 1) * $track_pitch}]
     }
-    lassign [dict get $switch stripes] source drain
-    set stripe_y [expr {$switch_origin + ([lindex $switch_diff 0] + [lindex $switch_diff 1]) / 2.0}]
-    set gy [expr {$switch_origin + [dict get $switch gate_y]}]
+    set middle_y [expr {([lindex $switch_diff 0] + [lindex $switch_diff 1]) / 2.0}]
+    set gate_y [dict get $switch gate_y]
     lassign [gate_pad $switch] gx1 gy1 gx2 gy2
     set pad_width [expr {$gx2 - $gx1}]
     set pad_height [expr {$gy2 - $gy1}]
@@ -623,16 +681,29 @@ proc prim::mirror_array::draw {cell plan} {
         set gates [dict get [lindex $records $k] gates]
         set stages [llength $gates]
         set j 0
+        set previous_y 0.0
         foreach net $gates {
             set origin_x [expr {$start + $j * $stage_pitch - $sx1}]
             box 0 0 0 0
-            getcell [dict get $switch name] child 0 0 parent [prim::draw::um $origin_x] [prim::draw::um $switch_origin]
+            if {$column && $j == 1} {
+                set origin_y $second_origin
+                set sign -1.0
+                getcell [dict get $switch name] v child 0 0 parent [prim::draw::um $origin_x] [prim::draw::um $origin_y]
+            } else {
+                set origin_y $switch_origin
+                set sign 1.0
+                getcell [dict get $switch name] child 0 0 parent [prim::draw::um $origin_x] [prim::draw::um $origin_y]
+            }
+            set stripe_y [expr {$origin_y + $sign * $middle_y}]
+            set gy [expr {$origin_y + $sign * $gate_y}]
             if {$j == 0} {
                 set x [expr {$origin_x + $source}]
                 set ly [dict get $lanes d$k]
                 vertical metal1 $x $stripe_y $ly $stripe_width
                 prim::draw::via1 $x $ly
                 dict lappend vias [list d$k $ly] $x
+            } elseif {$column} {
+                vertical metal1 [expr {$origin_x + $source}] $previous_y $stripe_y $stripe_width
             } else {
                 horizontal metal1 $stripe_y [expr {$origin_x - $stage_pitch + $drain}] \
                     [expr {$origin_x + $source}] $stripe_width
@@ -652,14 +723,21 @@ proc prim::mirror_array::draw {cell plan} {
                 dict lappend gate_vias $net $gx
             } else {
                 if {$pad_rise > 0} {
-                    prim::draw::rect metal1 [expr {$origin_x + $gx1}] [expr {$switch_origin + $gy1}] \
-                        [expr {$origin_x + $gx2}] [expr {$switch_origin + $gy2 + $pad_rise}]
+                    set y1 [expr {$origin_y + $sign * $gy1}]
+                    set y2 [expr {$origin_y + $sign * ($gy2 + $pad_rise)}]
+                    prim::draw::rect metal1 [expr {$origin_x + $gx1}] [expr {min($y1, $y2)}] \
+                        [expr {$origin_x + $gx2}] [expr {max($y1, $y2)}]
                 }
                 lappend gate_pads [list $net $gx $gy]
             }
+            set previous_y $stripe_y
             incr j
         }
-        set start [expr {$start + ($stages - 1) * $stage_pitch + $switch_pitch}]
+        if {$column} {
+            set start [expr {$start + $chain_pitch}]
+        } else {
+            set start [expr {$start + ($stages - 1) * $stage_pitch + $switch_pitch}]
+        }
     }
 
     # Tracks to their buses

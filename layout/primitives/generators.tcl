@@ -8,7 +8,7 @@ namespace eval prim {
         mirror_interdigitated {dummies 1 ring_width 0.5}
         mirror_centroid       {dummies 1 ring_width 0.5}
         pair                  {units 2 dummies 1 ring_width 0.5}
-        mirror_array          {dummies 1 switch {0.42 1} ring_width 0.5}
+        mirror_array          {dummies 1 switch {0.42 1} ring_width 0.5 deal spread chains row}
         capacitor_array       {dummy unit dummy_net vss device sky130_fd_pr__cap_mim_m3_1 ring_width 0.5}
     }
     foreach generator {device mirror_interdigitated mirror_centroid pair} {

@@ -9,6 +9,7 @@ namespace eval prim::weights {
     variable slot_limit   128
     variable stage_limit  4
     variable keys         {units stacked gates}
+    variable deals        {spread grouped}
 }
 
 # -----------------------------------------------------------------------------
@@ -129,10 +130,17 @@ proc prim::weights::records {weights} {
 # mirrored through the array's centre, so a weight whose slot count is even
 # has its centroid there. The odd slots left over are paired with spares or
 # with each other next to the centre, and the half slots sit at the ends of
-# the middle rows, again in mirrored pairs.
-proc prim::weights::map {weights rows {least 1}} {
+# the middle rows, again in mirrored pairs. DEAL spread hands out the other
+# pairs in proportion, so every weight spreads over the whole array;
+# grouped gives each weight one run of cells in row order, which keeps the
+# drains of a row, and so its tracks, to a few weights.
+proc prim::weights::map {weights rows {least 1} {deal spread}} {
     variable slot_limit
+    variable deals
     check $weights $rows
+    if {$deal ni $deals} {
+        fail deal "'$deal' is not one of [join $deals {, }]"
+    }
 
     # Slots of every weight and the row length
     set full 0
@@ -195,7 +203,7 @@ proc prim::weights::map {weights rows {least 1}} {
         lset flat [expr {$cells - 1 - $k}] D
     }
 
-    # Proportional deal over the rest, in row order
+    # Deal over the rest, in row order
     set open {}
     for {set k 0} {$k < $half} {incr k} {
         if {[lindex $flat $k] eq ""} {
@@ -204,6 +212,21 @@ proc prim::weights::map {weights rows {least 1}} {
     }
     set total [llength $open]
     set placed [lrepeat [llength $weights] 0]
+    if {$deal eq "grouped"} {
+        # each weight's pairs in one run, so that a row holds few drains
+        set next 0
+        set index 0
+        foreach count $pairs {
+            foreach k [lrange $open $next [expr {$next + $count - 1}]] {
+                lset flat $k $index
+                lset flat [expr {$cells - 1 - $k}] $index
+            }
+            lset placed $index $count
+            incr next $count
+            incr index
+        }
+        set open {}
+    }
     set step 0
     foreach k $open {
         incr step
@@ -265,9 +288,9 @@ proc prim::weights::map {weights rows {least 1}} {
 # through its own centre, and the stacked columns are set in the middle of
 # the plain ones. When both column counts are odd, the plain map takes one
 # column more, so that both centres fall on the array's centre. Returns
-# {grid GRID kinds KINDS}: GRID as map gives it, with the weights' own
+# {grid GRID kinds KINDS}: GRID as map gives it for DEAL, with the weights' own
 # indices, and KINDS the kind of every column, plain or stacked.
-proc prim::weights::arrange {records rows} {
+proc prim::weights::arrange {records rows {deal spread}} {
     set plain {}
     set stacked {}
     set index 0
@@ -283,7 +306,7 @@ proc prim::weights::arrange {records rows} {
     set stacked_grid {}
     set stacked_columns 0
     if {[llength $stacked]} {
-        set stacked_grid [map [lmap k $stacked {dict get [lindex $records $k] units}] $rows]
+        set stacked_grid [map [lmap k $stacked {dict get [lindex $records $k] units}] $rows 1 $deal]
         set stacked_columns [llength [lindex $stacked_grid 0 1]]
     }
     set plain_grid {}
@@ -299,7 +322,7 @@ proc prim::weights::arrange {records rows} {
         if {$least % 2 && $stacked_columns % 2} {
             incr least
         }
-        set plain_grid [map $counts $rows $least]
+        set plain_grid [map $counts $rows $least $deal]
         set plain_columns [llength [lindex $plain_grid 0 1]]
     }
 
