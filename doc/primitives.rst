@@ -247,7 +247,10 @@ switches in series, as the tails of the band-pass block are built. ``weights``
 lists the outputs (1 to 32 weights, 4096 units in all), ``rows`` is an even
 row count (2 to 32), ``switch`` is ``{w l}`` of the switches (default 0.42 by
 1 um), and ``dummies`` (1 to 4, default 1) is the number of dummy fingers at
-each row end. Only ``nlvt`` is accepted, and each unit is one finger of
+each row end. ``deal`` (``spread`` or ``grouped``, default ``spread``) sets
+how the slots are dealt over the rows, and ``chains`` (``row`` or
+``column``, default ``row``) how the switches of a weight stand. Only
+``nlvt`` is accepted, and each unit is one finger of
 width ``w``. The array holds outputs only: the gate-line diode belongs to the
 cell that biases it, so that every array matches its own subcircuit in LVS.
 
@@ -282,14 +285,25 @@ columns set in the middle of the plain ones (section below). Each drain and
 stack stripe drops a via onto a metal2 track of its own row, laid over the
 row's diffusion and away from the gate line, and the tracks end on metal1
 buses at the left, so all ``uk`` stripes of a weight are one net. Each drain
-bus runs down to its first switch below the array. The switches of one
-weight stand side by side, each drain joined to the next one's source on
-metal1, and the last drains join on the ``out`` track. A gate net of one
+bus runs down to its first switch below the array. With ``chains row`` the
+switches of one weight stand side by side, each drain joined to the next
+one's source on metal1, and the last drains join on the ``out`` track. A gate net of one
 switch is a pin on its gate contact; a gate net shared by several switches
 is a metal2 track between the switches and the array, with its pin on the
 track. A row of single switches starts below the middle of the array, as the
 tiles signed off before were drawn; a row of chains moves left as far as it
 must to end with the array.
+
+With ``chains column`` each weight has at most two switches, and the second
+stands in a second row of switches below the first, turned upside down and
+moved right by one stripe pitch, so that the first switch's drain drops
+straight onto its source. The ``out`` track and the drain tracks lie
+between the two rows, where the three stripes of every chain cross them on
+metal1. The chains sit on a pitch of 2.98 um, against the 4.58 um of two
+switches side by side. The gate tracks of the first switches lie above them
+as before, and those of the second switches below the second row, so a gate
+net may drive switches of one row only. The default ``row`` keeps every
+tile drawn before unchanged.
 
 The kit's gate contact of a switch of L = 0.35 um has 0.071 um2 of metal1,
 below the 0.083 um2 of met1.6, so the generator raises the contact's metal1
@@ -337,15 +351,35 @@ sizing counts a stacked pair as exactly half a unit, so the loss tail's two
 least weights are about 3% heavy.
 
 Each row carries a track for every drain and stack net it holds, so the space
-between pairs of rows grows with the weights a row holds. The slots are
-dealt along every row, so in the product tail each row holds 14 to 17 nets
-and its tracks take most of the area (bp_tail_negative: 510 units of 1 um2
-in 7546 um2). Rows of fewer weights would be denser and have not been tried.
+between pairs of rows grows with the weights a row holds. With ``deal
+spread`` the slots are dealt along every row, so in the block's product tail
+each row held 14 to 17 tracks in 8 rows, which took most of the area. With
+``deal grouped`` each weight takes one run of cells in row order, and in
+12 rows the product tail's rows carry 3 to 7 tracks. The product tail
+bp_tail_negative is drawn grouped, with its switches in columns and 12
+rows. The following table gives its figure CELL.area_um2 from ``signoff run
+signoff/bandpass.toml --only drc,lvs,pex -v -j 2``.
+
+=============================== ====== ============ ============
+Drawing                         Rows   Area (um2)   Wiring (fF)
+=============================== ====== ============ ============
+spread, chains in a row         8      7546         1702
+grouped, chains in columns      12     3812         857
+=============================== ====== ============ ============
+
+Grouped and in columns, 10 rows drew 4273 um2, 14 rows 3911 um2 and 16 rows
+4221 um2 (bounding box of the GDS). From 14 rows up the row of chains sets
+the width. The 12 rows hold 66 dummy fingers against 34 in 8 rows, because
+the 15 stacked slots take two stacked columns and leave 9 of their slots
+spare, four dummy fingers each.
 
 The slots are placed in pairs mirrored through the array's centre and dealt
-out in proportion along the rows, so a weight with an even slot count has its
-centroid at the centre. Odd slots left over are paired with spare slots or
-with each other next to the centre. A weight with an odd unit count puts its
+out in proportion along the rows, or in runs when grouped, so a weight with an
+even slot count has its centroid at the centre either way. A grouped weight
+is not spread over the array, so it cancels a linear gradient but not a
+curved one, and the small weights of the product tail lie in the outer rows.
+Odd slots left over are paired with spare slots or with each other next to
+the centre. A weight with an odd unit count puts its
 last unit at a row end of a middle row, where the outer fingers become dummies
 shorted on that weight's drain, and every row then has one stripe more at
 each end. Spare slots and end fingers are dummies on ``vss``. The dummies

@@ -101,10 +101,11 @@ set status [catch {
             [magic_ports ok_arr_chain] [lindex [prim::netlist::devices mirror_array $params] 0]
     } -result {0 {} {out gate vss f1 f0 q1 q0} {out gate vss f1 f0 q1 q0}}
 
-    test draw-array-column.1 {chains of two switches stand in columns, free of Magic's DRC errors} -body {
+    test draw-array-column.1 {chains of two switches and a single one stand in columns, free of Magic's DRC errors} -body {
         set params {type nlvt w 1 l 1 rows 4 deal grouped chains column weights {
             {units 2 stacked 1 gates {f0 q0}} {units 4 stacked 1 gates {f0 q1}} {units 2 gates {f1 q0}}
-            {units 4 gates {f1 q1}} {units 8 gates {f2 q0}} {units 16 gates {f2 q1}} {units 6 gates {f3 q0}}}}
+            {units 4 gates {f1 q1}} {units 8 gates {f2 q0}} {units 16 gates {f2 q1}} {units 6 gates {f3 q0}}
+            {units 2 gates p0}}}
         set result [attempt mirror_array ok_arr_column $params]
         load ok_arr_column -silent
         select top cell
@@ -112,7 +113,7 @@ set status [catch {
         drc catchup
         list [dict get $result code] [magic_ports ok_arr_column] \
             [lindex [prim::netlist::devices mirror_array $params] 0] [drc listall why]
-    } -result {0 {out gate vss f3 f2 f1 f0 q1 q0} {out gate vss f3 f2 f1 f0 q1 q0} {}}
+    } -result {0 {out gate vss p0 f3 f2 f1 f0 q1 q0} {out gate vss p0 f3 f2 f1 f0 q1 q0} {}}
 
     test draw-array-short.1 {switches of the least length draw without an error} -body {
         set result [attempt mirror_array ok_arr_short {type nlvt w 1 l 0.5 weights {1 2 4} rows 2 switch {0.42 0.35}}]

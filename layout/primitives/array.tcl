@@ -413,9 +413,11 @@ proc prim::mirror_array::tap_reach {areas inner ring_width strips} {
 # down, the upper one up. Tracks end on metal1 buses at the left, and each
 # drain bus runs down to the source of its first switch below the array.
 # The switches of one weight stand in a chain, each drain joined to the
-# next source on metal1, and the last drain reaches the out track. A switch
-# gate net of one switch is a pin on its gate contact; one shared by
-# several switches is a metal2 track between the switches and the array.
+# next source on metal1, and the last drain reaches the out track. In a
+# column the second switch stands in a second row, with the drain and out
+# tracks between the two. A switch gate net of one switch is a pin on its
+# gate contact; one shared by several switches is a metal2 track between
+# the switches and the array, or below the second row.
 # An array whose n-diffusion would lie too far from the ring's contacts
 # gets substrate tap strips between its row pairs and below it, tied to the
 # source columns.
@@ -509,6 +511,10 @@ proc prim::mirror_array::draw {cell plan} {
     set switch_diff [dict get $switch diff]
     set array_right [expr {$xs1 + $stripe_width}]
     set column [expr {[dict get $plan params chains] eq "column"}]
+    set second_row 0
+    foreach record $records {
+        set second_row [expr {$second_row || ($column && [llength [dict get $record gates]] == 2)}]
+    }
     if {$column} {
         # The second switch of a chain stands in a lower row, flipped and
         # moved right by one stripe pitch, so that the first one's drain
@@ -569,7 +575,7 @@ proc prim::mirror_array::draw {cell plan} {
         set switch_bottom [expr {$switch_origin + $sy1}]
         set lane [expr {$switch_bottom - $switch_gap - $track_width / 2.0}]
         set lowest [expr {$lane - $count * $track_pitch - $track_width / 2.0}]
-        if {$column} {
+        if {$second_row} {
             set second_origin [expr {$lowest - $switch_gap + $sy1}]
             set y [expr {$second_origin - $sy2 - $switch_gap - $track_width / 2.0}]
             set lowest [expr {$second_origin - $sy2}]
@@ -589,7 +595,7 @@ proc prim::mirror_array::draw {cell plan} {
         }
         lappend areas [list $start [expr {$switch_origin + [lindex $switch_diff 0]}] \
             [expr {$start + $row_width}] [expr {$switch_origin + [lindex $switch_diff 1]}]]
-        if {$column} {
+        if {$second_row} {
             lappend areas [list $start [expr {$second_origin - [lindex $switch_diff 1]}] \
                 [expr {$start + $row_width}] [expr {$second_origin - [lindex $switch_diff 0]}]]
         }
