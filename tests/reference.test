@@ -79,7 +79,7 @@ test plan-1.2 {a third of the diode units reaches the plan} -body {
     dict set patched bp_reference/MDC mult 1
     set plans [reference::plan $patched]
     list [units_of $plans MD] [units_of $plans MDX] [units_of $plans MDC]
-} -result {{9 9} {10 9 9 9 9 9} 1}
+} -result {{9 9} {7 7 7 7 7 7 7 6} 1}
 
 test plan-1.3 {units take the nets of their device} -body {
     set plans [reference::plan $sizes]
@@ -157,5 +157,33 @@ test refuse-1.9 {a mirror of two odd counts has no one-row centroid, just past t
 test refuse-1.10 {a missing sizes file} -body {
     lindex [failure {sizes::read_sizes [file join $root sizing no.sizes]}] 0
 } -result {SIZES MISSING}
+
+test refuse-1.11 {a line of three slots, just past the limit} -body {
+    set plans [reference::plan $sizes]
+    set saved $reference::floorplan
+    set reference::floorplan [lreplace $saved 0 0 {bp_reference_pmos_a bp_reference_pmos_b}]
+    set two [catch {reference::check_floorplan $plans}]
+    set reference::floorplan [lreplace $saved 0 0 {bp_reference_pmos_a bp_reference_pmos_b bp_reference_cascode}]
+    set three [failure {reference::check_floorplan $plans}]
+    set reference::floorplan $saved
+    list $two $three
+} -result {0 {{REFERENCE SIZES} {floorplan: a line holds 3 slots}}}
+
+test refuse-1.12 {a floorplan with an unknown, a doubled, a missing part or an empty slot} -body {
+    set plans [reference::plan $sizes]
+    set saved $reference::floorplan
+    set result {}
+    foreach line {
+        {bp_reference_pmos_a bp_reference_pmos}
+        {bp_reference_pmos_a bp_reference_pmos_a}
+        {bp_reference_pmos_a}
+        {bp_reference_pmos_a {}}
+    } {
+        set reference::floorplan [lreplace $saved 0 0 $line]
+        lappend result [lindex [failure {reference::check_floorplan $plans}] 1]
+    }
+    set reference::floorplan $saved
+    set result
+} -result {{floorplan: bp_reference_pmos is neither a strip nor R} {floorplan: bp_reference_pmos_a is placed twice} {floorplan: bp_reference_pmos_b is placed nowhere} {floorplan: a slot holds no part}}
 
 cleanupTests

@@ -72,6 +72,8 @@ namespace eval reference {
             {MDX}
             {MDX}
             {MDX}
+            {MDX}
+            {MDX}
         }
         bp_reference_cascode {
             {MC MCX MCC MR}
@@ -79,13 +81,13 @@ namespace eval reference {
         }
     }
 
-    # Strips and the resistor block (R) in lines from the top, left to right.
-    # Only two fit a line: the first reaches the channel on metal2, the
+    # Strips and the resistor block (R) in lines from the top, each line of
+    # two slots from the left, each slot a stack of parts from the top. Only
+    # two slots fit a line: the first reaches the channel on metal2, the
     # second on metal4 over it.
     variable floorplan {
         {bp_reference_pmos_a bp_reference_pmos_b}
-        {bp_reference_mirror bp_reference_cascode}
-        {R bp_reference_diode}
+        {{bp_reference_mirror R} {bp_reference_cascode bp_reference_diode}}
     }
 
     # Resistor finger length and spacings (um). Parts of a line stand further
@@ -97,11 +99,11 @@ namespace eval reference {
 
     # Strip pitches (um)
     variable track_width  0.32
-    variable track_pitch  0.70
+    variable track_pitch  0.65
     variable stub_width   0.26
     variable unit_gap     0.50
-    variable track_gap    0.40
-    variable row_gap      0.40
+    variable track_gap    0.15
+    variable row_gap      0.35
     variable ring_margin  0.60
     variable ring_width   0.50
     variable column_width 0.38
@@ -323,6 +325,36 @@ proc reference::resistor_plan {sizes device} {
         fail "bp_reference/$device: L = $length um is too short to fold"
     }
     dict create fingers $fingers l [even $finger] w $w
+}
+
+# Every strip and the resistor block once, in lines of one or two slots
+proc reference::check_floorplan {plans} {
+    variable floorplan
+    set placed [dict create]
+    foreach line $floorplan {
+        if {[llength $line] < 1 || [llength $line] > 2} {
+            fail "floorplan: a line holds [llength $line] slots"
+        }
+        foreach slot $line {
+            if {[llength $slot] < 1} {
+                fail "floorplan: a slot holds no part"
+            }
+            foreach part $slot {
+                if {$part ne "R" && ![dict exists $plans $part]} {
+                    fail "floorplan: $part is neither a strip nor R"
+                }
+                if {[dict exists $placed $part]} {
+                    fail "floorplan: $part is placed twice"
+                }
+                dict set placed $part 1
+            }
+        }
+    }
+    foreach part [concat R [dict keys $plans]] {
+        if {![dict exists $placed $part]} {
+            fail "floorplan: $part is placed nowhere"
+        }
+    }
 }
 
 # -----------------------------------------------------------------------------
@@ -699,16 +731,15 @@ proc reference::draw {cell sizes} {
     foreach device [dict keys $resistors] {
         resistor_plan $sizes $device
     }
+    check_floorplan $plans
     set drawn [dict create]
     foreach line $floorplan {
-        foreach part $line {
+        foreach part [concat {*}$line] {
             if {$part eq "R"} {
                 set name ${cell}_resistors
                 dict set drawn $name [resistor_block $cell $sizes]
-            } elseif {[dict exists $plans $part]} {
-                dict set drawn $part [strip $part [dict get $plans $part]]
             } else {
-                fail "floorplan: $part is neither a strip nor R"
+                dict set drawn $part [strip $part [dict get $plans $part]]
             }
         }
     }
@@ -724,7 +755,7 @@ proc reference::draw {cell sizes} {
         }
     }
 
-    # lines from the top down, each part right of the one before
+    # lines from the top down, each slot right of the one before
     load $cell -silent
     set points {}
     set top 0.0
@@ -732,28 +763,34 @@ proc reference::draw {cell sizes} {
         set left 0.0
         set lowest $top
         set layer metal2
-        foreach part $line {
-            set name [expr {$part eq "R" ? "${cell}_resistors" : $part}]
-            lassign [bbox $name] x1 y1 x2 y2
-            load $cell -silent
-            set dx [prim::draw::snap [expr {$left - $x1}]]
-            set dy [prim::draw::snap [expr {$top - $y2}]]
-            box 0 0 0 0
-            getcell $name child 0 0 parent [prim::draw::um $dx] [prim::draw::um $dy]
-            set exit [expr {[dict get $drawn $name exit] + $dx}]
-            set local [dict create]
-            foreach track [dict get $drawn $name tracks] {
-                lassign $track net y
-                set y [expr {$y + $dy}]
-                if {[llength [dict get $owners $net]] == 1 && $net ni [concat $ports $probes]} {
-                    dict lappend local $net $y
-                } else {
-                    lappend points [list $net $y $exit $layer]
+        foreach slot $line {
+            set slot_top $top
+            set slot_right $left
+            foreach part $slot {
+                set name [expr {$part eq "R" ? "${cell}_resistors" : $part}]
+                lassign [bbox $name] x1 y1 x2 y2
+                load $cell -silent
+                set dx [prim::draw::snap [expr {$left - $x1}]]
+                set dy [prim::draw::snap [expr {$slot_top - $y2}]]
+                box 0 0 0 0
+                getcell $name child 0 0 parent [prim::draw::um $dx] [prim::draw::um $dy]
+                set exit [expr {[dict get $drawn $name exit] + $dx}]
+                set local [dict create]
+                foreach track [dict get $drawn $name tracks] {
+                    lassign $track net y
+                    set y [expr {$y + $dy}]
+                    if {[llength [dict get $owners $net]] == 1 && $net ni [concat $ports $probes]} {
+                        dict lappend local $net $y
+                    } else {
+                        lappend points [list $net $y $exit $layer]
+                    }
                 }
+                local_columns $local $exit
+                set slot_top [expr {$dy + $y1 - $cell_gap}]
+                set slot_right [expr {max($slot_right, $dx + $x2)}]
+                set lowest [expr {min($lowest, $dy + $y1)}]
             }
-            local_columns $local $exit
-            set left [expr {$dx + $x2 + $part_gap}]
-            set lowest [expr {min($lowest, $dy + $y1)}]
+            set left [expr {$slot_right + $part_gap}]
             set layer metal4
         }
         set top [expr {$lowest - $cell_gap}]
