@@ -104,10 +104,10 @@ namespace eval reference {
     variable unit_gap     0.50
     variable track_gap    0.15
     variable row_gap      0.35
-    variable ring_margin  0.60
+    variable ring_margin  0.40
     variable ring_width   0.50
-    variable column_width 0.38
-    variable column_pitch 0.70
+    variable column_width 0.33
+    variable column_pitch 0.63
     variable wire_width   0.33
 
     # Unit types of the kit models
@@ -820,9 +820,10 @@ proc reference::draw {cell sizes} {
             via3 $cx $y
         }
     }
+    # A column of one point still meets the metal3 minimum area.
     dict for {net span} $spans {
         lassign $span low high
-        vertical metal3 [dict get $channel $net] [expr {$low - 0.35}] [expr {$high + 0.35}] $column_width
+        vertical metal3 [dict get $channel $net] [expr {$low - 0.37}] [expr {$high + 0.37}] $column_width
     }
 
     # ports in the subcircuit's order, then the probed nets
