@@ -93,10 +93,10 @@ test plan-1.4 {dummies are tied to the ring's rail} -body {
     list [dict get $entry d] [dict get $entry g] [dict get $entry s] [dict get $entry device nf]
 } -result {vss vss vss 1}
 
-test plan-1.5 {the mirror row follows the ratio of the sizes file} -body {
+test plan-1.5 {the mirror row follows the ratio of the sizes file, its other devices after it} -body {
     set plans [reference::plan [with MN2 mult 4]]
     dict get $plans bp_reference_mirror grid
-} -result {{D_1 MN2_1 MN2_2 MN1_1 MN2_3 MN2_4 D_2} MD_1 MD_2}
+} -result {{D_1 MN2_1 MN2_2 MN1_1 MN2_3 MN2_4 D_2 MS2_1} MD_1 MD_2}
 
 test plan-1.6 {a folded W keeps its total} -body {
     set entry [dict get [reference::plan [with MP1 w 38]] bp_reference_pmos_a units MP1_1]
@@ -139,7 +139,7 @@ test refuse-1.5 {a garbled device row} -body {
 
 test refuse-1.6 {a PMOS device among NMOS units} -body {
     failure {reference::plan [with MS2 model pfet_01v8_lvt]}
-} -result {{REFERENCE SIZES} {bp_reference_cascode: MS2 is not of the group's kind}}
+} -result {{REFERENCE SIZES} {bp_reference_mirror: MS2 is not of the group's kind}}
 
 test refuse-1.7 {a device of several fingers in the sizes file} -body {
     lindex [failure {reference::plan [with MC nf 2]}] 0

@@ -51,7 +51,7 @@ namespace eval reference {
     # W in one finger. A device's fingers are shared out evenly over its
     # places in the rows below, and D is a dummy tied to the ring. A row
     # {mirror A B} is the library's interdigitated mirror row of A and B,
-    # one finger a place.
+    # one finger a place, and any devices after B follow it in the row.
     variable folds {MP1 2 MP2 2 MP3 2 MP4 2 MR 2}
     variable groups {
         bp_reference_pmos_a {
@@ -61,7 +61,7 @@ namespace eval reference {
             {MP4 MP6 MP3 MP2 MP1 MS3}
         }
         bp_reference_mirror {
-            {mirror MN1 MN2}
+            {mirror MN1 MN2 MS2}
             {MD}
             {MD}
         }
@@ -77,7 +77,7 @@ namespace eval reference {
         }
         bp_reference_cascode {
             {MC MCX MCC MR}
-            {MS MSX MSC MS2 MDC}
+            {MS MSX MSC MDC}
         }
     }
 
@@ -92,9 +92,9 @@ namespace eval reference {
 
     # Resistor finger length and spacings (um). Parts of a line stand further
     # apart than lines, for the n-well spacing of two PMOS strips.
-    variable resistor_height 19.2
+    variable resistor_height 17.5
     variable resistor_gap    1.5
-    variable cell_gap        0.7
+    variable cell_gap        0.5
     variable part_gap        1.0
 
     # Strip pitches (um)
@@ -174,9 +174,9 @@ proc reference::rows_of {sizes cell} {
         if {[catch {prim::pattern::mirror_row [dict create ratio $ratio dummies 1]} pattern]} {
             fail "$cell: $reference and $output: $pattern"
         }
-        lappend result [lmap token [lindex $pattern 0] {
+        lappend result [concat [lmap token [lindex $pattern 0] {
             string map [list R $reference O $output] $token
-        }]
+        }] [lrange $row 3 end]]
     }
     return $result
 }
