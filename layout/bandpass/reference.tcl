@@ -87,7 +87,7 @@ namespace eval reference {
     # second on metal4 over it.
     variable floorplan {
         {bp_reference_pmos_a bp_reference_pmos_b}
-        {{bp_reference_mirror R} {bp_reference_cascode bp_reference_diode}}
+        {{R bp_reference_mirror} {bp_reference_cascode bp_reference_diode}}
     }
 
     # Resistor finger length and spacings (um). Parts of a line stand further
