@@ -90,8 +90,10 @@ namespace eval reference {
         {{R bp_reference_mirror} {bp_reference_cascode bp_reference_diode}}
     }
 
-    # Resistor finger length and spacings (um). Parts of a line stand further
-    # apart than lines, for the n-well spacing of two PMOS strips.
+    # Resistor finger length and spacings (um). The finger length folds the
+    # resistor block to the mirror strip's width. Slots of a line stand
+    # further apart than lines and stacked parts, for the n-well spacing of
+    # two PMOS strips.
     variable resistor_height 17.5
     variable resistor_gap    1.5
     variable cell_gap        0.5
