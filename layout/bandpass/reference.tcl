@@ -99,7 +99,9 @@ namespace eval reference {
     variable cell_gap        0.5
     variable part_gap        1.0
 
-    # Strip pitches (um)
+    # Strip pitches (um). The row gap keeps the last track of a row a track
+    # pitch from the first track of the next, as the metal3 pads at the exit
+    # of a second slot need.
     variable track_width  0.32
     variable track_pitch  0.65
     variable stub_width   0.26
