@@ -51,7 +51,7 @@ namespace eval reference {
     # W in one finger. A device's fingers are shared out evenly over its
     # places in the rows below, and D is a dummy tied to the ring. A row
     # {mirror A B} is the library's interdigitated mirror row of A and B,
-    # one finger a place.
+    # one finger a place, and any devices after B follow it in the row.
     variable folds {MP1 2 MP2 2 MP3 2 MP4 2 MR 2}
     variable groups {
         bp_reference_pmos_a {
@@ -61,7 +61,7 @@ namespace eval reference {
             {MP4 MP6 MP3 MP2 MP1 MS3}
         }
         bp_reference_mirror {
-            {mirror MN1 MN2}
+            {mirror MN1 MN2 MS2}
             {MD}
             {MD}
         }
@@ -72,40 +72,46 @@ namespace eval reference {
             {MDX}
             {MDX}
             {MDX}
+            {MDX}
+            {MDX}
         }
         bp_reference_cascode {
             {MC MCX MCC MR}
-            {MS MSX MSC MS2 MDC}
+            {MS MSX MSC MDC}
         }
     }
 
-    # Strips and the resistor block (R) in lines from the top, left to right.
-    # Only two fit a line: the first reaches the channel on metal2, the
+    # Strips and the resistor block (R) in lines from the top, each line of
+    # two slots from the left, each slot a stack of parts from the top. Only
+    # two slots fit a line: the first reaches the channel on metal2, the
     # second on metal4 over it.
     variable floorplan {
         {bp_reference_pmos_a bp_reference_pmos_b}
-        {bp_reference_mirror bp_reference_cascode}
-        {R bp_reference_diode}
+        {{R bp_reference_mirror} {bp_reference_cascode bp_reference_diode}}
     }
 
-    # Resistor finger length and spacings (um). Parts of a line stand further
-    # apart than lines, for the n-well spacing of two PMOS strips.
-    variable resistor_height 19.2
+    # Resistor finger length and spacings (um). The finger length folds the
+    # resistor block to the mirror strip's width. Slots of a line stand
+    # further apart than lines and stacked parts, for the n-well spacing of
+    # two PMOS strips.
+    variable resistor_height 17.5
     variable resistor_gap    1.5
-    variable cell_gap        0.7
+    variable cell_gap        0.5
     variable part_gap        1.0
 
-    # Strip pitches (um)
+    # Strip pitches (um). The row gap keeps the last track of a row a track
+    # pitch from the first track of the next, as the metal3 pads at the exit
+    # of a second slot need.
     variable track_width  0.32
-    variable track_pitch  0.70
+    variable track_pitch  0.65
     variable stub_width   0.26
     variable unit_gap     0.50
-    variable track_gap    0.40
-    variable row_gap      0.40
-    variable ring_margin  0.60
+    variable track_gap    0.15
+    variable row_gap      0.35
+    variable ring_margin  0.40
     variable ring_width   0.50
-    variable column_width 0.38
-    variable column_pitch 0.70
+    variable column_width 0.33
+    variable column_pitch 0.63
     variable wire_width   0.33
 
     # Unit types of the kit models
@@ -172,9 +178,9 @@ proc reference::rows_of {sizes cell} {
         if {[catch {prim::pattern::mirror_row [dict create ratio $ratio dummies 1]} pattern]} {
             fail "$cell: $reference and $output: $pattern"
         }
-        lappend result [lmap token [lindex $pattern 0] {
+        lappend result [concat [lmap token [lindex $pattern 0] {
             string map [list R $reference O $output] $token
-        }]
+        }] [lrange $row 3 end]]
     }
     return $result
 }
@@ -323,6 +329,36 @@ proc reference::resistor_plan {sizes device} {
         fail "bp_reference/$device: L = $length um is too short to fold"
     }
     dict create fingers $fingers l [even $finger] w $w
+}
+
+# Every strip and the resistor block once, in lines of one or two slots
+proc reference::check_floorplan {plans} {
+    variable floorplan
+    set placed [dict create]
+    foreach line $floorplan {
+        if {[llength $line] < 1 || [llength $line] > 2} {
+            fail "floorplan: a line holds [llength $line] slots"
+        }
+        foreach slot $line {
+            if {[llength $slot] < 1} {
+                fail "floorplan: a slot holds no part"
+            }
+            foreach part $slot {
+                if {$part ne "R" && ![dict exists $plans $part]} {
+                    fail "floorplan: $part is neither a strip nor R"
+                }
+                if {[dict exists $placed $part]} {
+                    fail "floorplan: $part is placed twice"
+                }
+                dict set placed $part 1
+            }
+        }
+    }
+    foreach part [concat R [dict keys $plans]] {
+        if {![dict exists $placed $part]} {
+            fail "floorplan: $part is placed nowhere"
+        }
+    }
 }
 
 # -----------------------------------------------------------------------------
@@ -699,16 +735,15 @@ proc reference::draw {cell sizes} {
     foreach device [dict keys $resistors] {
         resistor_plan $sizes $device
     }
+    check_floorplan $plans
     set drawn [dict create]
     foreach line $floorplan {
-        foreach part $line {
+        foreach part [concat {*}$line] {
             if {$part eq "R"} {
                 set name ${cell}_resistors
                 dict set drawn $name [resistor_block $cell $sizes]
-            } elseif {[dict exists $plans $part]} {
-                dict set drawn $part [strip $part [dict get $plans $part]]
             } else {
-                fail "floorplan: $part is neither a strip nor R"
+                dict set drawn $part [strip $part [dict get $plans $part]]
             }
         }
     }
@@ -724,7 +759,7 @@ proc reference::draw {cell sizes} {
         }
     }
 
-    # lines from the top down, each part right of the one before
+    # lines from the top down, each slot right of the one before
     load $cell -silent
     set points {}
     set top 0.0
@@ -732,28 +767,34 @@ proc reference::draw {cell sizes} {
         set left 0.0
         set lowest $top
         set layer metal2
-        foreach part $line {
-            set name [expr {$part eq "R" ? "${cell}_resistors" : $part}]
-            lassign [bbox $name] x1 y1 x2 y2
-            load $cell -silent
-            set dx [prim::draw::snap [expr {$left - $x1}]]
-            set dy [prim::draw::snap [expr {$top - $y2}]]
-            box 0 0 0 0
-            getcell $name child 0 0 parent [prim::draw::um $dx] [prim::draw::um $dy]
-            set exit [expr {[dict get $drawn $name exit] + $dx}]
-            set local [dict create]
-            foreach track [dict get $drawn $name tracks] {
-                lassign $track net y
-                set y [expr {$y + $dy}]
-                if {[llength [dict get $owners $net]] == 1 && $net ni [concat $ports $probes]} {
-                    dict lappend local $net $y
-                } else {
-                    lappend points [list $net $y $exit $layer]
+        foreach slot $line {
+            set slot_top $top
+            set slot_right $left
+            foreach part $slot {
+                set name [expr {$part eq "R" ? "${cell}_resistors" : $part}]
+                lassign [bbox $name] x1 y1 x2 y2
+                load $cell -silent
+                set dx [prim::draw::snap [expr {$left - $x1}]]
+                set dy [prim::draw::snap [expr {$slot_top - $y2}]]
+                box 0 0 0 0
+                getcell $name child 0 0 parent [prim::draw::um $dx] [prim::draw::um $dy]
+                set exit [expr {[dict get $drawn $name exit] + $dx}]
+                set local [dict create]
+                foreach track [dict get $drawn $name tracks] {
+                    lassign $track net y
+                    set y [expr {$y + $dy}]
+                    if {[llength [dict get $owners $net]] == 1 && $net ni [concat $ports $probes]} {
+                        dict lappend local $net $y
+                    } else {
+                        lappend points [list $net $y $exit $layer]
+                    }
                 }
+                local_columns $local $exit
+                set slot_top [expr {$dy + $y1 - $cell_gap}]
+                set slot_right [expr {max($slot_right, $dx + $x2)}]
+                set lowest [expr {min($lowest, $dy + $y1)}]
             }
-            local_columns $local $exit
-            set left [expr {$dx + $x2 + $part_gap}]
-            set lowest [expr {min($lowest, $dy + $y1)}]
+            set left [expr {$slot_right + $part_gap}]
             set layer metal4
         }
         set top [expr {$lowest - $cell_gap}]
@@ -783,9 +824,10 @@ proc reference::draw {cell sizes} {
             via3 $cx $y
         }
     }
+    # A column of one point still meets the metal3 minimum area.
     dict for {net span} $spans {
         lassign $span low high
-        vertical metal3 [dict get $channel $net] [expr {$low - 0.35}] [expr {$high + 0.35}] $column_width
+        vertical metal3 [dict get $channel $net] [expr {$low - 0.37}] [expr {$high + 0.37}] $column_width
     }
 
     # ports in the subcircuit's order, then the probed nets
