@@ -111,6 +111,7 @@ test config-1.5 {every bench writer or bench command has its bench entry} -body 
     lmap path [lsort [glob -directory [file join $root benches] *.tcl]] {
         set bench [file rootname [file tail $path]]
         expr {[regexp "name = \"$bench\"\ndeck = \"build/bench/$bench.spice\"" $decks]
+            || [regexp "name = \"$bench\"\ndeck = \"build/bench/$bench.spice\"" $commands]
             || [regexp "name    = \"$bench\"\ncommand = \"tclsh benches/$bench.tcl\"" $commands]}
     }
 } -result [lrepeat [llength [glob -directory [file join $root benches] *.tcl]] 1]
