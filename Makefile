@@ -16,7 +16,7 @@ export PDK_ROOT PDK
 # Build
 # -----------------------------------------------------------------------------
 
-.PHONY: all layout netlist bench merged merged-primitives merged-bandpass bias sizing sizes schematic check-sizes area config datasheet drc lvs signoff summary crossings unit test clean
+.PHONY: all layout netlist bench merged merged-primitives merged-bandpass bias sizing sizes schematic check-sizes area config datasheet drc lvs signoff summary crossings tail-study unit test clean
 
 all: layout bench sizing check-sizes area signoff summary
 
@@ -194,6 +194,11 @@ summary:
 	done
 	@echo "Open rows (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
+
+# The input tail's least weight at 85 C with its switches lengthened or left
+# out, on the schematic, outside CI
+tail-study: build/netlist/bandpass.spice build/bench/tail.spice
+	tclsh benches/tail_study.tcl build/tail_study
 
 # -----------------------------------------------------------------------------
 # Crossing study

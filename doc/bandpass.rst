@@ -664,3 +664,171 @@ rings and wiring are the plan's proportion, not a placement. Together the
 known gaps could exceed the 1003 um2 left below the target. Drawn at the
 57% plate density of the 20 um tile ``cap_dense_20u``, the plate area would
 take 9405 um2 instead of 11264 um2.
+
+13. Layout of the Bias Region
+=============================
+
+The reference and the six tail cells are drawn from ``sizing/bandpass.sizes``
+by ``layout/bandpass/build.tcl``, so a patch of the sizes file reaches the
+layout. The tails are current arrays of the library's ``mirror_array``
+generator: weighted outputs of unit devices behind their switches, with no
+reference device, in their own substrate ring on vss. The loss tail's
+stacked weights are drawn as slots of four fingers (vss, uk, dk, uk, vss),
+and the product tail's weights as chains of two switches, MF above MQ. The
+reference is drawn by its own strip router from kit units, with each strip
+in its own n-well or substrate ring and the kit's res_xhigh_po_0p35 snakes
+for R1 and R2. The rings are the only taps. Ports are labelled on metal in
+the subcircuit's order, and so are the drains d0 to d4 of the tails and the
+nets n1, n2, ns, diode, diodex and diodec of the reference, which the
+benches probe.
+
+The array's row ends and spare slots hold dummy units whose gate sits on the
+gate line, so LVS keeps them as devices. The sizing script writes them into
+the sizes file as MDUMMY rows with the counts that the generator draws (doc
+sizing.rst), and the schematic holds them. Their channel carries no current,
+because both diffusions sit on one net.
+
+Each cell is a ``[[cell]]`` of ``signoff/bandpass.toml``, signed off in DRC
+(the kit's KLayout deck and Magic's full rules), LVS and extraction against
+its own subcircuit of the xschem netlist, and simulated on its merged
+extraction from ``make merged``. The merge joins fingers whose drain and
+source are exchanged, so the merged netlists hold about as many device lines
+as the subcircuits. The table below gives the figures of ``signoff run
+signoff/bandpass.toml --only drc,lvs,pex`` and ``make merged`` on commit
+02d11de.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 28 12 12 14 14
+
+   * - Cell
+     - Drawn with
+     - Area
+     - LVS devices
+     - Extracted lines
+     - Merged lines
+   * - bp_tail_loop1, bp_tail_loop2
+     - mirror_array, 8 rows
+     - 1641 um2 each
+     - 12
+     - 197
+     - 12
+   * - bp_tail_input
+     - mirror_array, 4 rows
+     - 568 um2
+     - 12
+     - 53
+     - 12
+   * - bp_tail_loss
+     - mirror_array, 6 rows, stacked weights 0 and 1
+     - 1454 um2
+     - 13
+     - 149
+     - 13
+   * - bp_tail_cm
+     - mirror_array, 4 rows
+     - 336 um2
+     - 12
+     - 53
+     - 12
+   * - bp_tail_negative
+     - mirror_array, 12 rows, grouped slots, switch columns
+     - 3812 um2
+     - 65
+     - 616
+     - 65
+   * - bp_reference
+     - strip router, kit resistors
+     - 7137 um2
+     - 23
+     - 256
+     - 24
+
+The reference's merged netlist holds one line more than its subcircuit, the
+pair of dummies tied to vss that LVS drops. The drawn cells of the bias region
+take 17605 um2 against the 14000 um2 that the plan gives the tail arrays and
+the reference, 3605 um2 over, and the reference alone is 2137 um2 over its
+5000 um2 (``make area``, section 12).
+
+The tail bench instantiates the reference with every tail cell on its own
+gate line. One weight of each cell is switched on at a time, and a
+high-gain source on the cell's output holds that weight's drain at the
+drain voltage of its line's diode (diode, diodex or diodec). The unit
+current of a line is that of one unit of the line's diode device on the same
+gate, with its drain at the same voltage. Each weight's current over its
+units times that unit current, less one, is printed as weight_CELL_TAG, and
+its magnitude as tail_error (loop, input, loss and common-mode tails) or
+product_error (product tail). A stacked weight counts each series pair as
+half a unit. The table below gives the worst weight of each cell at each
+corner, from ``signoff sim signoff/bandpass.toml tail`` on commit 0896959 with
+every cell on its merged extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12
+
+   * - Cell
+     - tt
+     - ss
+     - ff
+     - cold
+     - hot
+   * - loop tails
+     - +0.14%
+     - +0.14%
+     - +0.16%
+     - +0.13%
+     - +1.18%
+   * - input tail
+     - +0.70%
+     - +0.73%
+     - +0.80%
+     - +0.68%
+     - +4.92%
+   * - loss tail
+     - +3.06%
+     - +2.79%
+     - +3.43%
+     - -0.22%
+     - +7.33%
+   * - common-mode tail
+     - +0.15%
+     - +0.15%
+     - +0.19%
+     - +0.12%
+     - +1.08%
+   * - product tail
+     - +15.6%
+     - +16.2%
+     - +17.6%
+     - +12.9%
+     - +86.9%
+   * - unit current, main line
+     - 316.5 pA
+     - 269.2 pA
+     - 381.9 pA
+     - 249.4 pA
+     - 380.9 pA
+
+The worst weight is the least one everywhere but in the loss tail at cold
+(weight 1). Two effects keep tail_error above its 1%, so the row is printed
+and gates nothing until the tails change. The stacked pairs of the loss
+tail's weights 0 and 1 carry about 3% more than half a unit at tt, ss and
+ff, on the kit's models, so those weights run heavy by that much. At 85 C
+the switches that are off leak into the output, and the junctions on the
+drain of the weight that is on leak as well, which is 1 to 5% of a weight
+of one to five units. ``make tail-study`` runs the bench on the schematic at
+tt and 85 C with only the input tail's switches changed. Its least weight
+reads +4.66% with the drawn 0.42/1 um switches, +2.66% with 0.42/4 um,
++2.19% with 0.42/8 um, and +1.04% with the four switches that are off left
+out, so longer switches alone cannot meet the row at 85 C. The product
+tail's least weights carry the leakage of the nineteen other switch chains,
+which is why its row is a stretch row.
+
+The same bench on the schematic (``--schematic``, same commit) gives every
+weight figure within 0.16 percentage points of the extracted one at tt, ss,
+ff and cold, and within 2.3 points at hot (product tail weight 00). The
+unit currents differ by at most 1.1%. On the merged and on the unmerged
+extraction of bp_reference and bp_tail_loop1 at tt, every printed current
+agrees within 6e-8 of its value, and the runs took 36 s and 79 s on one
+core.
