@@ -484,8 +484,11 @@ common-mode amplifiers and the followers) and the top cell.
      - Each merged cell names its netlist through a variable, and ``make``
        and every fault build extract it with the variable set empty before
        the merge, as the primitive sweep does.
-     - Step 4, bias region: ``make merged`` for the drawn bias cells and the
-       band-pass faults' builds. Top cell: the clean-clone CI run and the
+     - Step 4, bias region: ``make merged`` extracts each of the seven bias
+       cells with its variable set empty and merges the result, the cells
+       are signed off and simulated on those netlists, and the band-pass
+       faults' builds draw, extract and merge them again (band-pass
+       datasheet, section 13). Top cell: the clean-clone CI run and the
        faults check after extraction.
    * - L9
      - A capacitor lever that fires with less than 5000 um2 left fires only
@@ -509,6 +512,10 @@ common-mode amplifiers and the followers) and the top cell.
        finds its settings by bisection, the area tiles leave the sweep once
        the subcells are signed off, and every step reports a two-core time
        by part against the plan's estimate.
-     - Step 4, bias region: the merge of exchanged fingers and its unit case,
-       and the two-core CI table of the step. Signal region: the tune bench's
-       CI form and the retired tiles, with their two-core table.
+     - Step 4, bias region: the merge joins exchanged fingers
+       (tests/merge.test, cases merge-7.1 to 7.4), so the merged netlists of
+       the bias cells hold as many device lines as their subcircuits, and
+       one more for the reference's tied dummies (band-pass datasheet,
+       section 13), and the step's two-core CI table. Signal region: the
+       tune bench's CI form and the retired tiles, with their two-core
+       table.
