@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
+    error "PDK_ROOT is not set"
 }
 foreach part {params pattern draw} {
     source [file join $root layout primitives $part.tcl]
