@@ -498,50 +498,47 @@ outcomes are in section 5.
 11. Run Time
 ============
 
-The table below gives the sign-off times of ``signoff/bandpass.toml`` and the
-whole CI run (``.ci/run`` on a clean clone with an empty HOME). The eight-core
-run is CI on commit 1a9c420, and the two-core run is CI on commit cb9b418
-under ``taskset -c 0,1`` with nothing else on those cores. The design and
-the benches are the same in both, and 1a9c420 runs the faults with the
-longest first. One tune run takes about 87 s on one core at tt, against 86 s
-before the change.
+The table below gives the time of each part of CI (``.ci/run`` on a clean
+clone with an empty HOME) on commit 0896959, pinned to two cores with
+``taskset -c 0,1`` while the rest of the machine was idle, beside the
+estimate of the plan's section 5.5. The band-pass DRC, LVS and extraction of
+the seven drawn subcells ran beside the rows, so their time is part of the
+rows' wall time and not added to the total.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 46 18 18
 
-   * - Step
-     - 8 cores
-     - 2 cores (taskset)
-   * - primitive sign-off (36 cells)
-     - 155 s
-     - 542 s
-   * - band-pass spec (60 bench runs, 30 of them match samples)
-     - 362 s
-     - 996 s
-   * - band-pass faults (15 bench runs)
-     - 544 s
-     - 1125 s
-   * - unit tests
-     - 578 s
-     - 453 s
+   * - Part
+     - Two cores
+     - Plan estimate
+   * - build (layouts, netlists, benches, gm/ID tables, merged netlists,
+       area) and the primitive sign-off (39 cells, 4 faults)
+     - 823 s
+     - 400 s
+   * - band-pass DRC, LVS and extraction of the seven subcells
+     - 289 s (beside the rows)
+     - 500 s
+   * - band-pass rows (spec, 65 bench runs with the tail bench)
+     - 854 s
+     - 800 s
+   * - band-pass faults (three rebuilds and their rows)
+     - 522 s
+     - 900 s
+   * - unit tests (1299 cases)
+     - 375 s
+     - 300 s
    * - whole CI run
-     - 1687 s
-     - 3180 s
+     - 2577 s
+     - 2900 s
 
-The two-core run exceeds the 45 minutes that the plan allows by about 8
-minutes, and it stays inside CI's limit of 60 minutes. The thd, noise and
-supply benches no longer repeat the tune search, which took the band-pass
-spec from 1169 s to 996 s on two cores, but the faults took 1125 s against
-466 s before. The tune bench runs about twice as long on the
-unit_current_tripled filter, whose f0 is three times as high, and the
-faults ran two at a time with that one alone at the end. The faults now run
-with the longest first, which would bring the faults to about 880 s; that
-order has not been timed on two cores. On eight cores the faults take
-544 s, nearly all of it the five tune runs of unit_current_tripled one
-after the other. The primitive sign-off took 542 s against about 360 s
-before, for the six new tiles and the mirror and array benches that run on
-them.
+The whole run took 43 minutes, within the plan's 45 and CI's limit of 60.
+The build took 198 s and the primitive sign-off 625 s, more than the
+plan's 400 s together, because the sweep grew by three array cells and the
+array bench steps through nine weights of ``arr_product_tail``. The
+faults took 522 s against 1125 s on commit cb9b418. This is the first
+two-core run since they run with the longest first, and the cause of the
+difference was not isolated.
 
 12. Area
 ========
@@ -579,8 +576,9 @@ tail arrays already hold their dummies and rings, so the share covers the
 rings of the reference and the signal core, the channels between the
 regions and their spacing.
 
-The table below gives each region with the tiles and the run that its
-figure comes from, beside the plan's budget for the region.
+The table below gives each region with its drawn subcells and remaining
+tiles, beside the plan's budget for the region, from ``make area`` on commit
+0896959.
 
 .. list-table::
    :header-rows: 1
@@ -590,53 +588,56 @@ figure comes from, beside the plan's budget for the region.
      - Area
      - Plan
      - Derivation
-     - Tiles and run
+     - Cells and tiles
    * - capacitor arrays of A and B
      - 11264 um2
      - 14000 um2
      - 12 units of 15 by 15 um on each node (8 floating, 4 grounded), at
        469.3 um2 a unit (5632 um2 over the tile's 12 units)
-     - ``cap_node``, make area on commit 9401fc4
+     - tile ``cap_node``
    * - tail arrays, gate-line diodes and switches
-     - 10317 um2
+     - 10600 um2
      - 9000 um2
-     - 515 units of 2/2 um (two loop tails, loss and input tails, main
-       gate-line diode) at 10.60 um2 a unit (1642 um2 over 155 units), 139
-       units of 1/1 um on the common-mode line (common-mode and follower
-       tails, their diode) at 11.06 um2 a unit (343 um2 over 31 units), and
-       675 units of 1/1 um on the negative pair's line (product tail and its
-       diode) at 4.92 um2 a unit (1250 um2 over 254 units)
-     - ``arr_loop_tail``, ``arr_cm_tail``, ``arr_negative_tail``, make area
-       on commit 9401fc4
+     - the drawn loop tails (1642 um2 each), input tail (568 um2), four
+       common-mode tails (337 um2 each), loss tail (1454 um2) and product
+       tail (3813 um2), and the follower tails' 12 units of 1/1 um at 11.06
+       um2 a unit (133 um2)
+     - drawn tails, tile ``arr_cm_tail``
    * - reference and its resistors
-     - 5835 um2
+     - 7138 um2
      - 5000 um2
-     - 1294 um2 of PMOS gate at 40.9% (3168 um2), 503 um2 of NMOS gate at
-       39.9% (1260 um2), and R1 and R2 of 479.4 and 812.2 um drawn in 24 and
-       31 segments (513 and 894 um2)
-     - ``mid_plvt_2to4``, ``mid_nlvt_1to8``, res_xhigh_po_0p35 drawn, make
-       area on commit 9401fc4
+     - the drawn reference with R1, R2 and the three gate-line diodes
+     - drawn ``bp_reference``
    * - pairs, loads, common-mode amplifiers and followers
      - 4753 um2
      - 5000 um2
      - loads and amplifier diode of A, 141 um2 of gate at 11.9% (1189 um2),
        of B, 64 um2 at 4.6% (1387 um2), and 553 um2 of NMOS pair gate at
        25.4% (2177 um2)
-     - ``mid_plvt_load_a``, ``mid_plvt_load_b``, ``pair_plvt_large``, make
-       area on commit 9401fc4
+     - tiles ``mid_plvt_load_a``, ``mid_plvt_load_b``, ``pair_plvt_large``
    * - guard rings, wiring and spacing
-     - 9329 um2
+     - 7324 um2
      - 9500 um2
-     - 29% of the 32168 um2 of the four regions above
-     - no tile, make area on commit 9401fc4
+     - 29% of the 16150 um2 still on tiles (4683 um2) and 15% of the 17605
+       um2 of drawn subcells (2641 um2)
+     - no tile
    * - total
-     - 41497 um2
+     - 41079 um2
      - 42500 um2
      -
      -
 
-The total of 41497 um2 is 1003 um2 below the target of 42500 um2. The
-schematic before the design change took 77196 um2 on the tiles of its own
+The total of 41079 um2 is 1421 um2 below the target. The drawn subcells of
+the bias region take 17605 um2 against the 14000 um2 of the tail and
+reference regions, 3605 um2 over, and the reference alone is 2138 um2 over
+its region. The drawn product tail takes 3813 um2 against 2510 um2 on its
+tile, and the drawn input tail 568 um2 against 328 um2, while the other
+tails stay within 15% of their tile estimates. The budget stays below the
+target because a drawn subcell carries 15% for placement and wiring against
+29% on tiles. On the tiles alone, before any subcell was drawn, the budget
+was 41497 um2 (make area on commit 9401fc4).
+
+The schematic before the design change took 77196 um2 on the tiles of its own
 units (make area on commit dfe6143): 26583 um2 of capacitor arrays, 20561
 um2 of tails, 8765 um2 of reference and 3933 um2 of pairs and loads, with
 17354 um2 of rings and wiring. The change used every lever of the plan's
@@ -651,19 +652,14 @@ stability margin over mismatch at the lowest f0 codes (section 7) are drawn
 as stacked units of four times the gate area: f0 bits 0 and 1 of the loss
 tail (18 units more) and f0 bit 0 of the product tail (45 units more).
 
-The budget has these known gaps, each of which makes it low. The loss and
-input tails and the main diode are costed at the loop tail's unit area,
-while arrays of their own sizes drew at 12.0 and 17.9 um2 a unit (about
-470 um2 more). The product tile ``arr_negative_tail`` holds 7 weights with
-one switch each, because the generator draws at most 8 outputs, while the
-block's product tail has 20 cells behind two switches each (a trial with a
-1-unit weight was 10% less dense). The follower tails and the common-mode
-diode are costed at the common-mode tile's density. The pairs are costed at
-the density of a PMOS pair tile with its tail, ``pair_plvt_large``. The
-rings and wiring are the plan's proportion, not a placement. Together the
-known gaps could exceed the 1003 um2 left below the target. Drawn at the
-57% plate density of the 20 um tile ``cap_dense_20u``, the plate area would
-take 9405 um2 instead of 11264 um2.
+The budget still has these known gaps. The signal region (capacitor arrays,
+pairs, loads, common-mode amplifiers and followers) is costed on tiles, the
+follower tails at the common-mode tile's density, the pairs at the density
+of a PMOS pair tile with its tail, ``pair_plvt_large``. The rings and wiring
+of the tiles are the plan's proportion, and the placement of the drawn
+subcells is 15% of them, not a placement. Drawn at the 57% plate density of
+the 20 um tile ``cap_dense_20u``, the plate area would take 9405 um2 instead
+of 11264 um2.
 
 13. Layout of the Bias Region
 =============================
@@ -818,10 +814,10 @@ ff, on the kit's models, so those weights run heavy by that much. At 85 C
 the switches that are off leak into the output, and the junctions on the
 drain of the weight that is on leak as well, which is 1 to 5% of a weight
 of one to five units. ``make tail-study`` runs the bench on the schematic at
-tt and 85 C with only the input tail's switches changed. Its least weight
-reads +4.66% with the drawn 0.42/1 um switches, +2.66% with 0.42/4 um,
-+2.19% with 0.42/8 um, and +1.04% with the four switches that are off left
-out, so longer switches alone cannot meet the row at 85 C. The product
+tt and 85 C with only the input tail's switches changed. On commit 56754dd its
+least weight reads +4.66% with the drawn 0.42/1 um switches, +2.66% with
+0.42/4 um, +2.18% with 0.42/8 um, and +1.04% with the four switches that
+are off left out, so longer switches alone cannot meet the row at 85 C. The product
 tail's least weights carry the leakage of the nineteen other switch chains,
 which is why its row is a stretch row.
 
