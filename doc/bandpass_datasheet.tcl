@@ -82,8 +82,9 @@ proc bandpass_sheet::fields {line} {
     }
 }
 
-# Values of values.csv as {row {corner {value V statistic S}}}. A row over
-# mismatch samples has the where field "CORNER, STATISTIC".
+# Values of values.csv as {row {corner {value V all VALUES statistic S}}},
+# with the last value of a corner as V and every value in order as VALUES.
+# A row over mismatch samples has the where field "CORNER, STATISTIC".
 proc bandpass_sheet::values {path} {
     set lines [split [string trim [datasheet::read_text $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
@@ -103,9 +104,27 @@ proc bandpass_sheet::values {path} {
         if {$where eq ""} {
             error "datasheet: $path: garbled line '$line'"
         }
-        dict set result $row $where [dict create value $value statistic $statistic]
+        set all {}
+        if {[dict exists $result $row $where]} {
+            set all [dict get $result $row $where all]
+        }
+        lappend all $value
+        dict set result $row $where [dict create value $value all $all statistic $statistic]
     }
     return $result
+}
+
+# The value of a row at one corner that lies nearest its limit or past it:
+# the greatest under a max, the least under a min
+proc bandpass_sheet::worst {values row corner limit} {
+    set all [dict get $values $row $corner all]
+    if {[dict get $limit max] ne ""} {
+        return [tcl::mathfunc::max {*}$all]
+    }
+    if {[dict get $limit min] ne ""} {
+        return [tcl::mathfunc::min {*}$all]
+    }
+    return [lindex $all end]
 }
 
 proc bandpass_sheet::value {values row corner} {
@@ -279,7 +298,7 @@ proc bandpass_sheet::row_table {limits own values} {
                 lappend row "not run"
                 continue
             }
-            set cell [datasheet::figure [dict get $values $name $corner value]]
+            set cell [datasheet::figure [worst $values $name $corner $limit]]
             set statistic [dict get $values $name $corner statistic]
             if {$statistic ne ""} {
                 set note "[string toupper $statistic 0 0] at $corner, not a corner value."

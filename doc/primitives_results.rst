@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.tcl from the run: signoff run signoff/primitives.toml on commit 9401fc4.
+.. Written by doc/datasheet.tcl from the run: signoff run signoff/primitives.toml on commit 0896959.
 .. Run 'make datasheet' after 'make' to write it again.
 
 The verdict of the run was ``SIGNOFF PASS``.
@@ -9,30 +9,33 @@ currents per corner and the sigma over mean of its ratio at tt.
 =============== ===== ======== ======== ======== ==========
 Cell            Ratio tt       ss       ff       Sigma/mean
 =============== ===== ======== ======== ======== ==========
-mid_nlvt_2to2   2:2   3.2e-11  2.33e-11 1.6e-12  0.136
-mid_nlvt_1to4   1:4   7.07e-12 6.67e-11 7.07e-12 0.0798
-mid_plvt_2to3   2:3   5.94e-12 1.29e-12 8.52e-12 0.048
-mid_nlvt_1to3   1:3   5.94e-12 5.94e-12 2.01e-12 0.358
-mcc_nlvt_2x2    2:2   2.73e-12 1.46e-11 5.94e-12 0.148
-mcc_nlvt_1to3   2:6   4.61e-11 3.74e-11 5.05e-12 0.0451
-mcc_plvt_1to8   1:8   2.47e-13 2.47e-13 1.65e-12 0.0667
-mid_plvt_2to4   2:4   2.49e-10 2.88e-11 1.68e-10 0.00873
-mid_nlvt_1to8   1:8   1.1e-10  2.88e-11 2.88e-11 0.017
-mid_plvt_load_a 4:10  3.01e-13 3.39e-12 1e-12    0.0155
-mid_plvt_load_b 9:10  5.66e-13 3.01e-13 6.75e-13 0.014
+mid_nlvt_2to2   2:2   1.89e-11 1.89e-11 1.89e-11 0.136
+mid_nlvt_1to4   1:4   3.63e-11 4.93e-11 4.06e-11 0.0798
+mid_plvt_2to3   2:3   5.94e-12 1.56e-13 1.75e-11 0.048
+mid_nlvt_1to3   1:3   8.83e-12 7.11e-13 4.18e-12 0.358
+mcc_nlvt_2x2    2:2   1.46e-11 2.73e-12 2.73e-12 0.148
+mcc_nlvt_1to3   2:6   5.48e-11 3.74e-11 2.33e-11 0.0451
+mcc_plvt_1to8   1:8   6.8e-12  3.01e-12 1.65e-12 0.0667
+mid_plvt_2to4   2:4   1.1e-10  1.1e-10  1.1e-10  0.00853
+mid_nlvt_1to8   1:8   1.68e-10 2.88e-11 2.88e-11 0.0162
+mid_plvt_load_a 4:10  1.6e-12  5.77e-12 5.77e-12 0.0177
+mid_plvt_load_b 9:10  2.47e-13 3.55e-13 8.97e-13 0.0153
 =============== ===== ======== ======== ======== ==========
 
 The current array table gives each array's worst output error of the
 two currents per corner and the sigma over mean of its least weight at tt.
 
-================= ================== ======= ======= ======= ==========
-Cell              Weights            tt      ss      ff      Sigma/mean
-================= ================== ======= ======= ======= ==========
-arr_loop_tail     5:10:20:40:80      0.00139 0.00127 0.00191 0.0433
-arr_cm_tail       1:2:4:8:16         0.00755 0.00738 0.00902 0.191
-arr_negative_tail 2:4:8:16:32:64:128 0.00431 0.00378 0.00634 0.104
-arr_odd_min       1:2:3              0.00733 0.00764 0.00795 0.319
-================= ================== ======= ======= ======= ==========
+================= ======================== ======== ======== ======== ==========
+Cell              Weights                  tt       ss       ff       Sigma/mean
+================= ======================== ======== ======== ======== ==========
+arr_loop_tail     5:10:20:40:80            0.00139  0.00127  0.00191  0.0564
+arr_cm_tail       1:2:4:8:16               0.00755  0.00738  0.00902  0.195
+arr_negative_tail 2:4:8:16:32:64:128       0.00431  0.00378  0.00634  0.151
+arr_odd_min       1:2:3                    0.00733  0.00764  0.00795  0.312
+arr_loss_tail     6s:12s:12:24:48          0.000393 0.000327 0.000623 0.0333
+arr_product_tail  4s:8s:16s:4:8:16:8:16:32 0.00368  0.00357  0.00453  0.0654
+arr_short_switch  8:16                     0.000227 0.000195 0.000403 0.0373
+================= ======================== ======== ======== ======== ==========
 
 The pair table gives each cell's balance per corner and the sigma of
 its input offset at tt, in mV.
@@ -86,6 +89,9 @@ arr_loop_tail     mirror_array          1641.4
 arr_cm_tail       mirror_array          342.6
 arr_negative_tail mirror_array          1249.4
 arr_odd_min       mirror_array          119.1
+arr_loss_tail     mirror_array          1453.5
+arr_product_tail  mirror_array          1801.7
+arr_short_switch  mirror_array          379.6
 pair_nlvt_min     pair                  122.6
 pair_nlvt_tail    pair                  415.4
 pair_plvt_large   pair                  2834.8

@@ -179,6 +179,28 @@ test bandpass_datasheet-1.7 {the distortion table gives THD and gain by amplitud
     list $status [row $text 100] [row $text 320]
 } -result {0 {1.36 0.399 1.14 0.437} {3.3 0.139 3 0.155}}
 
+# A row with several values at a corner shows the one nearest its limit or
+# past it, whichever order they come in.
+test bandpass_datasheet-1.9 {a larger second value of a max row is shown} -body {
+    lassign [write_tables {run/spec/values.csv {append_line $path "idd_8k,tt,9e-07,A,schematic"}}] status text
+    list $status [lindex [row $text idd_8k] 3]
+} -result {0 9e-07}
+
+test bandpass_datasheet-1.10 {a smaller second value of a max row leaves the first} -body {
+    lassign [write_tables {run/spec/values.csv {append_line $path "idd_8k,tt,1e-08,A,schematic"}}] status text
+    list $status [lindex [row $text idd_8k] 3]
+} -result {0 5.76e-07}
+
+test bandpass_datasheet-1.11 {a smaller second value of a min row is shown} -body {
+    lassign [write_tables {run/spec/values.csv {append_line $path "thd_1k,tt,0.005,V,schematic"}}] status text
+    list $status [lindex [row $text thd_1k] 3]
+} -result {0 0.005}
+
+test bandpass_datasheet-1.12 {a larger second value of a min row leaves the first} -body {
+    lassign [write_tables {run/spec/values.csv {append_line $path "thd_1k,tt,0.5,V,schematic"}}] status text
+    list $status [lindex [row $text thd_1k] 3]
+} -result {0 0.0817}
+
 # -----------------------------------------------------------------------------
 # Refused inputs
 # -----------------------------------------------------------------------------
