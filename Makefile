@@ -198,7 +198,7 @@ summary:
 # The input tail's least weight at 85 C with its switches lengthened or left
 # out, on the schematic, outside CI
 tail-study: build/netlist/bandpass.spice build/bench/tail.spice
-	tclsh benches/tail_study.tcl build/tail_study
+	tclsh doc/tail_study.tcl build/tail_study
 
 # -----------------------------------------------------------------------------
 # Crossing study

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches tail_study.tcl]
+source [file join $root doc tail_study.tcl]
 
 proc read_case {name} {
     set channel [open [file join $::root tests cases tail_study $name] r]

@@ -2,7 +2,7 @@
 # tail_study.tcl    Input tail's least weight against its switches at 85 C
 # =============================================================================
 
-# Run from the project root after make: tclsh benches/tail_study.tcl FOLDER
+# Run from the project root after make: tclsh doc/tail_study.tcl FOLDER
 #
 # Runs the tail bench on the schematic at tt and 85 C with the input tail's
 # switches as drawn, lengthened, and with the four switches that are off
@@ -93,7 +93,7 @@ proc study::main {arguments} {
     variable lengths
     variable temp
     if {[llength $arguments] != 1} {
-        error "usage: tclsh benches/tail_study.tcl FOLDER"
+        error "usage: tclsh doc/tail_study.tcl FOLDER"
     }
     set folder [lindex $arguments 0]
     file mkdir $folder
