@@ -167,11 +167,11 @@ test config-1.11 {make merged extracts and merges every merged cell} -body {
 } -result [list [lrepeat [llength $merged] {1 1}] [llength $merged]]
 
 source [file join $root layout cells.tcl]
-set drawn [lmap cell [cells::read_cells [file join $root signoff bandpass.toml]] {dict get $cell name}]
+set drawn [lmap cell [cells::drawn [file join $root signoff bandpass.toml]] {dict get $cell name}]
 
 test config-1.12 {every drawn band-pass cell has its variable and its own extracted netlist} -body {
     set text [read_text [file join $root signoff bandpass.toml]]
-    list [lmap cell [cells::read_cells [file join $root signoff bandpass.toml]] {
+    list [lmap cell [cells::drawn [file join $root signoff bandpass.toml]] {
         set name [dict get $cell name]
         list [regexp -line "^merged_$name +\= \"build/merged/$name.spice\"\$" $text] \
              [expr {[dict exists $cell extracted] && [dict get $cell extracted] eq "\$merged_$name"}]

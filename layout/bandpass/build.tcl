@@ -23,13 +23,20 @@ proc build_block {root} {
     cd [file join $folder mag]
 
     set wanted [expr {[info exists env(BLOCK_CELLS)] ? $env(BLOCK_CELLS) : ""}]
-    set failed 0
+    set drawers {}
     foreach cell [block::array_cells] {
+        lappend drawers $cell {prim::mirror_array $cell [block::tail_params $sizes $cell]}
+    }
+    lappend drawers bp_reference {reference::draw $cell $sizes}
+
+    set failed 0
+    foreach {cell command} $drawers {
         if {$wanted ne "" && $cell ni $wanted} {
             continue
         }
         if {[catch {
-            prim::mirror_array $cell [block::tail_params $sizes $cell]
+            eval $command
+            load $cell
             select top cell
             save $cell
             gds write [file join $folder gds $cell.gds]
@@ -38,22 +45,6 @@ proc build_block {root} {
             set failed 1
         } else {
             puts "build: $cell"
-        }
-    }
-
-    # reference cell
-    if {$wanted eq "" || "bp_reference" in $wanted} {
-        if {[catch {
-            reference::draw bp_reference $sizes
-            load bp_reference
-            select top cell
-            save bp_reference
-            gds write [file join $folder gds bp_reference.gds]
-        } message]} {
-            puts stderr "build: bp_reference: $message"
-            set failed 1
-        } else {
-            puts "build: bp_reference"
         }
     }
     return $failed
