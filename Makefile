@@ -210,13 +210,15 @@ CROSSINGS := ss_cold ff_hot ss_rc_low ff_rc_high
 # from their outputs. Every corner runs on one copy of the netlist and the
 # testbenches, because they may be written again during the runs. Two
 # corners run at a time on one core each, in folders of their own, because
-# signoff locks its default folder. A failed run does not stop the others,
-# and the writer reports its figures as missing and fails.
-crossings: build/netlist/bandpass.spice build/bench/tune.spice build/bench/ringdown.spice build/bench/lines.spice
+# signoff locks its default folder. The match bench's mismatch samples at
+# the corner of the configuration's stable_mc row follow on two cores. A
+# failed run does not stop the others, and the writer reports its figures
+# as missing and fails.
+crossings: build/netlist/bandpass.spice build/bench/tune.spice build/bench/ringdown.spice build/bench/lines.spice build/bench/match.spice
 	@rm -rf build/crossings
 	@mkdir -p build/crossings/bench
 	@cp build/netlist/bandpass.spice build/crossings/bandpass.spice
-	@cp build/bench/tune.spice build/bench/ringdown.spice build/bench/lines.spice build/crossings/bench
+	@cp build/bench/tune.spice build/bench/ringdown.spice build/bench/lines.spice build/bench/match.spice build/crossings/bench
 	@for file in build/crossings/bandpass.spice build/crossings/bench/*.spice; do \
 	    grep -v '^ *$$' $$file | tail -n 1 | grep -q '^\.ends\?$$' \
 	        || { echo "$$file was copied while it was written, run make crossings again"; exit 1; }; \
@@ -234,6 +236,12 @@ crossings: build/netlist/bandpass.spice build/bench/tune.spice build/bench/ringd
 	    count=$$((count + 1)); \
 	    test $$((count % 2)) -ne 0 || wait; \
 	done; wait; \
+	start=$$(date +%s); \
+	signoff sim signoff/crossings.toml match -j 2 \
+	    -D netlist=build/crossings/bandpass.spice -D decks=build/crossings/bench \
+	    --out build/crossings/mismatch > build/crossings/mismatch.txt 2>&1; \
+	echo "run time: $$(( $$(date +%s) - start )) s" >> build/crossings/mismatch.txt; \
+	echo "build/crossings/mismatch.txt"; \
 	tclsh doc/crossings.tcl "signoff sim signoff/crossings.toml tune ringdown lines $$commit" \
 	    build/crossings $(CROSSINGS) > build/crossings/results.rst; status=$$?; \
 	test $$status -gt 1 || mv build/crossings/results.rst doc/crossings_results.rst; \

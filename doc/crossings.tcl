@@ -5,7 +5,8 @@
 # Run from the project root after the runs of 'make crossings':
 #   tclsh doc/crossings.tcl RUN FOLDER CORNER ... > doc/crossings_results.rst
 # RUN names the run in the output, and FOLDER holds one CORNER.txt a corner,
-# the output of signoff sim followed by the Makefile's run-time line. The exit
+# the output of signoff sim followed by the Makefile's run-time line, and
+# mismatch.txt, the match bench's mismatch run in the same form. The exit
 # status is 0 when every figure was read and met, 1 when one missed or is
 # missing (the tables are written all the same), and 2 when none could be.
 
@@ -118,6 +119,79 @@ proc crossings::read_corner {path corner} {
     return $result
 }
 
+# Corner and sample count of the stable_mc row of the crossing
+# configuration, which asks for the mismatch run
+proc crossings::mismatch_setting {path} {
+    set block ""
+    set name ""
+    set result [dict create]
+    foreach line [split [datasheet::read_text $path] \n] {
+        if {[regexp {^\s*\[\[?([\w.]+)\]\]?} $line -> block]} {
+            set name ""
+        } elseif {$block eq "spec" && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
+            set name $value
+        } elseif {$name eq "stable_mc" && [regexp {^\s*samples\s*=\s*(\d+)\s*$} $line -> value]} {
+            dict set result samples $value
+        } elseif {$name eq "stable_mc" && [regexp {^\s*corners\s*=\s*\[\s*"(\w+)"\s*\]\s*$} $line -> value]} {
+            dict set result corner $value
+        }
+    }
+    if {![dict exists $result samples] || ![dict exists $result corner]} {
+        error "crossings: [file tail $path] has no stable_mc row with one corner and its samples"
+    }
+    return $result
+}
+
+# Figures of the mismatch run: the verdict and share of stable samples of
+# the stable_mc row, the mean least damping of the damping_mc row, and the
+# least damping of all samples with its sigma from the bench's line. A
+# figure that was not read stays "", and notes say why.
+proc crossings::read_mismatch {path corner samples} {
+    variable number
+    set result [dict create verdict "" share "" mean "" least "" sigma "" notes {} time ""]
+    if {![file readable $path]} {
+        dict lappend result notes "the output [file tail $path] is missing"
+        return $result
+    }
+    set range "^($number)(?:\\.\\.($number)\\(sigma ($number)\\))?\$"
+    foreach line [split [datasheet::read_text $path] \n] {
+        if {[regexp {^run time: (\d+) s$} $line -> seconds]} {
+            dict set result time $seconds
+        } elseif {[regexp {^match (\S+) mismatch: (.*)$} $line -> point rest]} {
+            if {$point ne $corner} {
+                dict lappend result notes "match ran at $point, not at $corner"
+                continue
+            }
+            foreach word [split $rest ,] {
+                if {[regexp {^\s*damping_least=(.*\S)\s*$} $word -> text]} {
+                    if {[regexp $range $text -> low high sigma]} {
+                        dict set result least $low
+                        dict set result sigma [expr {$high eq "" ? 0 : $sigma}]
+                    }
+                }
+            }
+        } elseif {[regexp {^row (stable_mc|damping_mc), (met|missed) on the \w+: (\S+) \([^)]*\) at (\S+), mean of (\d+) samples$} \
+                $line -> row verdict value point count]} {
+            if {$point ne $corner || $count != $samples || ![regexp "^$number\$" $value]} {
+                dict lappend result notes "$row was read as $value at $point over $count samples"
+                continue
+            }
+            if {$row eq "stable_mc"} {
+                dict set result verdict $verdict
+                dict set result share $value
+            } else {
+                dict set result mean $value
+            }
+        }
+    }
+    foreach {key what} {verdict "the stable_mc row" mean "the damping_mc row" least "the least damping"} {
+        if {[dict get $result $key] eq ""} {
+            dict lappend result notes "$what was not read"
+        }
+    }
+    return $result
+}
+
 proc crossings::value {corner figure} {
     lassign [split $figure .] bench name
     if {[dict exists $corner figures $bench $name]} {
@@ -181,6 +255,7 @@ proc crossings::main {root run folder corners} {
     set limits [rows [file join $root signoff bandpass.limits.toml]]
     set own [rows [file join $root signoff bandpass.toml]]
     set conditions [conditions [file join $root signoff crossings.toml]]
+    set setting [mismatch_setting [file join $root signoff crossings.toml]]
     foreach corner $corners {
         if {![dict exists $conditions $corner]} {
             error "crossings: signoff/crossings.toml has no corner $corner"
@@ -274,11 +349,34 @@ proc crossings::main {root run folder corners} {
             [expr {$time eq "" ? "not recorded" : $time}]]
     }
 
+    set corner [dict get $setting corner]
+    set samples [dict get $setting samples]
+    set mismatch [read_mismatch [file join $folder mismatch.txt] $corner $samples]
+    set stable ""
+    if {[dict get $mismatch share] ne ""} {
+        set stable [expr {round([dict get $mismatch share] * $samples)}]
+    }
+    set margin ""
+    if {[dict get $mismatch mean] ne "" && [dict get $mismatch sigma] ne "" && [dict get $mismatch sigma] > 0} {
+        set margin [expr {[dict get $mismatch mean] / [dict get $mismatch sigma]}]
+    }
+    set verdict [dict get $mismatch verdict]
+    set failed [expr {$verdict ne "met" || $stable eq "" || [dict get $mismatch least] eq ""
+        || [dict get $mismatch mean] eq ""}]
+    set time [dict get $mismatch time]
+    set damping [list [list $corner $samples [expr {$stable eq "" ? "missing" : $stable}] \
+        [figure [dict get $mismatch least]] [figure [dict get $mismatch mean]] \
+        [figure [dict get $mismatch sigma]] [figure $margin 1 3] \
+        [expr {$verdict eq "" ? "missing" : $verdict}] [expr {$time eq "" ? "not recorded" : $time}]]]
+
     set notes {}
     foreach corner $corners {
         foreach note [dict get $results $corner notes] {
             lappend notes "- $corner: $note"
         }
+    }
+    foreach note [dict get $mismatch notes] {
+        lappend notes "- mismatch run: $note"
     }
 
     set text {}
@@ -300,12 +398,19 @@ proc crossings::main {root run folder corners} {
     lappend text "The settings table gives the codes that the tune bench found, the" \
         "ringdown Q at f0 code 31, and the least VDS of the reference's K device" \
         "and PMOS mirror outputs over the four pairs of codes, in mV and over UT." "" \
-        [datasheet::table {Corner "1 kHz" "8 kHz" "Q of 5" q_ring "Reference VDS" "Reference/UT"} $settings]
+        [datasheet::table {Corner "1 kHz" "8 kHz" "Q of 5" q_ring "Reference VDS" "Reference/UT"} $settings] ""
+    lappend text "The mismatch table gives the match testbench's run over mismatch samples" \
+        "at Q code 15: the samples whose phase falls through f0 at every f0 code," \
+        "the least damping 1/Q of all samples and codes, the mean and sigma of each" \
+        "sample's least damping, their ratio, and signoff's verdict on the" \
+        "stable_mc row of the crossing configuration, which every sample must meet." "" \
+        [datasheet::table {Corner Samples Stable "Least damping" Mean Sigma "Mean/sigma" Verdict "Run time (s)"} $damping]
     if {[llength $notes] > 0} {
         lappend text "" "These faults were read from the outputs:" "" {*}$notes
     }
-    return [list [expr {$missed + $missing + $unread > 0}] [join $text \n] \
-        "crossings: $met met, $missed missed, [expr {$missing + $unread}] missing"]
+    set summary "crossings: $met met, $missed missed, [expr {$missing + $unread}] missing"
+    append summary ", mismatch [expr {$stable eq "" ? "missing" : "$stable of $samples stable"}]"
+    return [list [expr {$missed + $missing + $unread > 0 || $failed}] [join $text \n] $summary]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -3,7 +3,7 @@
 # =============================================================================
 
 # The fixture run/ holds the outputs of one run of 'make crossings', a file
-# a corner. The lines bench runs on a stand-in filter whose line, tail and
+# a corner, and mismatch.txt, the mismatch run of a later one. The lines bench runs on a stand-in filter whose line, tail and
 # reference voltages are set by parameters.
 
 package require tcltest 2
@@ -37,7 +37,7 @@ proc write_tables {{edits {}}} {
     global fixture writer corners
     set folder [exec mktemp -d -t crossings-test.XXXXXX]
     try {
-        foreach corner $corners {
+        foreach corner [concat $corners mismatch] {
             file copy [file join $fixture run $corner.txt] $folder
         }
         foreach {corner script} $edits {
@@ -109,6 +109,25 @@ proc summary {text} {
     regexp -inline -line {^crossings: .*$} $text
 }
 
+# The one row of the mismatch table
+proc mismatch_row {text} {
+    foreach row [tables $text] {
+        if {[dict exists $row "Mean/sigma"]} {
+            return $row
+        }
+    }
+    return "no row"
+}
+
+# Replaces the line of the output that matches PATTERN
+proc edit_line {path pattern replacement} {
+    set text [read_text $path]
+    if {[regsub -line $pattern $text $replacement text] != 1} {
+        error "$pattern matches no line once in $path"
+    }
+    write_text $path $text
+}
+
 # -----------------------------------------------------------------------------
 # Writer
 # -----------------------------------------------------------------------------
@@ -116,7 +135,7 @@ proc summary {text} {
 test crossings-1.1 {the fixture run is read whole and every figure is met} -body {
     lassign [write_tables] status text
     list $status [summary $text]
-} -result {0 {{crossings: 32 met, 0 missed, 0 missing}}}
+} -result {0 {{crossings: 32 met, 0 missed, 0 missing, mismatch 30 of 30 stable}}}
 
 test crossings-1.2 {the first lines name the generator and the run} -body {
     lassign [write_tables] status text
@@ -158,7 +177,7 @@ test crossings-2.1 {a missing corner output reads missing in every row} -body {
         cell $text $name ff_hot
     }]
     list $status [lsort -unique $columns] [summary $text]
-} -result {1 missing {{crossings: 24 met, 0 missed, 30 missing}}}
+} -result {1 missing {{crossings: 24 met, 0 missed, 30 missing, mismatch 30 of 30 stable}}}
 
 test crossings-2.2 {a garbled figure reads missing} -body {
     lassign [write_tables {ss_rc_low {set_figure $path f0_lowest_hz 5.2.4}}] status text
@@ -197,7 +216,7 @@ test crossings-2.6 {a corner's output that holds another corner's run reads miss
 test crossings-2.7 {a lines figure that was not printed is counted missing} -body {
     lassign [write_tables {ff_hot {set_figure $path load_vsd_f1_q15 ""}}] status text
     list $status [summary $text]
-} -result {1 {{crossings: 32 met, 0 missed, 1 missing}}}
+} -result {1 {{crossings: 32 met, 0 missed, 1 missing, mismatch 30 of 30 stable}}}
 
 test crossings-2.8 {a corner that the configuration does not hold stops the writer} -body {
     set status [catch {exec tclsh $writer "fixture run" [file join $fixture run] nokit_corner 2>@1} output]
@@ -244,6 +263,83 @@ test crossings-3.4 {lines figures stay with their corner and codes} -body {
     }
     list $status $found
 } -result {0 {ss_cold 111 ff_hot 222 ss_rc_low 183.5 ff_rc_high 194}}
+
+# -----------------------------------------------------------------------------
+# Mismatch run
+# -----------------------------------------------------------------------------
+
+test crossings-4.1 {the fixture's mismatch run is read with signoff's verdict} -body {
+    lassign [write_tables] status text
+    set row [mismatch_row $text]
+    list $status [dict get $row Corner] [dict get $row Samples] [dict get $row Stable] [dict get $row Verdict]
+} -result {0 ff_hot 30 30 met}
+
+test crossings-4.2 {one unstable sample of 30 fails the study} -body {
+    lassign [write_tables {mismatch {
+        edit_line $path {^row stable_mc, .*$} \
+            "row stable_mc, missed on the schematic: 0.9666667 (at least 1) at ff_hot, mean of 30 samples"
+    }}] status text
+    set row [mismatch_row $text]
+    list $status [dict get $row Stable] [dict get $row Verdict]
+} -result {1 29 missed}
+
+test crossings-4.3 {a missing mismatch output fails the study} -body {
+    lassign [write_tables {mismatch {file delete $path}}] status text
+    set row [mismatch_row $text]
+    list $status [dict get $row Stable] [dict get $row Verdict] [string match "*mismatch.txt is missing*" $text]
+} -result {1 missing missing 1}
+
+test crossings-4.4 {a garbled share of stable samples fails the study} -body {
+    lassign [write_tables {mismatch {
+        edit_line $path {^row stable_mc, .*$} \
+            "row stable_mc, met on the schematic: 1.0.0 (at least 1) at ff_hot, mean of 30 samples"
+    }}] status text
+    list $status [dict get [mismatch_row $text] Stable]
+} -result {1 missing}
+
+test crossings-4.5 {a mismatch row run at another corner fails the study} -body {
+    lassign [write_tables {mismatch {
+        edit_line $path {^row stable_mc, .*$} \
+            "row stable_mc, met on the schematic: 1 (at least 1) at ss_cold, mean of 30 samples"
+    }}] status text
+    list $status [dict get [mismatch_row $text] Stable] [string match "*stable_mc was read as 1 at ss_cold*" $text]
+} -result {1 missing 1}
+
+test crossings-4.6 {fewer samples than the configuration asks fail the study} -body {
+    lassign [write_tables {mismatch {
+        edit_line $path {^row stable_mc, .*$} \
+            "row stable_mc, met on the schematic: 1 (at least 1) at ff_hot, mean of 29 samples"
+    }}] status text
+    list $status [dict get [mismatch_row $text] Stable]
+} -result {1 missing}
+
+test crossings-4.7 {a missing damping_mc row fails the study} -body {
+    lassign [write_tables {mismatch {edit_line $path {^row damping_mc, .*\n} ""}}] status text
+    list $status [dict get [mismatch_row $text] Mean]
+} -result {1 missing}
+
+test crossings-4.8 {mean over sigma against a hand division, 0.1 / 0.02 = 5} -body {
+    lassign [write_tables {mismatch {
+        edit_line $path {^row damping_mc, .*$} \
+            "row damping_mc, met on the schematic: 0.1 (at least 0) at ff_hot, mean of 30 samples"
+        set text [read_text $path]
+        regsub {damping_least=[^,]*\)} $text {damping_least=0.04..0.16(sigma 0.02)} text
+        write_text $path $text
+    }}] status text
+    set row [mismatch_row $text]
+    list $status [dict get $row "Least damping"] [dict get $row Mean] [dict get $row Sigma] [dict get $row Mean/sigma]
+} -result {0 0.04 0.1 0.02 5}
+
+test crossings-4.9 {a negative least damping is printed with its sign} -body {
+    lassign [write_tables {mismatch {
+        edit_line $path {^row stable_mc, .*$} \
+            "row stable_mc, missed on the schematic: 0.9666667 (at least 1) at ff_hot, mean of 30 samples"
+        set text [read_text $path]
+        regsub {damping_least=[^,]*\)} $text {damping_least=-0.025927..0.065962(sigma 0.018)} text
+        write_text $path $text
+    }}] status text
+    list $status [dict get [mismatch_row $text] "Least damping"]
+} -result {1 -0.02593}
 
 # -----------------------------------------------------------------------------
 # Lines bench on the stand-in
