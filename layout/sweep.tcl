@@ -27,11 +27,11 @@ set sweep {
 
     arr_loop_tail     mirror_array          {type nlvt w 2    l 2    weights {5 10 20 40 80} rows 8}
     arr_cm_tail       mirror_array          {type nlvt w 1    l 1    weights {1 2 4 8 16} rows 4 switch {0.42 1.5}}
-    arr_negative_tail mirror_array          {type nlvt w 1    l 1    weights {2 4 8 16 32 64 128} rows 10}
+    arr_negative_tail mirror_array          {type nlvt w 0.42 l 2    weights {2 4 8 16 32 64 128} rows 10}
     arr_odd_min       mirror_array          {type nlvt w 0.42 l 0.5  weights {1 2 3} rows 2 dummies 2}
     arr_loss_tail     mirror_array          {type nlvt w 2    l 2    rows 6 weights {
                                                  {units 6 stacked 1} {units 12 stacked 1} 12 24 48}}
-    arr_product_tail  mirror_array          {type nlvt w 1    l 1    rows 4 weights {
+    arr_product_tail  mirror_array          {type nlvt w 0.42 l 2    rows 4 weights {
                                                  {units 4 stacked 1 gates {f0 q0}} {units 8 stacked 1 gates {f0 q1}}
                                                  {units 16 stacked 1 gates {f0 q2}} {units 4 gates {f1 q0}}
                                                  {units 8 gates {f1 q1}} {units 16 gates {f1 q2}}
@@ -72,15 +72,19 @@ set sweep {
 }
 
 # Each switch that is off leaks about 0.6 pA into the output at ff, 0.2% of
-# a 1/1 um unit at 0.3 nA. The common-mode tile's switches are therefore
-# 1.5 um long, against 1 um in the block, and the product tile leaves out
-# the block's single-unit weight, so that array_ratio holds every output.
+# a unit at 0.3 nA. The common-mode tile's switches are therefore 1.5 um
+# long, against 1 um in the block, and the product tile leaves out the
+# block's single-unit weight, so that array_ratio holds every output.
 # arr_loss_tail is the block's loss tail, its two least weights stacked (a
 # stacked weight of N units carries N/2 units' current). arr_product_tail
 # is a 3 by 3 corner of the block's product tail, each weight behind two
 # switches in series on shared gate nets, at twice the block's units for
-# the reason above. arr_short_switch draws switches of the least length,
-# whose gate contact alone is below the metal1 area rule.
+# the reason above. The two product tiles draw the block's 0.42/2 um units
+# behind 0.42/1 um switches, against 0.42/2 um in the block: at the bench's
+# 3 nA a unit the 128-unit weight misses array_ratio at ss through the
+# longer switch, and row chains of the longer switch overlap.
+# arr_short_switch draws switches of the least length, whose gate contact
+# alone is below the metal1 area rule.
 
 # Cells signed off on their own merged extraction from 'make merged', whose
 # benches run far faster than on one device a finger

@@ -31,7 +31,7 @@ namespace eval bandpass {
         input_units     1
         cm_current      4.5
         follower_units  6
-        r_top           0.82
+        r_top           0.80
         cm_centre       0.75
         replica         2
         feed            0.25
@@ -68,8 +68,8 @@ namespace eval bandpass {
         tail_l          2
         line_unit_w     1
         line_unit_l     1
-        negative_unit_w 1
-        negative_unit_l 1
+        negative_unit_w 0.42
+        negative_unit_l 2
         pair_l          4
         loop_w          16
         loss_w          8
@@ -87,6 +87,7 @@ namespace eval bandpass {
         replica_l       4
         switch_w        0.42
         switch_l        1
+        negative_switch_l 2
         follower_w      5
         follower_l      0.9
         narrow_w        0.42
@@ -190,6 +191,7 @@ proc bandpass::sizes {library} {
     set line_unit [list [value line_unit_w] [value line_unit_l]]
     set negative [list [value negative_unit_w] [value negative_unit_l]]
     set switch [list [value switch_w] [value switch_l] 1 1]
+    set negative_switch [list [value switch_w] [value negative_switch_l] 1 1]
 
     # Gate-line diodes. The common-mode and negative lines are fed by a
     # fraction of Iref, and the main diode is rounded so that the
@@ -321,8 +323,8 @@ proc bandpass::sizes {library} {
         set stack [expr {$bit in [value negative_stacked]}]
         for {set qbit 0} {$qbit < [value qbits]} {incr qbit} {
             lappend rows {*}[weight bp_tail_negative $bit$qbit $n $negative [expr {1 << ($bit + $qbit)}] $stack]
-            lappend rows [list bp_tail_negative MF$bit$qbit $n {*}$switch]
-            lappend rows [list bp_tail_negative MQ$bit$qbit $n {*}$switch]
+            lappend rows [list bp_tail_negative MF$bit$qbit $n {*}$negative_switch]
+            lappend rows [list bp_tail_negative MQ$bit$qbit $n {*}$negative_switch]
         }
     }
 

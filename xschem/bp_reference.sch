@@ -269,10 +269,10 @@ C {devices/lab_pin.sym} 500 400 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 430 0 1 {name=l58 sig_type=std_logic lab=diodex}
 C {devices/lab_pin.sym} 540 400 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 400 0 0 {name=MDX
-L=1
-W=1
+L=2
+W=0.42
 nf=1
-mult=165
+mult=169
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
