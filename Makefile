@@ -242,7 +242,7 @@ crossings: build/netlist/bandpass.spice build/bench/tune.spice build/bench/ringd
 	    --out build/crossings/mismatch > build/crossings/mismatch.txt 2>&1; \
 	echo "run time: $$(( $$(date +%s) - start )) s" >> build/crossings/mismatch.txt; \
 	echo "build/crossings/mismatch.txt"; \
-	tclsh doc/crossings.tcl "signoff sim signoff/crossings.toml tune ringdown lines $$commit" \
+	tclsh doc/crossings.tcl "signoff sim signoff/crossings.toml tune ringdown lines and match $$commit" \
 	    build/crossings $(CROSSINGS) > build/crossings/results.rst; status=$$?; \
 	test $$status -gt 1 || mv build/crossings/results.rst doc/crossings_results.rst; \
 	exit $$status

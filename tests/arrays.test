@@ -56,7 +56,7 @@ test params-1.3 {the product tail has 20 weights behind MF on f and MQ on q} -bo
     set weights [dict get $params weights]
     list [llength $weights] [dict values [lindex $weights 0]] [dict values [lindex $weights 5]] \
         [dict values [lindex $weights end]] [dict get $params w] [dict get $params l] [dict get $params switch]
-} -result {20 {2 1 {f0 q0}} {4 0 {f1 q1}} {128 0 {f4 q3}} 1 1 {0.42 1}}
+} -result {20 {2 1 {f0 q0}} {4 0 {f1 q1}} {128 0 {f4 q3}} 0.42 2 {0.42 2}}
 
 test params-1.4 {the product tail's ports follow its subcircuit} -body {
     lindex [prim::netlist::devices mirror_array [block::tail_params $sizes bp_tail_negative]] 0
@@ -85,7 +85,7 @@ test params-1.5 {every array cell's dummy rows are those of the sizes file} -bod
 # of two fingers and 9 spare stacked slots of four.
 test params-1.6 {the loss and product tails' dummies} -body {
     list [block::tail_dummies $sizes bp_tail_loss] [block::tail_dummies $sizes bp_tail_negative]
-} -result {{{bp_tail_loss MDUMMY nfet_01v8_lvt 2 2 1 24}} {{bp_tail_negative MDUMMY nfet_01v8_lvt 1 1 1 66}}}
+} -result {{{bp_tail_loss MDUMMY nfet_01v8_lvt 2 2 1 24}} {{bp_tail_negative MDUMMY nfet_01v8_lvt 0.42 2 1 66}}}
 
 test params-1.7 {the product tail is dealt in groups with its switches in columns} -body {
     set params [block::tail_params $sizes bp_tail_negative]
@@ -102,7 +102,7 @@ test refuse-1.1 {a stacked pair of unequal counts} -body {
 
 test refuse-1.2 {a stacked unit of another size} -body {
     failure {block::tail_params [edited bp_tail_negative MU02 {w 2}] bp_tail_negative}
-} -result {{BLOCK SIZES} {bp_tail_negative/MU02 is nfet_01v8_lvt 2 1 1, unlike MT00 (nfet_01v8_lvt 1 1 1)}}
+} -result {{BLOCK SIZES} {bp_tail_negative/MU02 is nfet_01v8_lvt 2 2 1, unlike MT00 (nfet_01v8_lvt 0.42 2 1)}}
 
 test refuse-1.3 {a weight without its second switch} -body {
     failure {block::tail_params [edited bp_tail_negative MQ21] bp_tail_negative}
@@ -113,15 +113,15 @@ test refuse-1.4 {a row the array would leave out} -body {
 } -result {{BLOCK SIZES} {bp_tail_negative/MX00 is neither a unit, a switch nor a dummy of the array}}
 
 test refuse-1.5 {a tag without one digit for each switch} -body {
-    set edited [edited bp_tail_negative MT5 {model nfet_01v8_lvt w 1 l 1 nf 1 mult 2}]
+    set edited [edited bp_tail_negative MT5 {model nfet_01v8_lvt w 0.42 l 2 nf 1 mult 2}]
     dict set edited bp_tail_negative/MF5 [dict get $sizes bp_tail_negative/MF00]
     dict set edited bp_tail_negative/MQ5 [dict get $sizes bp_tail_negative/MQ00]
     failure {block::tail_params $edited bp_tail_negative}
 } -result {{BLOCK SIZES} {bp_tail_negative/MT5: a tag of 2 digits names the gates of its 2 switches}}
 
 test refuse-1.6 {switches of two sizes} -body {
-    failure {block::tail_params [edited bp_tail_negative MQ43 {l 2}] bp_tail_negative}
-} -result {{BLOCK SIZES} {bp_tail_negative/MQ43 is nfet_01v8_lvt 0.42 2 1, unlike MF00 (nfet_01v8_lvt 0.42 1 1)}}
+    failure {block::tail_params [edited bp_tail_negative MQ43 {l 4}] bp_tail_negative}
+} -result {{BLOCK SIZES} {bp_tail_negative/MQ43 is nfet_01v8_lvt 0.42 4 1, unlike MF00 (nfet_01v8_lvt 0.42 2 1)}}
 
 test refuse-1.7 {a cell not drawn as an array} -body {
     failure {block::tail_params $sizes bp_core}
