@@ -39,18 +39,23 @@ device's leakage while the reference is off and pulled to vdd by a small
 mirror copy once it runs.
 
 Three copies of the mirror feed three gate lines. Each line's diode sits
-under a cascode and a replica switch, so that its VDS equals the drain
+under a cascode and a replica switch, which bring its VDS toward the drain
 voltage of the tails that it drives. The cascodes MC and MCX are sized to the
 current density of a loop device at f0 code 31 and MCC to that of a
-common-mode amplifier device. The lines are listed below.
+common-mode amplifier device. At -40 C the line's VGS leaves the cascode
+headroom, but at 27 C and above the cascode runs near the edge of triode,
+and the diode's VDS is close to its VGS, below the tails' drain voltage.
+The main and negative lines therefore run their units at nearly one current
+density, so that both diodes sit at nearly one VDS and the ratio of their
+tails holds over temperature and process. The lines are listed below.
 
-========= ============= ======= ======================== ======================
-Line      Copy          Current Diode                    Tails
-========= ============= ======= ======================== ======================
-``gate``  MP3, 38/8 um  Iref    MD, 54 units of 2/2 um   loop, loss, input
-``gatex`` MP5, 19/8 um  Iref/2  MDX, 165 units of 1/1 um negative pair
-``gatec`` MP6, 9.5/8 um Iref/4  MDC, 3 units of 1/1 um   common mode, followers
-========= ============= ======= ======================== ======================
+========= ============= ======= ============================ ======================
+Line      Copy          Current Diode                        Tails
+========= ============= ======= ============================ ======================
+``gate``  MP3, 38/8 um  Iref    MD, 54 units of 2/2 um       loop, loss, input
+``gatex`` MP5, 19/8 um  Iref/2  MDX, 169 units of 0.42/2 um  negative pair
+``gatec`` MP6, 9.5/8 um Iref/4  MDC, 3 units of 1/1 um       common mode, followers
+========= ============= ======= ============================ ======================
 
 The main diode is rounded to a multiple of 18 units, so that the common-mode
 diode holds whole units, and R1 (479.4 um) sets Iref to the main diode's
@@ -79,14 +84,17 @@ short units serve there.
 The negative pair's tail holds one weight of 2^(i+j) units for every f0 bit i
 and Q bit j, 465 units of current in all (510 devices with the stacked
 weights of f0 bit 0), behind two series switches, so it is the
-product of both codes and is off at f0 code 0. Each unit carries 0.82/15 of
-the loss tail's least weight, which places Gx at 0.82 Gl at Q code 15 (0.88
-before the change). The lower ratio was chosen for the stability margin over
-mismatch (section 7), and it costs Q at the top code. Q at Q code 15 is 9.03
-(cold) to 12.9 (hot) in the sign-off run of section 5, against 11.9 to 13.9
-before the change. q_high keeps its limit of 5 with a margin of 1.8 times,
-but the stretch row q_top (at least 10) is missed at tt (9.998), ss (9.22)
-and cold (9.03).
+product of both codes and is off at f0 code 0. Each unit carries 0.80/15 of
+the loss tail's least weight, which places Gx at 0.80 Gl at Q code 15. The
+units are 0.42/2 um, so that they carry that current at nearly the density
+of a 2/2 um main unit. The switches are 0.42/2 um, twice the length of the
+other tails' switches, because at 85 C every chain that is off leaks into
+the tail, and at f0 code 1 sixteen chains are off against four switches of
+the loss tail. The ratio of 0.80 was chosen for the stability margin over
+mismatch at the crossing of ff, 85 C and low passives (section 7), and it
+costs Q at the top code. Q at Q code 15 is 7.18 (ss) to 8.41 (ff) in the
+sign-off run of section 5. q_high keeps its limit of 5 with a margin of 1.4
+times, and the stretch row q_top (at least 10) is missed at every corner.
 
 Each node's lines are loaded by long PMOS devices (W/L of 0.79 on A and 0.26
 on B) whose gates come from the node's common-mode amplifier. Node A's load
@@ -136,22 +144,34 @@ q[3:0]       input     Q code, rail-to-rail levels
 
 The codes below set the tails. Code 0 of ``f[4:0]`` is the off state.
 
-============ ===================================================================================
+============ ==========================================================================================
 Code         Effect
-============ ===================================================================================
+============ ==========================================================================================
 f[4:0] = 0   every tail is off, the negative pair's included
 f[4:0] = k   loop, input, loss and common-mode tails at k least weights, f0 near 0.44k kHz at tt
 q[3:0] = 0   negative pair off, Q near 1.68
-q[3:0] = j   Gx = 0.82 (j/15) Gl at every f0 code
-============ ===================================================================================
+q[3:0] = j   negative pair's tail at 0.80 (j/15) of the loss tail's current, Q near 7.5 at j = 15 at tt
+============ ==========================================================================================
+
+The tail bench gives the negative line's unit current as 0.160 of the main
+line's, the 0.80 times 3/15 of the design, within 0.2% at every corner (the
+sign-off run of section 5). The product tail's stacked weights of f0 bit 0
+carry about 5% more than half a unit (section 13), so at f0 code 1 Gx lies
+a few percent above 0.80 Gl.
 
 f0 at f0 code 31 is 13.64 kHz at tt on the schematic, inside the window of
 12.8 to 14.0 kHz that the plan's section 3.2 bounds from both sides. The
 bottom keeps f0 at code 31 above 8 kHz at the crossing of ss, -40 C and
-0.95 V with high passives, where the schematic gives 9.65 kHz (``make
-crossings`` on a working tree after commit 7721ca2). The top keeps the
-loop_mirror_halved fault visible, and that fault gives 6.84 kHz at ss on the
-schematic (the faults check of the sign-off run of section 5). The parasitic share is taken from Magic's extraction of the node tile
+0.95 V with high passives, where the schematic gives 9.66 kHz (``make
+crossings`` on commit 219a685). The top keeps the loop_mirror_halved
+fault visible. In the faults check of the sign-off run of section 5 that
+fault prints f0 at code 31 of 9.36 kHz at tt, 13.2 kHz at ff, 8.32 kHz at
+-40 C and 10.4 kHz at 85 C, all above 8 kHz, and at ss its Q falls so far
+that no Q code reaches a Q of 5 at the 1 kHz setting. The tune testbench
+then prints no range ends, and f0_high fails there for the missing figure,
+not for a value below 8 kHz. With Gx at 0.82 Gl and 1/1 um product units
+the same fault printed 6.84 kHz at ss (faults check on commit 0896959). The
+parasitic share is taken from Magic's extraction of the node tile
 ``cap_node`` in the primitive sign-off: 0.197 pF between the lines and
 0.105 pF from each line to vss, 6.0% of the node's 4.15 pF. The 8 um tile
 of the design before the change had 0.70 pF on 9.1 pF (7.7%), so the larger
@@ -167,8 +187,9 @@ the window is placed again on the extracted netlist, as the plan asks.
 The main devices are listed below. The whole list is
 ``sizing/bandpass.sizes``. The currents and capacitances are from an
 operating point of the schematic netlist at tt, f0 code 18 and Q code 12, on
-a working tree after commit 7721ca2. C is read from the kit's model
-instances of the MIM units.
+a working tree after commit 7721ca2, and those of the negative pair and its
+line from the same operating point on a working tree after commit fbf36ea.
+C is read from the kit's model instances of the MIM units.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +203,7 @@ instances of the MIM units.
      - 14.6 nA a side
    * - loss and negative pairs
      - 8/4 um
-     - 8.7 nA and 5.9 nA a side
+     - 8.7 nA and 5.6 nA a side
    * - input pair
      - 4/4 um
      - 2.9 nA a side
@@ -199,7 +220,7 @@ instances of the MIM units.
      - 1/1 um, 1 unit a code in each tail half, 3 in the diode
      - 1.39 nA a unit
    * - negative pair's line unit
-     - 1/1 um, 465 in the product array, 165 in the diode
+     - 0.42/2 um, 465 in the product array, 169 in the diode
      - 0.051 nA a unit
    * - reference
      - NMOS 9.5/4 um, K = 8, PMOS mirror 38/8 um, R1 of 3.54 MOhm
@@ -219,7 +240,7 @@ whole sign-off run (``make datasheet``), which they name. The layout is not
 drawn yet, so every row was measured on the schematic and stands in
 ``signoff/pending`` for its extracted item. Every row except area is met on
 the schematic, and so are the stretch rows noise_1k and noise_8k. The
-stretch row q_top is missed at tt, ss and cold (section 1).
+stretch row q_top is missed at every corner (section 1).
 
 .. include:: bandpass_results.rst
 
@@ -241,11 +262,11 @@ unless a section names another run. Before the short search replaced the
 tune search in these benches, both were run at all five corners on the same
 tree, and they found the same settings and the same figures.
 
-At tt the 1% level is 84 mV at the 1 kHz setting and 91 mV at the 8 kHz
-setting, against a limit of 10 mV, and it is lowest at -40 C (60 and 71 mV,
-against 69 and 77 mV before the change). The gain at f0 is 1 dB down at
-about 32 and 34 mV, because the input pair compresses long before the
-resonator's harmonics reach 1%. The tables of section 5 give every corner.
+At tt the 1% level is 83 mV at the 1 kHz setting and 90 mV at the 8 kHz
+setting, against a limit of 10 mV, and it is lowest at -40 C (65 and 75 mV).
+The gain at f0 is 1 dB down at about 31 mV at both settings, because the
+input pair compresses long before the resonator's harmonics reach 1%. The
+tables of section 5 give every corner.
 
 7. Matching
 ===========
@@ -286,26 +307,35 @@ and the common term of the bias testbench and the total at the 8 kHz code,
 which were drawn from different samples, cannot be subtracted reliably.
 
 Every sample is stable at every code. The least damping of a sample has a
-mean of 0.085 and a sigma of 0.0145 over the 30 samples, and the least of
-all is 0.052 (sample 2, f0 code 4), against 0.028 before the change. The
-least damped code lies between f0 codes 1 and 16 and differs from sample to
-sample. Without mismatch Q at Q code 15 is 9.4 at f0 code 1 and 10.1 at code
-31 at tt in the ringdown bench. Note that the match bench runs at tt only.
-At hot Q at Q code 15 rises toward the low f0 codes, to 16.7 at f0 code 1
-against 12.6 at code 31, so the damping without mismatch is least there, at
-0.060.
+mean of 0.106 and a sigma of 0.0194 over the 30 samples, and the least of
+all is 0.044 (sample 7, f0 code 1). The least damped code is f0 code 1 in
+13 samples and lies between f0 codes 2 and 31 in the others. Without
+mismatch Q at Q code 15 is 8.55 at f0 code 1 and 8.16 at code 31 at tt in
+the ringdown bench, and 9.50 and 8.03 at hot, so the damping without
+mismatch is least at f0 code 1, 0.105 at hot.
+
+The specification holds the mismatch samples at tt. At ff, 85 C and low
+passives Q at Q code 15 rose most in the design before, so the crossing
+study runs the match testbench there over 30 samples at 0.95 V
+(doc/crossings.rst). Every sample is stable there, the least damping of a
+sample has a mean of 0.0954 and a sigma of 0.0178, 5.4 sigma, and the least
+of all is 0.039
+(``make crossings`` on commit 219a685). With the 1/1 um product units of
+the design before, one of the same 30 samples oscillated there, because the
+negative pair's tail rose against the loss tail at 85 C (section 1).
 
 The stability margin and f0_sigma over 300 mismatch samples at tt, with the
 least damping of all samples and its code, come from
 ``signoff sim signoff/bandpass.toml match --schematic --samples 300``.
-On the changed design (a working tree after commit 7721ca2) every one of the
-300 samples is stable at every f0 code. The least damping of a sample has a
-mean of 0.0838 and a sigma of 0.0167, so the loop lies 5.0 sigma from
-oscillation, against 3.1 sigma before the change (mean 0.059, sigma 0.019).
-The least of all samples is 0.028 (sample 208, f0 code 1). The least damped
-code is f0 code 4 in 89 samples, 2 in 84, 8 in 60, 1 in 37 and 16 in 30.
-Over the same samples sigma over mean of f0 is 3.5% at the 1 kHz setting and
-2.9% at the 8 kHz setting.
+On commit fc1627d every one of the 300 samples is stable at every f0 code.
+The least damping of a sample has a mean of 0.107 and a sigma of 0.0171, so
+the loop lies 6.3 sigma from oscillation, against 5.0 sigma with the 1/1 um
+product units (mean 0.0838, sigma 0.0167, on a working tree after commit
+7721ca2) and 3.1 sigma before the design change (mean 0.059, sigma 0.019).
+The least of all samples is 0.044 (sample 7, f0 code 1). The least damped
+code is f0 code 1 in 127 samples, 4 in 44, 2 in 39, 16 in 37, 8 in 28 and
+another code in 25. Over the same samples sigma over mean of f0 is 3.5% at
+the 1 kHz setting and 2.9% at the 8 kHz setting.
 
 The plan aims at 4.5 sigma. The first trial of the changed design, with
 only the loss tail's least weight stacked, gave 3.8 sigma over the same 300
@@ -323,8 +353,8 @@ The noise testbench finds the settings by the tune testbench's rules through
 the same short search, reads the -3 dB band of the differential gain H, runs
 a noise analysis of ``outp`` - ``outn`` over that band and integrates the
 output noise density over the squared magnitude of H. At tt the
-input-referred noise is 126 uV rms at the 1 kHz setting and 125 uV rms at the
-8 kHz setting, and 97 to 134 uV over the corners, against the stretch limit
+input-referred noise is 125 uV rms at the 1 kHz setting and 122 uV rms at the
+8 kHz setting, and 102 to 137 uV over the corners, against the stretch limit
 of 300 uV. Before the change it was 83 uV at tt and 69 to 91 uV over the
 corners. The rise by a factor of 1.5 follows the node capacitance, which fell
 from 9.1 to 4.13 pF (sqrt(9.1/4.13) = 1.48), and the stretch rows keep a
@@ -337,7 +367,7 @@ The dynamic range is the 1% THD level as an rms sine over the integrated
 noise, DR = 20 log10(level / (sqrt(2) vin)). The figure of merit at the 8 kHz
 setting is FOM = P / (N f0 DR), with P the supply power (idd_8k times vdd),
 N = 2 and DR as a power ratio. At tt DR is 53.4 dB at the 1 kHz setting and
-54.2 dB at the 8 kHz setting, 3.4 and 3.7 dB below the figures before the
+54.3 dB at the 8 kHz setting, 3.4 and 3.6 dB below the figures before the
 change (56.8 and 57.9 dB), because the noise rose and the 1% level did not.
 The plan's section 5.2 expected about 2.6 dB. The supply power at tt fell
 by a factor of 1.8, from 576 to 322 nW, while DR fell by a factor of 2.3 as
@@ -362,9 +392,9 @@ through 1.
 
 The bench runs f0 codes 1 and 31 at Q codes 15 and 0, because the margin is
 least at Q code 0, where the negative pair is off and the amplifier runs
-unbalanced. The least margin is 70.3 degrees at ff (node A, f0 code 31, Q
-code 0, crossover near 107 kHz), and 72.9 degrees at tt. Before the change
-it was 67.3 degrees at ff and 70.5 degrees at tt, so the row gained 3.0
+unbalanced. The least margin is 69.9 degrees at ff (node A, f0 code 31, Q
+code 0, crossover near 107 kHz), and 72.6 degrees at tt. Before the change
+it was 67.3 degrees at ff and 70.5 degrees at tt, so the row gained 2.6
 degrees at its worst corner. The change kept the ratio of each amplifier's
 diode to its loads and the ratio of the amplifier's tail to the loop tails,
 and each line carries 0.92 pF of grounded MIM. A sign-off run with the first
@@ -379,15 +409,14 @@ stay below the least line current, at f0 code 1, or the lines rise to vdd
 current a line at the same load W/L, so the leakage takes a larger share of
 the line current than before. The line common mode and the least load VSD
 at f0 code 1, ff and 85 C are read by the lines testbench at the crossing
-of ff, 85 C, 0.95 V and low passives (``make crossings`` on a working tree
-after commit 7721ca2, doc/crossings.rst). There the common mode of node A's
-lines sits 18.0 mV above vcm at f0 code 1 and Q code 0, against 19.5 mV
-before the change, and the least load VSD is 320 mV against 373 mV, so the
-lines stay held and the loads keep 53 mV less headroom. At that crossing
-the ringdown growth at Q code 15 is 0.483 against the limit of 0.5 (0.293
-before the change), because Q at Q code 15 rises to 16.9 there (14.5
-before), more with temperature than before the change. The crossing is
-outside the sign-off corners, and its margin is the thinnest of the study.
+of ff, 85 C, 0.95 V and low passives (``make crossings`` on commit
+219a685, doc/crossings.rst). There the common mode of node A's lines sits
+18.6 mV above vcm at f0 code 1 and Q code 0, against 19.5 mV before the
+change, and the least load VSD is 320 mV against 373 mV, so the lines stay
+held and the loads keep 53 mV less headroom. At that crossing the ringdown
+growth at Q code 15 is 0.112 against the limit of 0.5, and Q at Q code 15
+is 8.42, because the negative pair's tail keeps its ratio to the loss tail
+at 85 C (section 1).
 
 10. Checks Against Hand Results
 ===============================
@@ -396,7 +425,8 @@ outside the sign-off corners, and its margin is the thinnest of the study.
 tt with operating-point hand results from a separate ngspice run. The tests
 of the linearity, matching, noise and common-mode benches compare one
 figure each with a hand calculation or a second simulation. The ratios below
-are from the sign-off run of section 5 and the tests that CI ran on it.
+are from the sign-off run of section 5 and the unit tests run on it (on a
+working tree after commit fc1627d).
 
 .. list-table::
    :header-rows: 1
@@ -409,26 +439,26 @@ are from the sign-off run of section 5 and the tests that CI ran on it.
      - 0.956
      - 0.9 to 1.1
    * - Q at the 8 kHz setting and Q of 5 code over Gm sqrt(CA/CB)/(Gl - Gx + Go)
-     - 1.083
+     - 1.085
      - 0.9 to 1.1
    * - Q at f0 code 31 and Q code 15 over the same
-     - 1.159, missed
+     - 1.129, missed
      - 0.9 to 1.1
    * - ringdown q_ring over the tune Q, f0 code 31 and Q code 15
-     - 0.999
+     - 1.009
      - 0.9 to 1.1
    * - Iref over UT ln(K)/R at tt, ss and cold
      - 1.118, 1.093, 1.134
      - 1.0 to 1.25
    * - idd_8k over Iref times the units that are on, plus 5.75 Iref
-     - 1.049
+     - 1.046
      - 0.9 to 1.1
    * - tail_vds against the least VDS of the loop tails that are on
      - 0.2697 V, equal
      - 1 mV
    * - THD at 10 and 32 mV, 8 kHz setting, over a tanh model of every pair
        propagated through the resonator at 3 f0
-     - 1.08, 1.36 (missed)
+     - 1.09, 1.31 (missed)
      - 0.7 to 1.3
    * - integrated input noise at the 1 kHz setting over the shot noise of
        node A's devices referred through Gin, node B's through Gm1
@@ -437,7 +467,7 @@ are from the sign-off run of section 5 and the tests that CI ran on it.
    * - rise time of the line common mode after a 0.5 mV step on the
        amplifier's vcm input, over the second-order prediction from the
        bench's crossover and margin, node A, f0 code 31, Q codes 15 and 0
-     - 0.96, 0.99
+     - 0.99, 1.01
      - 0.8 to 1.2
    * - mean unit current of the bias testbench without mismatch over the
        loop tails' current per unit in the filter at f0 code 31
@@ -445,7 +475,7 @@ are from the sign-off run of section 5 and the tests that CI ran on it.
      - 0.97 to 1.03
    * - sigma over mean of the unit current over a Pelgrom estimate from the
        kit's mismatch coefficients
-     - 1.00
+     - 1.02
      - 0.7 to 1.4
 
 C is read from the kit's model instances of the drawn capacitors. The
@@ -461,11 +491,11 @@ against the bench's 54.8 and 44.3. Once the reference runs, its start-up
 injector passes under 1 nA at tt and -40 C.
 
 Two comparisons miss their bounds on the changed design and stand as
-listed misses of the unit tests. Q at f0 code 31 and Q code 15 is 1.159
-times the hand model (1.098 before the change). Near Q of 10 the hand sum
-Gl - Gx + Go is about a tenth of Gl, so an error of about 1.5% of Gl in the
-model's conductances moves the ratio by 16%, and the missing term was not
-found. THD at 32 mV is 1.36 times the tanh model (1.06 before). The model
+listed misses of the unit tests. Q at f0 code 31 and Q code 15 is 1.129
+times the hand model (1.098 before the change). Near Q of 8 the hand sum
+Gl - Gx + Go is about a seventh of Gl, so an error of about 2% of Gl in the
+model's conductances moves the ratio by 13%, and the missing term was not
+found. THD at 32 mV is 1.31 times the tanh model (1.06 before). The model
 leaves the followers out, which now carry 8.3 nA into 1 pF against 10.6 nA
 before, but that cause was not isolated either. The idd_8k count takes the
 Vcm replica at the 2 Iref of its PMOS ratio, while it carries about 2.5 Iref
@@ -578,7 +608,7 @@ regions and their spacing.
 
 The table below gives each region with its drawn subcells and remaining
 tiles, beside the plan's budget for the region, from ``make area`` on commit
-0896959.
+219a685.
 
 .. list-table::
    :header-rows: 1
@@ -596,15 +626,15 @@ tiles, beside the plan's budget for the region, from ``make area`` on commit
        469.3 um2 a unit (5632 um2 over the tile's 12 units)
      - tile ``cap_node``
    * - tail arrays, gate-line diodes and switches
-     - 10600 um2
+     - 12870 um2
      - 9000 um2
      - the drawn loop tails (1642 um2 each), input tail (568 um2), four
        common-mode tails (337 um2 each), loss tail (1454 um2) and product
-       tail (3813 um2), and the follower tails' 12 units of 1/1 um at 11.06
+       tail (6083 um2), and the follower tails' 12 units of 1/1 um at 11.06
        um2 a unit (133 um2)
      - drawn tails, tile ``arr_cm_tail``
    * - reference and its resistors
-     - 7138 um2
+     - 8763 um2
      - 5000 um2
      - the drawn reference with R1, R2 and the three gate-line diodes
      - drawn ``bp_reference``
@@ -616,26 +646,30 @@ tiles, beside the plan's budget for the region, from ``make area`` on commit
        25.4% (2177 um2)
      - tiles ``mid_plvt_load_a``, ``mid_plvt_load_b``, ``pair_plvt_large``
    * - guard rings, wiring and spacing
-     - 7324 um2
+     - 7908 um2
      - 9500 um2
-     - 29% of the 16150 um2 still on tiles (4683 um2) and 15% of the 17605
-       um2 of drawn subcells (2641 um2)
+     - 29% of the 16150 um2 still on tiles (4683 um2) and 15% of the 21501
+       um2 of drawn subcells (3225 um2)
      - no tile
    * - total
-     - 41079 um2
+     - 45559 um2
      - 42500 um2
      -
      -
 
-The total of 41079 um2 is 1421 um2 below the target. The drawn subcells of
-the bias region take 17605 um2 against the 14000 um2 of the tail and
-reference regions, 3605 um2 over, and the reference alone is 2138 um2 over
-its region. The drawn product tail takes 3813 um2 against 2510 um2 on its
-tile, and the drawn input tail 568 um2 against 328 um2, while the other
-tails stay within 15% of their tile estimates. The budget stays below the
-target because a drawn subcell carries 15% for placement and wiring against
-29% on tiles. On the tiles alone, before any subcell was drawn, the budget
-was 41497 um2 (make area on commit 9401fc4).
+The total of 45559 um2 is 3059 um2 above the target and 4441 um2 below the
+limit of the area row. The drawn subcells of the bias region take 21501 um2
+against the 14000 um2 of the tail and reference regions, 7501 um2 over, and
+the reference alone is 3763 um2 over its region. The drawn product tail
+takes 6083 um2 against 4085 um2 on its tile, because its two switches of
+0.42/2 um stand in columns wider than its rows of units, and the drawn input
+tail 568 um2 against 328 um2, while the other tails stay within 15% of
+their tile estimates. The product tail and the reference grew by 2270 and
+1625 um2 when the negative line's units went from 1/1 to 0.42/2 um for the
+stability margin at 85 C (section 1), which took the budget from 41079 um2
+(make area on commit 0896959) past the target. On the tiles alone,
+before any subcell was drawn, the budget was 41497 um2 (make area on commit
+9401fc4).
 
 The schematic before the design change took 77196 um2 on the tiles of its own
 units (make area on commit dfe6143): 26583 um2 of capacitor arrays, 20561
@@ -647,9 +681,10 @@ gate-line diode and a unit of twice the width (W = 2 um, L = 2 um), which
 halved the count of every main-line array. The common-mode and follower
 tails moved to a gate line of their own with short units that each carry
 4.5 main units, which took them from 8515 to 1538 um2. The product tail
-kept its 465 units of current, on 1/1 um units. The weights that set the
-stability margin over mismatch at the lowest f0 codes (section 7) are drawn
-as stacked units of four times the gate area: f0 bits 0 and 1 of the loss
+kept its 465 units of current, on 1/1 um units at the time and on 0.42/2 um
+units since (section 1). The weights that set the stability margin over
+mismatch at the lowest f0 codes (section 7) are drawn as stacked units of
+four times the gate area: f0 bits 0 and 1 of the loss
 tail (18 units more) and f0 bit 0 of the product tail (45 units more).
 
 The budget still has these known gaps. The signal region (capacitor arrays,
@@ -691,7 +726,9 @@ extraction from ``make merged``. The merge joins fingers whose drain and
 source are exchanged, so the merged netlists hold about as many device lines
 as the subcircuits. The table below gives the figures of ``signoff run
 signoff/bandpass.toml --only drc,lvs,pex`` and ``make merged`` on commit
-02d11de.
+02d11de, and for bp_tail_negative and bp_reference, whose units changed
+since, those of the sign-off run of section 5 and ``make merged`` on the
+same tree.
 
 .. list-table::
    :header-rows: 1
@@ -729,21 +766,21 @@ signoff/bandpass.toml --only drc,lvs,pex`` and ``make merged`` on commit
      - 12
    * - bp_tail_negative
      - mirror_array, 12 rows, grouped slots, switch columns
-     - 3812 um2
+     - 6082 um2
      - 65
      - 616
      - 65
    * - bp_reference
      - strip router, kit resistors
-     - 7137 um2
+     - 8762 um2
      - 23
-     - 256
+     - 260
      - 24
 
 The reference's merged netlist holds one line more than its subcircuit, the
 pair of dummies tied to vss that LVS drops. The drawn cells of the bias region
-take 17605 um2 against the 14000 um2 that the plan gives the tail arrays and
-the reference, 3605 um2 over, and the reference alone is 2137 um2 over its
+take 21501 um2 against the 14000 um2 that the plan gives the tail arrays and
+the reference, 7501 um2 over, and the reference alone is 3763 um2 over its
 5000 um2 (``make area``, section 12).
 
 The tail bench instantiates the reference with every tail cell on its own
@@ -756,8 +793,8 @@ units times that unit current, less one, is printed as weight_CELL_TAG, and
 its magnitude as tail_error (loop, input, loss and common-mode tails) or
 product_error (product tail). A stacked weight counts each series pair as
 half a unit. The table below gives the worst weight of each cell at each
-corner, from ``signoff sim signoff/bandpass.toml tail`` on commit 0896959 with
-every cell on its merged extraction.
+corner, from the tail bench of the sign-off run of section 5 with every cell
+on its merged extraction.
 
 .. list-table::
    :header-rows: 1
@@ -794,11 +831,11 @@ every cell on its merged extraction.
      - +0.12%
      - +1.08%
    * - product tail
-     - +15.6%
-     - +16.2%
-     - +17.6%
-     - +12.9%
-     - +86.9%
+     - +19.6%
+     - +22.2%
+     - +18.6%
+     - +17.8%
+     - +72.5%
    * - unit current, main line
      - 316.5 pA
      - 269.2 pA
@@ -817,11 +854,13 @@ of one to five units. ``make tail-study`` runs the bench on the schematic at
 tt and 85 C with only the input tail's switches changed. On commit 56754dd its
 least weight reads +4.66% with the drawn 0.42/1 um switches, +2.66% with
 0.42/4 um, +2.18% with 0.42/8 um, and +1.04% with the four switches that
-are off left out, so longer switches alone cannot meet the row at 85 C. The product
-tail's least weights carry the leakage of the nineteen other switch chains,
-which is why its row is a stretch row.
+are off left out, so longer switches alone cannot meet the row at 85 C. The
+product tail's least weights carry the leakage of the nineteen other switch
+chains, and its stacked pairs of 0.42/2 um units carry about 5% more than
+half a unit, which is why its row is a stretch row.
 
-The same bench on the schematic (``--schematic``, same commit) gives every
+The same bench on the schematic (``--schematic``, on commit 0896959 with
+the product tail's former 1/1 um units) gave every
 weight figure within 0.16 percentage points of the extracted one at tt, ss,
 ff and cold, and within 2.3 points at hot (product tail weight 00). The
 unit currents differ by at most 1.1%. On the merged and on the unmerged

@@ -47,7 +47,7 @@ Bench     Analysis                                                 Figures read
 tune      AC over f0 codes 1 to 31 and the Q codes                 f0_lowest_hz, f0_highest_hz, q_lowest, q_highest, q_step, code_1k, code_8k, code_q5
 ringdown  transient after an input pulse and a 10 mV step on vdd   growth, cm_ripple, q_ring
 lines     operating point at f0 codes 1 and 31, Q codes 15 and 0   line common mode, load VSD, tail VDS, reference VDS
-match     AC at f0 codes 1 to 31 and Q code 15, 30 mismatch samples stable, damping_least, at ff_hot only
+match     AC at f0 codes 1 to 31, Q code 15, 30 mismatch samples   stable, damping_least, at ff_hot only
 ========= ======================================================== ===================================================
 
 The lines testbench (``xschem/lines_tb.sch`` with ``benches/lines.ctl``)

@@ -434,6 +434,13 @@ and L1, L2 and L5 in part. The rest waits for the block layout.
        over 300 samples lies 5.0 sigma from oscillation. The stretch row
        q_top is missed, and the ringdown growth at the crossing of ff, 85 C
        and 0.95 V is 0.483 against the limit of 0.5 (doc/crossings.rst).
+   * - A2
+     - At ff, 85 C and 0.95 V one of 30 mismatch samples oscillated at Q
+       code 15.
+     - breaks stable
+     - Product units of 0.42/2 um at the main line's density, 0.42/2 um
+       switches, Gx at 0.80 Gl.
+     - ``make crossings``, 30 of 30 samples stable (doc/crossings.rst).
 
 7. Review of the Subcell and Top-Cell Plan
 ==========================================

@@ -316,25 +316,31 @@ the lowest row, each tied to the source columns. The product tail needs them;
 no tile drawn before does, so their geometry is unchanged.
 
 The block's three tail tiles reach the gate density below, taken from the
-figure CELL.area_um2 of the sign-off run of the tile change (section 6). The
-area includes the switches, the buses and the ring. The common-mode tile
-holds only 31 units, so these take most of its area.
+figure CELL.area_um2 of the sign-off run of the tile change (section 6), and
+for arr_negative_tail of the sign-off run of its 0.42 by 2 um units (on a
+working tree after commit fbf36ea). The area includes the switches, the
+buses and the ring. The common-mode tile holds only 31 units, so these take
+most of its area.
 
 ================= ====== ============ ============ ============
 Cell              Units  Gate (um2)   Area (um2)   Per unit
 ================= ====== ============ ============ ============
 arr_loop_tail     155    620          1641         10.6 um2 (37.8% gate)
 arr_cm_tail       31     31           343          11.1 um2 (9.0% gate)
-arr_negative_tail 254    254          1249         4.92 um2 (20.3% gate)
+arr_negative_tail 254    213          2034         8.01 um2 (10.5% gate)
 ================= ====== ============ ============ ============
 
 The negative pair's product tail in the block is built from 20 weights of
 2\ :sup:`i+j` units, each behind two switches in series, its f0 weights
 stacked. arr_negative_tail stands for it with the binary weights 2 to 128
 behind one switch each, and arr_product_tail with a 3 by 3 corner of it at
-twice the block's units, stacked f0 weights and two switches each. The
-block's single-unit weight is left out of both, because it failed
-array_ratio in the array bench. arr_loss_tail is the block's loss tail,
+twice the block's units, stacked f0 weights and two switches each. Both
+draw the block's units of 0.42 by 2 um, behind switches of 0.42 by 1 um
+against the block's 0.42 by 2 um. At the array bench's 3 nA a unit the
+128-unit weight read 1.25% at ss through a 0.42 by 2 um switch, and row
+chains of that switch overlap in DRC, which the block's column chains do
+not. The block's single-unit weight is left out of both tiles, because it
+failed array_ratio in the array bench. arr_loss_tail is the block's loss tail,
 with its two least weights stacked. arr_cm_tail draws its switches 0.42 by
 1.5 um against the block's 0.42 by 1 um, for the reason given in section 7.
 The switches sit on a fixed pitch of 2.6 um, so the longer switch does not
@@ -343,12 +349,13 @@ add to the area.
 A stacked weight prints its bench error as ``array_stacked_error`` against
 half its unit count, under the stretch row array_stacked_ratio, and not as
 ``array_error``: two units in series carry more than half a unit, 2.5 to
-3.5% more for the 2 by 2 um units of arr_loss_tail and 0.1 to 1.9% for the 1
-by 1 um units of arr_product_tail, at tt, ss and ff and 0.3 and 3 nA a unit
-(``signoff sim signoff/primitives.toml array`` on a working tree after commit
-87e9f38). That is the device's doing and not the layout's, but the band-pass
+3.5% more for the 2 by 2 um units of arr_loss_tail and 4.4 to 5.2% for the
+0.42 by 2 um units of arr_product_tail, at tt, ss and ff and 0.3 and 3 nA a
+unit (``signoff run signoff/primitives.toml`` on a working tree after commit
+fbf36ea). That is the device's doing and not the layout's, but the band-pass
 sizing counts a stacked pair as exactly half a unit, so the loss tail's two
-least weights are about 3% heavy.
+least weights are about 3% heavy and the product tail's weights of f0 bit 0
+about 5%.
 
 Each row carries a track for every drain and stack net it holds, so the space
 between pairs of rows grows with the weights a row holds. With ``deal
@@ -438,10 +445,10 @@ cap_dense_20u     capacitor_array       20 x 20, 4 rows, strips, ap/an 8 and bp/
 cap_node          capacitor_array       15 x 15, 4 rows, strips, ap/an 8 both ways, ap and an 2 each to vss
 arr_loop_tail     mirror_array          nlvt, w 2, l 2, 5:10:20:40:80, 8 rows (loop tail)
 arr_cm_tail       mirror_array          nlvt, w 1, l 1, 1:2:4:8:16, 4 rows, switches 0.42 x 1.5 (common-mode tail)
-arr_negative_tail mirror_array          nlvt, w 1, l 1, 2:4:8:16:32:64:128, 10 rows (product tail)
+arr_negative_tail mirror_array          nlvt, w 0.42, l 2, 2:4:8:16:32:64:128, 10 rows (product tail)
 arr_odd_min       mirror_array          nlvt, w 0.42, l 0.5, 1:2:3, 2 rows, 2 dummies
 arr_loss_tail     mirror_array          nlvt, w 2, l 2, 6s:12s:12:24:48, 6 rows (loss tail; s stacked)
-arr_product_tail  mirror_array          nlvt, w 1, l 1, 9 weights 2^(f+q+1), f, q 0 to 2, f0 stacked, two switches on f and q, 4 rows
+arr_product_tail  mirror_array          nlvt, w 0.42, l 2, 9 weights 2^(f+q+1), f, q 0 to 2, f0 stacked, two switches on f and q, 4 rows
 arr_short_switch  mirror_array          nlvt, w 2, l 2, 8:16, 2 rows, switches 0.42 x 0.35
 ================= ===================== ================================================
 
@@ -617,14 +624,16 @@ clone with an empty HOME, 2385 s in all) the primitives' spec group took
 
 The stretch rows array_sigma_CELL gave the sigma over mean below for the
 least weight of each current array, over the 16-unit diode of the array
-bench, in 30 samples at tt in the sign-off run of the tile change.
+bench, in 30 samples at tt in the sign-off run of the tile change, and for
+arr_negative_tail in the sign-off run of its 0.42 by 2 um units (on a
+working tree after commit fbf36ea).
 
 ================= =========== ============ ==========
 Cell              Unit (um)   Least weight Sigma/mean
 ================= =========== ============ ==========
 arr_loop_tail     2 by 2      5 units      4.3%
 arr_cm_tail       1 by 1      1 unit       19.1%
-arr_negative_tail 1 by 1      2 units      10.4%
+arr_negative_tail 0.42 by 2   2 units      15.7%
 arr_odd_min       0.42 by 0.5 1 unit       31.9%
 ================= =========== ============ ==========
 
@@ -633,7 +642,7 @@ common-mode tails, with least weights of 10 and 9 units of 1 by 2 um, read
 4.84% and 5.21% in the CI run of commit dfe6143, which fits a unit sigma of
 about 12% for a 1 by 2 um unit at 0.3 nA, times the square root of
 1/n + 1/16 for a least weight of n units. Scaled by the area law, that unit
-sigma gives 4.3% for arr_loop_tail, 17.5% for arr_cm_tail and 12.7% for
+sigma gives 4.3% for arr_loop_tail, 17.5% for arr_cm_tail and 13.9% for
 arr_negative_tail. The sigma of 30 samples is itself uncertain by about 13%.
 
 The worst output of the array bench is the single-unit weight of

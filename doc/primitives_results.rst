@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.tcl from the run: signoff run signoff/primitives.toml on commit 0896959.
+.. Written by doc/datasheet.tcl from the run: signoff run signoff/primitives.toml on commit fc1627d.
 .. Run 'make datasheet' after 'make' to write it again.
 
 The verdict of the run was ``SIGNOFF PASS``.
@@ -30,10 +30,10 @@ Cell              Weights                  tt       ss       ff       Sigma/mean
 ================= ======================== ======== ======== ======== ==========
 arr_loop_tail     5:10:20:40:80            0.00139  0.00127  0.00191  0.0564
 arr_cm_tail       1:2:4:8:16               0.00755  0.00738  0.00902  0.195
-arr_negative_tail 2:4:8:16:32:64:128       0.00431  0.00378  0.00634  0.151
+arr_negative_tail 2:4:8:16:32:64:128       0.00479  0.0043   0.00681  0.157
 arr_odd_min       1:2:3                    0.00733  0.00764  0.00795  0.312
 arr_loss_tail     6s:12s:12:24:48          0.000393 0.000327 0.000623 0.0333
-arr_product_tail  4s:8s:16s:4:8:16:8:16:32 0.00368  0.00357  0.00453  0.0654
+arr_product_tail  4s:8s:16s:4:8:16:8:16:32 0.00415  0.0041   0.00497  0.0737
 arr_short_switch  8:16                     0.000227 0.000195 0.000403 0.0373
 ================= ======================== ======== ======== ======== ==========
 
@@ -87,10 +87,10 @@ mid_plvt_load_a   mirror_interdigitated 1188.6
 mid_plvt_load_b   mirror_interdigitated 1387.3
 arr_loop_tail     mirror_array          1641.4
 arr_cm_tail       mirror_array          342.6
-arr_negative_tail mirror_array          1249.4
+arr_negative_tail mirror_array          2033.7
 arr_odd_min       mirror_array          119.1
 arr_loss_tail     mirror_array          1453.5
-arr_product_tail  mirror_array          1801.7
+arr_product_tail  mirror_array          2944.1
 arr_short_switch  mirror_array          379.6
 pair_nlvt_min     pair                  122.6
 pair_nlvt_tail    pair                  415.4

@@ -285,21 +285,25 @@ Before the change every line used one unit of 1/2 um, and a 1/2 um unit and
 a 57-unit diode carried the same current to 1%, while a 3.3/4 um device
 under a 19/4 um diode carried 26% less than the width ratio.
 
-=========== ====== ========================== =================
-Gate line   Unit   Tails                      Diode
-=========== ====== ========================== =================
-main        2/2 um loop, loss and input pairs 54 units, Iref
-negative    1/1 um negative pair, 465 units   165 units, Iref/2
-common mode 1/1 um amplifiers and followers   3 units, Iref/4
-=========== ====== ========================== =================
+=========== ========= ========================== =================
+Gate line   Unit      Tails                      Diode
+=========== ========= ========================== =================
+main        2/2 um    loop, loss and input pairs 54 units, Iref
+negative    0.42/2 um negative pair, 465 units   169 units, Iref/2
+common mode 1/1 um    amplifiers and followers   3 units, Iref/4
+=========== ========= ========================== =================
 
 A common-mode unit carries 4.5 main units. Its line is fed by a quarter of
 Iref, so its diode takes 3 units at the design point's Iref of 18 nA. The
 main diode is then rounded to 18 units for each common-mode unit, 54 units,
 so that the common-mode diode holds whole units, and Iref becomes the main
 diode's current, 16.7 nA. The negative pair's line is fed by half of Iref,
-and its units carry 0.82/15 of the loss tail's least weight, so its diode
-takes 165 units. The line currents of the two nodes with Gx at 0.75 Gl set
+and its units carry 0.80/15 of the loss tail's least weight, so its diode
+takes 169 units. A negative unit of 0.42/2 um carries that current at
+nearly the current density of a main unit of 2/2 um, so the two lines sit
+at nearly one VGS and their diodes at nearly one VDS at every corner. The
+negative pair's switches are 0.42/2 um, twice the length of the other
+tails' switches, to halve the leakage of its chains that are off. The line currents of the two nodes with Gx at 0.75 Gl set
 the common-mode amplifiers' diodes, 4 units of 1.26/8 um on node A against
 5 load units and 9 units of 0.42/8 um on node B against 5. The weights of
 the f0 bits listed as stacked (bits 0 and 1 of the loss tail, bit 0 of the

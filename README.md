@@ -24,7 +24,7 @@ The first two commands start from a fresh clone and do all set-up and work.
 | `make merged`    | the merged extractions under `build/merged` of the tiles listed in `layout/sweep.tcl` and of the band-pass subcells listed in `signoff/bandpass.toml`, on which they are signed off (doc/primitives.rst) |
 | `make area`      | measures the band-pass tiles and the drawn subcells built by `make layout` and writes the block's area budget to `build/area/budget.txt` (band-pass datasheet, section 12) |
 | `make bias`      | runs the band-pass reference with mismatch in 30 copies and prints sigma over mean of the unit current |
-| `make crossings` | runs the band-pass tune, ringdown and lines benches at four corner crossings, outside CI, and rewrites doc/crossings_results.rst |
+| `make crossings` | runs the band-pass tune, ringdown and lines benches at four corner crossings and the match bench over 30 mismatch samples at ff_hot, outside CI, and rewrites doc/crossings_results.rst |
 | `make tail-study`| runs the tail bench on the schematic at 85 C with the input tail's switches lengthened or left out, outside CI (band-pass datasheet, section 13) |
 
 `bash .ci/run` is what CI runs: it installs the system packages, checks the
