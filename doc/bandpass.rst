@@ -529,9 +529,11 @@ outcomes are in section 5.
 ============
 
 The table below gives the time of each part of CI (``.ci/run`` on a clean
-clone with an empty HOME) on commit 0896959, pinned to two cores with
+clone with an empty HOME) on commit ec3a7a9, pinned to two cores with
 ``taskset -c 0,1`` while the rest of the machine was idle, beside the
-estimate of the plan's section 5.5. The band-pass DRC, LVS and extraction of
+estimate of the plan's section 5.5. The parts are read from the times that
+signoff prints for its checks and from the times at which the build and the
+two sign-off outputs were written. The band-pass DRC, LVS and extraction of
 the seven drawn subcells ran beside the rows, so their time is part of the
 rows' wall time and not added to the total.
 
@@ -544,31 +546,28 @@ rows' wall time and not added to the total.
      - Plan estimate
    * - build (layouts, netlists, benches, gm/ID tables, merged netlists,
        area) and the primitive sign-off (39 cells, 4 faults)
-     - 823 s
+     - 523 s
      - 400 s
    * - band-pass DRC, LVS and extraction of the seven subcells
-     - 289 s (beside the rows)
+     - 97 s (beside the rows)
      - 500 s
    * - band-pass rows (spec, 65 bench runs with the tail bench)
-     - 854 s
+     - 736 s
      - 800 s
    * - band-pass faults (three rebuilds and their rows)
-     - 522 s
+     - 661 s
      - 900 s
-   * - unit tests (1299 cases)
-     - 375 s
+   * - unit tests (1319 cases)
+     - 415 s
      - 300 s
    * - whole CI run
-     - 2577 s
+     - 2336 s
      - 2900 s
 
-The whole run took 43 minutes, within the plan's 45 and CI's limit of 60.
-The build took 198 s and the primitive sign-off 625 s, more than the
-plan's 400 s together, because the sweep grew by three array cells and the
-array bench steps through nine weights of ``arr_product_tail``. The
-faults took 522 s against 1125 s on commit cb9b418. This is the first
-two-core run since they run with the longest first, and the cause of the
-difference was not isolated.
+The whole run took 39 minutes, within the plan's 45 and CI's limit of 60.
+The build and the primitive sign-off took 523 s against 823 s on commit
+0896959, and the faults 661 s against 522 s there. The causes of both
+differences were not isolated.
 
 12. Area
 ========
