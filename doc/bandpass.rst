@@ -169,9 +169,8 @@ fault prints f0 at code 31 of 9.36 kHz at tt, 13.2 kHz at ff, 8.32 kHz at
 -40 C and 10.4 kHz at 85 C, all above 8 kHz, and at ss its Q falls so far
 that no Q code reaches a Q of 5 at the 1 kHz setting. The tune testbench
 then prints no range ends, and f0_high fails there for the missing figure,
-not for a value below 8 kHz. With Gx at 0.82 Gl and 1/1 um product units
-the same fault printed 6.84 kHz at ss (faults check on commit 0896959). The
-parasitic share is taken from Magic's extraction of the node tile
+not for a value below 8 kHz. The parasitic share is taken from Magic's
+extraction of the node tile
 ``cap_node`` in the primitive sign-off: 0.197 pF between the lines and
 0.105 pF from each line to vss, 6.0% of the node's 4.15 pF. The 8 um tile
 of the design before the change had 0.70 pF on 9.1 pF (7.7%), so the larger
@@ -314,15 +313,11 @@ mismatch Q at Q code 15 is 8.55 at f0 code 1 and 8.16 at code 31 at tt in
 the ringdown bench, and 9.50 and 8.03 at hot, so the damping without
 mismatch is least at f0 code 1, 0.105 at hot.
 
-The specification holds the mismatch samples at tt. At ff, 85 C and low
-passives Q at Q code 15 rose most in the design before, so the crossing
-study runs the match testbench there over 30 samples at 0.95 V
-(doc/crossings.rst). Every sample is stable there, the least damping of a
-sample has a mean of 0.0954 and a sigma of 0.0178, 5.4 sigma, and the least
-of all is 0.039
-(``make crossings`` on commit 219a685). With the 1/1 um product units of
-the design before, one of the same 30 samples oscillated there, because the
-negative pair's tail rose against the loss tail at 85 C (section 1).
+The specification holds the mismatch samples at tt. The crossing study also
+runs the match testbench at ff, 85 C and low passives over 30 samples at
+0.95 V (doc/crossings.rst). Every sample is stable there, the least damping
+of a sample has a mean of 0.0954 and a sigma of 0.0178, 5.4 sigma, and the
+least of all is 0.039 (``make crossings`` on commit 219a685).
 
 The stability margin and f0_sigma over 300 mismatch samples at tt, with the
 least damping of all samples and its code, come from
