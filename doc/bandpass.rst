@@ -139,6 +139,13 @@ f[4:0]       input     f0 code, rail-to-rail levels
 q[3:0]       input     Q code, rail-to-rail levels
 ============ ========= ===============================================
 
+Every figure of this datasheet that is taken on the whole filter is
+measured with 1 pF from each output to vss: each testbench of the filter
+(every ``xschem/*_tb.sch`` except ``bias_tb``) holds the capacitors C1 on
+``outp`` and C2 on ``outn``, drawn by ``xschem/draw.tcl``. The bias and tail
+benches measure cells apart from the filter and have no outputs to load.
+A larger load is not characterised.
+
 3. Codes
 ========
 
